@@ -1,0 +1,49 @@
+include mk/env.mk
+
+CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
+CONFIGS := primitives stimulator dac
+LIBRARY := $(wildcard gaumira/*.py)
+NETLISTER := gaumira/params.py gaumira/plan.py $(wildcard gaumira/netlist/*.py)
+
+LAYOUT_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv/bin/python
+HDL21_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv-hdl21/bin/python
+
+.PHONY: all envs netlists gds lef test unit clean $(addprefix signoff-,$(CONFIGS))
+
+all: envs netlists gds lef
+
+envs: .venv/stamp .venv-hdl21/stamp
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+gds: $(CELLS:%=build/gds/%.gds)
+lef: $(CELLS:%=build/lef/%.lef)
+
+build/netlist/%.spice: cells/%.toml $(NETLISTER) .venv-hdl21/stamp
+	$(HDL21_PY) -m gaumira.netlist $< -o $@
+
+build/gds/%.gds: cells/%.toml $(LIBRARY) .venv/stamp
+	$(LAYOUT_PY) -m gaumira.build $< -o $@
+
+build/lef/%.lef: build/gds/%.gds gaumira/lef.py .venv/stamp
+	$(LAYOUT_PY) -m gaumira.lef $< -o $@
+
+unit: envs
+	$(LAYOUT_PY) -m pytest -q -p no:cacheprovider tests --ignore=tests/test_netlist.py
+	$(HDL21_PY) -m pytest -q -p no:cacheprovider tests/test_netlist.py
+
+# every configuration runs whole, and the pending list is printed even when one fails
+test: all unit
+	@status=0; \
+	for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run signoff/$$config.toml || status=1; \
+		echo "signoff $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%: all
+	signoff run signoff/$*.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+import argparse
+import sys
+from pathlib import Path
+
+from gaumira.mirror import draw_mirror
+from gaumira.params import ParamError, load_cell
+
+DRAWERS = {"mirror": draw_mirror}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gaumira.build", description="draw a cell's layout")
+    parser.add_argument("cell", help="cells/NAME.toml")
+    parser.add_argument("-o", "--output", required=True, help="GDS to write")
+    args = parser.parse_args(argv)
+    try:
+        params = load_cell(args.cell)
+        canvas, _ = DRAWERS[params.primitive](params)
+    except ParamError as error:
+        print(f"gaumira.build: {error}", file=sys.stderr)
+        return 1
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = output.with_name(output.stem + ".tmp.gds")
+    canvas.write(temporary)
+    temporary.replace(output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

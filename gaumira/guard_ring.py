@@ -1,0 +1,72 @@
+from gaumira.geometry import licon_column, licon_row, mcon_column, mcon_row
+from gaumira.tech import rule
+
+TAP = rule("licon_size") + 2 * rule("tap_licon_enclosure_one_way")
+LI = rule("licon_size") + 2 * rule("li_licon_enclosure_one_way")
+MET1 = rule("mcon_size") + 2 * rule("met1_mcon_enclosure_adjacent")
+TAP_IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
+
+
+def draw_tap_bar(canvas, x0, x1, y):
+    """A contacted tap strip across the ring from x0 to x1, lower edge at y; its li runs into the ring's."""
+    centre = y + TAP // 2
+    canvas.box("tap", x0, y, x1, y + TAP)
+    canvas.box("li", x0 - TAP // 2, centre - LI // 2, x1 + TAP // 2, centre + LI // 2)
+    licon_row(canvas, centre, x0, x1, rule("li_licon_enclosure_one_way") + rule("licon_space"))
+
+
+def draw_ring(canvas, kind, inner, bars=(), net="B"):
+    """Close a tap ring of the given kind around the inner box, with tap bars across it.
+
+    The ring carries li and met1 all round, and met1 holds the label of its net.
+    Returns the ring's outer box.
+    """
+    x0, y0, x1, y1 = inner
+    outer = (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
+    half_li, half_met1 = LI // 2, MET1 // 2
+
+    # tap, li and met1 sides
+    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+    for side in sides:
+        canvas.box("tap", *side)
+    left_x, right_x = x0 - TAP // 2, x1 + TAP // 2
+    bottom_y, top_y = y0 - TAP // 2, y1 + TAP // 2
+    canvas.box("li", left_x - half_li, bottom_y - half_li, right_x + half_li, bottom_y + half_li)
+    canvas.box("li", left_x - half_li, top_y - half_li, right_x + half_li, top_y + half_li)
+    canvas.box("li", left_x - half_li, bottom_y - half_li, left_x + half_li, top_y + half_li)
+    canvas.box("li", right_x - half_li, bottom_y - half_li, right_x + half_li, top_y + half_li)
+    canvas.box("met1", left_x - half_met1, bottom_y - half_met1, right_x + half_met1, bottom_y + half_met1)
+    canvas.box("met1", left_x - half_met1, top_y - half_met1, right_x + half_met1, top_y + half_met1)
+    canvas.box("met1", left_x - half_met1, bottom_y - half_met1, left_x + half_met1, top_y + half_met1)
+    canvas.box("met1", right_x - half_met1, bottom_y - half_met1, right_x + half_met1, top_y + half_met1)
+
+    # contacts
+    gap = rule("licon_space")
+    for y in (bottom_y, top_y):
+        licon_row(canvas, y, x0, x1, gap)
+        mcon_row(canvas, y, x0, x1, rule("mcon_space"))
+    for x in (left_x, right_x):
+        licon_column(canvas, x, y0, y1, gap)
+        mcon_column(canvas, x, y0, y1, rule("mcon_space"))
+
+    # bars
+    for y in bars:
+        draw_tap_bar(canvas, x0, x1, y)
+
+    # implant over every tap
+    grow = rule("implant_diff_enclosure")
+    implant = TAP_IMPLANT[kind]
+    canvas.box(implant, outer[0] - grow, outer[1] - grow, outer[2] + grow, y0 + grow)
+    canvas.box(implant, outer[0] - grow, y1 - grow, outer[2] + grow, outer[3] + grow)
+    canvas.box(implant, outer[0] - grow, y0 + grow, x0 + grow, y1 - grow)
+    canvas.box(implant, x1 - grow, y0 + grow, outer[2] + grow, y1 - grow)
+    for y in bars:
+        canvas.box(implant, x0 + grow, y - grow, x1 - grow, y + TAP + grow)
+
+    # label on the top side
+    pin = 1000
+    middle = (x0 + x1) // 2
+    middle -= middle % 5
+    canvas.label("met1", net, middle - pin // 2, top_y - half_met1, middle + pin // 2, top_y + half_met1)
+    return outer

@@ -1,0 +1,103 @@
+from gaumira.geometry import Canvas, via
+from gaumira.guard_ring import TAP, draw_ring
+from gaumira.mos import HEAD_NPC, HEAD_REACH, OUTER, draw_row, row_width
+from gaumira.plan import plan_cell
+from gaumira.tech import rule
+
+TRACK = rule("via_size") + 2 * rule("met2_via_enclosure_adjacent")
+TRACK_PITCH = TRACK + 200
+TRUNK = rule("via_size") + 2 * rule("met1_via_enclosure_adjacent")
+TRUNK_PITCH = TRUNK + 300
+CLEAR = 400
+TAP_CLEAR = 300
+
+
+def _channel(tracks):
+    return CLEAR + tracks * TRACK_PITCH
+
+
+def draw_mirror(params):
+    plan = plan_cell(params)
+    canvas = Canvas(params.name)
+    width, length = params.w_nm, params.l_nm
+    nets = ["S"] + [f"D{index + 1}" for index in range(len(params.ratio))]
+    fingers = len(plan.rows[0].fingers)
+    span = row_width(fingers, length)
+
+    # columns: gate trunk, rows, source and drain trunks
+    gate_x = CLEAR + TRUNK // 2
+    rows_x = gate_x + TRUNK // 2 + CLEAR
+    trunk_x = {net: rows_x + span + CLEAR + TRUNK // 2 + index * TRUNK_PITCH for index, net in enumerate(nets)}
+    inner_x = trunk_x[nets[-1]] + TRUNK // 2 + CLEAR
+
+    # rows from the bottom, a tap bar between neighbours
+    below = max(_channel(len(nets)), HEAD_REACH + TAP_CLEAR)
+    above = HEAD_NPC + TAP_CLEAR
+    base, bars, shapes, vias = 0, [], [], {net: [] for net in nets}
+    for index, row in enumerate(plan.rows):
+        if index:
+            bars.append(base)
+            base += TAP
+        diff_y = base + below
+        shape = draw_row(canvas, row, rows_x, diff_y, width, length)
+        shapes.append(shape)
+
+        # tracks under the row, one a net
+        track_y = {net: base + CLEAR + TRACK // 2 + slot * TRACK_PITCH for slot, net in enumerate(nets)}
+        for strip, net in enumerate(row.strips):
+            x, top = shape.stripes[strip]
+            y = track_y[net]
+            canvas.box("met1", x - TRUNK // 2, y - TRACK // 2, x + TRUNK // 2, top)
+            via(canvas, x, y)
+        for net in nets:
+            xs = [shape.stripes[strip][0] for strip, name in enumerate(row.strips) if name == net]
+            if not xs:
+                continue
+            y = track_y[net]
+            canvas.box("met2", min(xs) - TRACK // 2, y - TRACK // 2, trunk_x[net] + TRACK // 2, y + TRACK // 2)
+            via(canvas, trunk_x[net], y)
+            vias[net].append(y)
+
+        # gate bar to the gate trunk
+        bar = shape.gate_bar
+        if bar:
+            canvas.box("met1", gate_x - TRUNK // 2, bar[1], bar[2], bar[3])
+            vias.setdefault("G", []).append((bar[1], bar[3]))
+        base = diff_y + width + above
+
+    inner_y = base
+
+    # trunks with their pins
+    for net in nets:
+        low, high = min(vias[net]) - TRACK // 2, max(vias[net]) + TRACK // 2
+        x = trunk_x[net]
+        canvas.box("met1", x - TRUNK // 2, low, x + TRUNK // 2, high)
+        canvas.label("met1", net, x - TRUNK // 2, low, x + TRUNK // 2, high)
+    low = min(bar[0] for bar in vias["G"])
+    high = max(bar[1] for bar in vias["G"])
+    canvas.box("met1", gate_x - TRUNK // 2, low, gate_x + TRUNK // 2, high)
+    canvas.label("met1", "G", gate_x - TRUNK // 2, low, gate_x + TRUNK // 2, high)
+
+    # implants and markers over the rows
+    grow = rule("implant_diff_enclosure")
+    implant = "nsdm" if params.polarity == "n" else "psdm"
+    for shape in shapes:
+        x0, y0, x1, y1 = shape.diff
+        canvas.box(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        if params.polarity == "n":
+            hvntm = rule("hvntm_diff_enclosure")
+            canvas.box("hvntm", x0 - hvntm, y0 - hvntm, x1 + hvntm, y1 + hvntm)
+
+    # ring, well and thick oxide
+    if params.ring != "none":
+        outer = draw_ring(canvas, params.ring, (0, 0, inner_x, inner_y), bars, net="B")
+    else:
+        outer = (0, 0, inner_x, inner_y)
+    well = rule("nwell_mv_ntap_enclosure")
+    box = (outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
+    if params.polarity == "p":
+        canvas.box("nwell", *box)
+    canvas.box("hvi", *box)
+
+    canvas.to_origin()
+    return canvas, plan

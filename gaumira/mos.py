@@ -1,0 +1,116 @@
+from dataclasses import dataclass, field
+
+from gaumira.geometry import licon_column, licon_row, mcon_column, mcon_row
+from gaumira.tech import rule
+
+OUTER = max(rule("diff_gate_overhang"),
+            rule("diff_licon_enclosure") + rule("licon_size") + rule("licon_gate_space"))
+INNER = rule("licon_size") + 2 * rule("licon_gate_space")
+HEAD_CONTACT = max(rule("polycont_pdiff_space"), rule("polycont_diff_space")) + 15
+HEAD_POLY = HEAD_CONTACT + rule("licon_size") + rule("poly_licon_enclosure_one_way")
+HEAD_NPC = HEAD_CONTACT + rule("licon_size") + rule("npc_licon_enclosure")
+HEAD_REACH = HEAD_NPC
+
+
+@dataclass
+class RowShape:
+    """Where a drawn row put its strips, gates and wires, for the router."""
+    diff: tuple
+    strips: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    stripes: dict = field(default_factory=dict)
+    gate_bar: tuple = None
+
+
+def row_width(fingers, length):
+    return 2 * OUTER + fingers * length + (fingers - 1) * INNER
+
+
+def _runs(indices):
+    runs = []
+    for index in indices:
+        if runs and runs[-1][-1] == index - 1:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+    return runs
+
+
+def draw_row(canvas, row, x0, y0, width_nm, length_nm):
+    """Draw one row of fingers with its lower left diffusion corner at (x0, y0).
+
+    Real gates are contacted on a head above the diffusion and strapped in li. Dummy
+    gates are contacted on a head below it and tied in li to the source strips beside them.
+    """
+    count = len(row.fingers)
+    x1 = x0 + row_width(count, length_nm)
+    y1 = y0 + width_nm
+    canvas.box("diff", x0, y0, x1, y1)
+    shape = RowShape(diff=(x0, y0, x1, y1))
+
+    # strips and gates
+    left = x0
+    for index in range(count + 1):
+        width = OUTER if index in (0, count) else INNER
+        shape.strips.append((left, left + width))
+        if index < count:
+            gate = left + width
+            shape.gates.append((gate, gate + length_nm))
+            left = gate + length_nm
+
+    real = [index for index, finger in enumerate(row.fingers) if finger.device != "dummy"]
+    dummy = [index for index, finger in enumerate(row.fingers) if finger.device == "dummy"]
+    half = rule("licon_size") // 2
+    top_contact = y1 + HEAD_CONTACT + half
+    bottom_contact = y0 - HEAD_CONTACT - half
+
+    # gates with heads
+    for index, (gate_x0, gate_x1) in enumerate(shape.gates):
+        if index in real:
+            canvas.box("poly", gate_x0, y0 - rule("poly_gate_overhang"), gate_x1, y1 + HEAD_POLY)
+            licon_row(canvas, top_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
+        else:
+            canvas.box("poly", gate_x0, y0 - HEAD_POLY, gate_x1, y1 + rule("poly_gate_overhang"))
+            licon_row(canvas, bottom_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
+    if real:
+        canvas.box("npc", shape.gates[real[0]][0], y1 + HEAD_CONTACT - rule("npc_licon_enclosure"),
+                   shape.gates[real[-1]][1], y1 + HEAD_NPC)
+    for run in _runs(dummy):
+        canvas.box("npc", shape.gates[run[0]][0], y0 - HEAD_NPC,
+                   shape.gates[run[-1]][1], y0 - HEAD_CONTACT + rule("npc_licon_enclosure"))
+
+    # source and drain contacts
+    tied = {index for run in _runs(dummy) for index in (run[0], run[-1] + 1)}
+    for index, (strip_x0, strip_x1) in enumerate(shape.strips):
+        x = (strip_x0 + strip_x1) // 2
+        if index == 0:
+            x = strip_x1 - rule("licon_gate_space") - half
+        elif index == count:
+            x = strip_x0 + rule("licon_gate_space") + half
+        x -= x % 5
+        centres = licon_column(canvas, x, y0, y1, rule("diff_licon_enclosure_one_way"))
+        li_low = centres[0] - half - rule("li_licon_enclosure_one_way")
+        li_high = centres[-1] + half + rule("li_licon_enclosure_one_way")
+        mcons = mcon_column(canvas, x, li_low, li_high)
+        if index in tied:
+            li_low = bottom_contact - half
+        canvas.box("li", x - half, li_low, x + half, li_high)
+        shape.stripes[index] = (x, mcons[-1] + half + rule("met1_mcon_enclosure"))
+
+    # gate strap
+    strap_low, strap_high = top_contact - half, top_contact + half
+    margin = rule("poly_licon_enclosure") - rule("li_licon_enclosure_one_way")
+    if real:
+        first, last = shape.gates[real[0]], shape.gates[real[-1]]
+        canvas.box("li", first[0] + margin, strap_low, last[1] - margin, strap_high)
+        mcon_row(canvas, top_contact, first[0], last[1], rule("poly_licon_enclosure"))
+        reach = rule("met1_mcon_enclosure_adjacent")
+        shape.gate_bar = (first[0], strap_low - reach, last[1], strap_high + reach)
+
+    # dummy ties
+    for run in _runs(dummy):
+        low_x = shape.stripes[run[0]][0] - half
+        high_x = shape.stripes[run[-1] + 1][0] + half
+        canvas.box("li", low_x, bottom_contact - half, high_x, bottom_contact + half)
+
+    return shape

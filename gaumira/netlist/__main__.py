@@ -1,0 +1,24 @@
+import argparse
+import sys
+from pathlib import Path
+
+from gaumira.netlist.mirror import cell_module, spice_text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gaumira.netlist",
+                                     description="write the spice netlist of a gaumira cell")
+    parser.add_argument("cell", type=Path, help="cell file, cells/NAME.toml")
+    parser.add_argument("-o", "--output", type=Path, required=True, help="spice file to write")
+    args = parser.parse_args(argv)
+    try:
+        text = spice_text(cell_module(args.cell))
+    except ValueError as error:
+        parser.exit(2, f"{parser.prog}: error: {error}\n")
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,9 @@
+primitive = "mirror"
+device = "pfet_g5v0d10v5"
+ratio = [1, 4]
+pattern = "interdigitated"
+dummies = 1
+ring = "ntap"
+w = 0.415
+l = 0.5
+fingers = 2

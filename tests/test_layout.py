@@ -1,0 +1,90 @@
+import klayout.db as db
+import pytest
+
+from gaumira.mirror import draw_mirror
+from gaumira.params import load_cell
+from gaumira.tech import GRID, LAYERS
+from tests.conftest import ROOT
+
+CELLS = sorted((ROOT / "cells").glob("*.toml"))
+
+
+@pytest.fixture(scope="module", params=CELLS, ids=lambda path: path.stem)
+def drawn(request):
+    params = load_cell(request.param)
+    canvas, plan = draw_mirror(params)
+    return params, plan, canvas
+
+
+def region(canvas, layer):
+    return canvas.region(layer).merged()
+
+
+def test_on_grid_at_origin(drawn):
+    _, _, canvas = drawn
+    box = canvas.bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    for layer in LAYERS:
+        for polygon in canvas.region(layer).each():
+            for point in polygon.each_point_hull():
+                assert point.x % GRID == 0 and point.y % GRID == 0, (layer, point)
+
+
+def test_one_labelled_pin_per_port(drawn):
+    _, plan, canvas = drawn
+    pins = canvas.region("met1.pin")
+    texts = list(canvas.cell.shapes(canvas.index["met1.label"]).each())
+    names = sorted(shape.text.string for shape in texts)
+    assert names == sorted(plan.ports)
+    for shape in texts:
+        point = shape.text.trans.disp
+        assert pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count() == 1
+    assert (pins - canvas.region("met1")).is_empty()
+
+
+def test_gates_match_the_plan(drawn):
+    params, plan, canvas = drawn
+    gates = (region(canvas, "poly") & region(canvas, "diff")).merged()
+    assert gates.count() == len(plan.fingers)
+    for gate in gates.each():
+        box = gate.bbox()
+        assert (box.width(), box.height()) == (params.l_nm, params.w_nm)
+
+
+def test_one_diffusion_per_row(drawn):
+    _, plan, canvas = drawn
+    assert region(canvas, "diff").count() == len(plan.rows)
+
+
+def test_wells_and_markers_enclose_the_devices(drawn):
+    params, _, canvas = drawn
+    active = region(canvas, "diff") + region(canvas, "tap")
+    assert (active - region(canvas, "hvi")).is_empty()
+    if params.polarity == "p":
+        assert (active - region(canvas, "nwell")).is_empty()
+        assert (region(canvas, "diff") - region(canvas, "psdm")).is_empty()
+        assert (region(canvas, "tap") - region(canvas, "nsdm")).is_empty()
+    else:
+        assert region(canvas, "nwell").is_empty()
+        assert (region(canvas, "diff") - region(canvas, "nsdm")).is_empty()
+        assert (region(canvas, "diff") - region(canvas, "hvntm")).is_empty()
+        assert (region(canvas, "tap") - region(canvas, "psdm")).is_empty()
+    assert (region(canvas, "nsdm") & region(canvas, "psdm")).is_empty()
+
+
+def test_ring_is_one_tap_around_every_row(drawn):
+    params, plan, canvas = drawn
+    taps = region(canvas, "tap")
+    assert taps.count() == 1
+    assert taps.holes().count() == len(plan.rows)
+    assert (region(canvas, "diff") - taps.holes()).is_empty()
+
+
+def test_rows_line_up(drawn):
+    _, plan, canvas = drawn
+    rows = {}
+    for gate in (region(canvas, "poly") & region(canvas, "diff")).each():
+        box = gate.bbox()
+        rows.setdefault(box.bottom, []).append(box.left)
+    assert len(rows) == len(plan.rows)
+    assert len({tuple(sorted(lefts)) for lefts in rows.values()}) == 1

@@ -1,0 +1,40 @@
+import pytest
+
+from gaumira.build import main as build
+from gaumira.params import ParamError, load_cell
+from gaumira.plan import plan_cell
+from tests.refused import CASES, REFUSED
+
+def refusal(path):
+    with pytest.raises(ParamError) as caught:
+        plan_cell(load_cell(path))
+    return str(caught.value)
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_bad_parameters_are_refused(case):
+    assert REFUSED[case] in refusal(CASES / "bad_params" / f"{case}.toml")
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_bad_parameters_write_no_layout(case, tmp_path, capsys):
+    output = tmp_path / "cell.gds"
+    assert build([str(CASES / "bad_params" / f"{case}.toml"), "-o", str(output)]) == 1
+    assert REFUSED[case] in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_every_bad_case_is_listed():
+    files = {path.stem for path in (CASES / "bad_params").glob("*.toml")}
+    assert files == set(REFUSED)
+
+
+def test_missing_cell_file(tmp_path):
+    with pytest.raises(ParamError, match="no such cell file"):
+        load_cell(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("case", ["w_at_min", "l_at_min", "odd_fingers_paired"])
+def test_limits_themselves_are_accepted(case):
+    plan = plan_cell(load_cell(CASES / "good_params" / f"{case}.toml"))
+    assert plan.fingers

@@ -1,0 +1,46 @@
+# Gaumira
+
+Gaumira is a Python library of layout primitives for the SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`). A primitive is described once, by one TOML table of parameters. An Hdl21 generator turns the table into a SPICE netlist, and a klayout.db generator draws the layout from the library's own device geometry. Two blocks are to be built from it: the output stage of an implantable neural stimulator and the 5-bit current DAC that feeds it.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | creates `.venv` and `.venv-hdl21` from `requirements/`, then writes `build/netlist/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every point in `cells/` |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make signoff-NAME` | one configuration while working (`primitives`, `stimulator`, `dac`) |
+
+`make test` is the test command, and `.ci/run` calls it after installing what it needs.
+
+The project needs `signoff`, the sign-off command installed on the machine, together with Magic, Netgen, KLayout, ngspice and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row, cell and fault of the specification that is not built or not met yet.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `gaumira/` | tech rules (`tech.py`), parameters and placement (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
+| `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
+| `cells/` | parameter points of the primitive sweep, one file a cell |
+| `blocks/` | the stimulator and the DAC |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `doc/` | reference pages and the design review table |
+| `tests/` | unit tests, with their inputs in `tests/cases` |
+
+The netlist package never imports klayout and the layout package never imports hdl21. `params.py` and `plan.py` import neither, and both sides read them.
+
+## Cell parameters
+
+| Key | Meaning |
+|---|---|
+| `primitive` | `mirror` |
+| `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5` |
+| `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, on the 5 nm grid |
+| `fingers` | fingers of one unit |
+| `ratio` | units of each device, for example `[1, 20]` or `[4, 5, 1]` |
+| `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit) |
+| `rows` | rows of a `centroid2d` grid (optional) |
+| `dummies` | dummy fingers at each end of every row (default 1) |
+| `ring` | `ptap` around nfets, `ntap` around pfets, or `none` |
+| `kit` | `sky130A` (default) |
+
+`doc/mirror.rst` describes the mirror and its layout.

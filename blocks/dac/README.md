@@ -1,0 +1,1 @@
+The 5-bit current DAC. Not built yet; signoff/pending lists its rows.
