@@ -59,35 +59,15 @@ def cut(canvas, layer, x, y, size):
     canvas.box(layer, x0, y0, x0 + size, y0 + size)
 
 
-def licon_column(canvas, x, y0, y1, margin):
-    size, space = rule("licon_size"), rule("licon_space")
-    centres = cuts(y0, y1, size, space, margin)
-    for y in centres:
-        cut(canvas, "licon", x, y, size)
-    return centres
+CUTS = {"licon": ("licon_size", "licon_space"), "mcon": ("mcon_size", "mcon_space")}
 
 
-def licon_row(canvas, y, x0, x1, margin):
-    size, space = rule("licon_size"), rule("licon_space")
-    centres = cuts(x0, x1, size, space, margin)
-    for x in centres:
-        cut(canvas, "licon", x, y, size)
-    return centres
-
-
-def mcon_column(canvas, x, y0, y1, margin=0):
-    size, space = rule("mcon_size"), rule("mcon_space")
-    centres = cuts(y0, y1, size, space, margin)
-    for y in centres:
-        cut(canvas, "mcon", x, y, size)
-    return centres
-
-
-def mcon_row(canvas, y, x0, x1, margin=0):
-    size, space = rule("mcon_size"), rule("mcon_space")
-    centres = cuts(x0, x1, size, space, margin)
-    for x in centres:
-        cut(canvas, "mcon", x, y, size)
+def cut_line(canvas, layer, at, low, high, margin=0, vertical=False):
+    """A line of cuts at x = at (vertical) or y = at, spread over [low, high]; returns their centres."""
+    size, space = (rule(name) for name in CUTS[layer])
+    centres = cuts(low, high, size, space, margin)
+    for centre in centres:
+        cut(canvas, layer, at if vertical else centre, centre if vertical else at, size)
     return centres
 
 

@@ -1,4 +1,4 @@
-from gaumira.geometry import licon_column, licon_row, mcon_column, mcon_row
+from gaumira.geometry import cut_line
 from gaumira.tech import rule
 
 TAP = rule("licon_size") + 2 * rule("tap_licon_enclosure_one_way")
@@ -12,7 +12,7 @@ def draw_tap_bar(canvas, x0, x1, y):
     centre = y + TAP // 2
     canvas.box("tap", x0, y, x1, y + TAP)
     canvas.box("li", x0 - TAP // 2, centre - LI // 2, x1 + TAP // 2, centre + LI // 2)
-    licon_row(canvas, centre, x0, x1, rule("li_licon_enclosure_one_way") + rule("licon_space"))
+    cut_line(canvas, "licon", centre, x0, x1, rule("li_licon_enclosure_one_way") + rule("licon_space"))
 
 
 def draw_ring(canvas, kind, inner, bars=(), net="B"):
@@ -44,11 +44,11 @@ def draw_ring(canvas, kind, inner, bars=(), net="B"):
     # contacts
     gap = rule("licon_space")
     for y in (bottom_y, top_y):
-        licon_row(canvas, y, x0, x1, gap)
-        mcon_row(canvas, y, x0, x1, rule("mcon_space"))
+        cut_line(canvas, "licon", y, x0, x1, gap)
+        cut_line(canvas, "mcon", y, x0, x1, rule("mcon_space"))
     for x in (left_x, right_x):
-        licon_column(canvas, x, y0, y1, gap)
-        mcon_column(canvas, x, y0, y1, rule("mcon_space"))
+        cut_line(canvas, "licon", x, y0, y1, gap, vertical=True)
+        cut_line(canvas, "mcon", x, y0, y1, rule("mcon_space"), vertical=True)
 
     # bars
     for y in bars:

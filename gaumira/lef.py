@@ -4,16 +4,13 @@ import sys
 
 import klayout.db as kdb
 
-METALS = [
-    ("li1", 67),
-    ("met1", 68),
-    ("met2", 69),
-    ("met3", 70),
-    ("met4", 71),
-]
-DRAWING = 20
-PIN = 16
-LABEL = 5
+from gaumira.tech import LAYERS
+
+LEF_NAMES = {"li": "li1"}
+METALS = [(LEF_NAMES.get(metal, metal), LAYERS[metal][0]) for metal in ("li", "met1", "met2", "met3", "met4")]
+DRAWING = LAYERS["met1"][1]
+PIN = LAYERS["met1.pin"][1]
+LABEL = LAYERS["met1.label"][1]
 
 POWER_NAMES = {"VDD", "VPWR"}
 GROUND_NAMES = {"VSS", "VGND"}

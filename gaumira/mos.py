@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from gaumira.geometry import licon_column, licon_row, mcon_column, mcon_row
+from gaumira.geometry import cut_line
 from gaumira.tech import rule
 
 OUTER = max(rule("diff_gate_overhang"),
@@ -68,10 +68,10 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
     for index, (gate_x0, gate_x1) in enumerate(shape.gates):
         if index in real:
             canvas.box("poly", gate_x0, y0 - rule("poly_gate_overhang"), gate_x1, y1 + HEAD_POLY)
-            licon_row(canvas, top_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
+            cut_line(canvas, "licon", top_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
         else:
             canvas.box("poly", gate_x0, y0 - HEAD_POLY, gate_x1, y1 + rule("poly_gate_overhang"))
-            licon_row(canvas, bottom_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
+            cut_line(canvas, "licon", bottom_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
     if real:
         canvas.box("npc", shape.gates[real[0]][0], y1 + HEAD_CONTACT - rule("npc_licon_enclosure"),
                    shape.gates[real[-1]][1], y1 + HEAD_NPC)
@@ -88,10 +88,10 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
         elif index == count:
             x = strip_x0 + rule("licon_gate_space") + half
         x -= x % 5
-        centres = licon_column(canvas, x, y0, y1, rule("diff_licon_enclosure_one_way"))
+        centres = cut_line(canvas, "licon", x, y0, y1, rule("diff_licon_enclosure_one_way"), vertical=True)
         li_low = centres[0] - half - rule("li_licon_enclosure_one_way")
         li_high = centres[-1] + half + rule("li_licon_enclosure_one_way")
-        mcons = mcon_column(canvas, x, li_low, li_high)
+        mcons = cut_line(canvas, "mcon", x, li_low, li_high, vertical=True)
         if index in tied:
             li_low = bottom_contact - half
         canvas.box("li", x - half, li_low, x + half, li_high)
@@ -103,7 +103,7 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
     if real:
         first, last = shape.gates[real[0]], shape.gates[real[-1]]
         canvas.box("li", first[0] + margin, strap_low, last[1] - margin, strap_high)
-        mcon_row(canvas, top_contact, first[0], last[1], rule("poly_licon_enclosure"))
+        cut_line(canvas, "mcon", top_contact, first[0], last[1], rule("poly_licon_enclosure"))
         reach = rule("met1_mcon_enclosure_adjacent")
         shape.gate_bar = (first[0], strap_low - reach, last[1], strap_high + reach)
 

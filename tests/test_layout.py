@@ -88,3 +88,12 @@ def test_rows_line_up(drawn):
         rows.setdefault(box.bottom, []).append(box.left)
     assert len(rows) == len(plan.rows)
     assert len({tuple(sorted(lefts)) for lefts in rows.values()}) == 1
+
+
+def test_layout_side_loads_no_hdl21():
+    import subprocess
+    import sys
+    code = ("import sys, gaumira.build, gaumira.lef, gaumira.mirror; "
+            "print(any(name.split('.')[0] in ('hdl21', 'sky130_hdl21') for name in sys.modules))")
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, check=True)
+    assert result.stdout.strip() == "False"

@@ -68,3 +68,11 @@ def test_cell_netlist_has_one_device_per_finger(cell):
     plan = plan_cell(load_cell(cell))
     text = spice_text(mirror_module(plan.params, plan))
     assert len(instance_lines(text)) == len(plan.fingers)
+
+
+def test_netlist_side_loads_no_klayout():
+    import subprocess
+    import sys
+    code = "import sys, gaumira.netlist, gaumira.netlist.__main__; print('klayout' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, check=True)
+    assert result.stdout.strip() == "False"
