@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from gaumira.geometry import cut_line
-from gaumira.tech import rule
+from gaumira.tech import GRID, rule
 
 OUTER = max(rule("diff_gate_overhang"),
             rule("diff_licon_enclosure") + rule("licon_size") + rule("licon_gate_space"))
@@ -87,7 +87,7 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
             x = strip_x1 - rule("licon_gate_space") - half
         elif index == count:
             x = strip_x0 + rule("licon_gate_space") + half
-        x -= x % 5
+        x -= x % GRID
         centres = cut_line(canvas, "licon", x, y0, y1, rule("diff_licon_enclosure_one_way"), vertical=True)
         li_low = centres[0] - half - rule("li_licon_enclosure_one_way")
         li_high = centres[-1] + half + rule("li_licon_enclosure_one_way")

@@ -3,3 +3,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+
+def loaded_packages(*modules):
+    """Top-level packages that a fresh interpreter has loaded after importing the modules."""
+    import subprocess
+    code = f"import sys, {', '.join(modules)}; print(' '.join(sorted({{name.split('.')[0] for name in sys.modules}})))"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, check=True)
+    return set(result.stdout.split())

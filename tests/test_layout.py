@@ -4,7 +4,7 @@ import pytest
 from gaumira.mirror import draw_mirror
 from gaumira.params import load_cell
 from gaumira.tech import GRID, LAYERS
-from tests.conftest import ROOT
+from tests.conftest import ROOT, loaded_packages
 
 CELLS = sorted((ROOT / "cells").glob("*.toml"))
 
@@ -91,9 +91,6 @@ def test_rows_line_up(drawn):
 
 
 def test_layout_side_loads_no_hdl21():
-    import subprocess
-    import sys
-    code = ("import sys, gaumira.build, gaumira.lef, gaumira.mirror; "
-            "print(any(name.split('.')[0] in ('hdl21', 'sky130_hdl21') for name in sys.modules))")
-    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, check=True)
-    assert result.stdout.strip() == "False"
+    loaded = loaded_packages("gaumira.build", "gaumira.lef", "gaumira.mirror")
+    assert "klayout" in loaded
+    assert not loaded & {"hdl21", "sky130_hdl21"}

@@ -7,7 +7,7 @@ from gaumira.netlist import mirror_module, spice_text
 from gaumira.netlist.__main__ import main
 from gaumira.params import load_cell
 from gaumira.plan import plan_cell
-from tests.conftest import ROOT
+from tests.conftest import ROOT, loaded_packages
 from tests.refused import CASES, REFUSED
 
 
@@ -71,8 +71,6 @@ def test_cell_netlist_has_one_device_per_finger(cell):
 
 
 def test_netlist_side_loads_no_klayout():
-    import subprocess
-    import sys
-    code = "import sys, gaumira.netlist, gaumira.netlist.__main__; print('klayout' in sys.modules)"
-    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, check=True)
-    assert result.stdout.strip() == "False"
+    loaded = loaded_packages("gaumira.netlist", "gaumira.netlist.__main__")
+    assert "hdl21" in loaded
+    assert "klayout" not in loaded
