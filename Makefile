@@ -1,5 +1,3 @@
-include mk/env.mk
-
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
 CONFIGS := primitives stimulator dac
 LIBRARY := $(wildcard gaumira/*.py)
@@ -11,6 +9,8 @@ HDL21_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv-hdl21/bin/python
 .PHONY: all envs netlists gds lef test unit clean $(addprefix signoff-,$(CONFIGS))
 
 all: envs netlists gds lef
+
+include mk/env.mk
 
 envs: .venv/stamp .venv-hdl21/stamp
 
