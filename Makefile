@@ -1,4 +1,7 @@
-CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
+# sweep points and the placement cases, which must build as cleanly
+CELL_FILES := $(wildcard cells/*.toml tests/cases/placements/*.toml)
+CELLS := $(basename $(notdir $(CELL_FILES)))
+vpath %.toml cells tests/cases/placements
 CONFIGS := primitives stimulator dac
 LIBRARY := $(wildcard gaumira/*.py)
 NETLISTER := gaumira/params.py gaumira/plan.py $(wildcard gaumira/netlist/*.py)
@@ -18,10 +21,10 @@ netlists: $(CELLS:%=build/netlist/%.spice)
 gds: $(CELLS:%=build/gds/%.gds)
 lef: $(CELLS:%=build/lef/%.lef)
 
-build/netlist/%.spice: cells/%.toml $(NETLISTER) .venv-hdl21/stamp
+build/netlist/%.spice: %.toml $(NETLISTER) .venv-hdl21/stamp
 	$(HDL21_PY) -m gaumira.netlist $< -o $@
 
-build/gds/%.gds: cells/%.toml $(LIBRARY) .venv/stamp
+build/gds/%.gds: %.toml $(LIBRARY) .venv/stamp
 	$(LAYOUT_PY) -m gaumira.build $< -o $@
 
 build/lef/%.lef: build/gds/%.gds gaumira/lef.py .venv/stamp

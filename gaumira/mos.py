@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 from gaumira.geometry import cut_line
+from gaumira.plan import SOURCE
 from gaumira.tech import GRID, rule
 
 OUTER = max(rule("diff_gate_overhang"),
@@ -79,8 +80,12 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
         canvas.box("npc", shape.gates[run[0]][0], y0 - HEAD_NPC,
                    shape.gates[run[-1]][1], y0 - HEAD_CONTACT + rule("npc_licon_enclosure"))
 
-    # source and drain contacts
-    tied = {index for run in _runs(dummy) for index in (run[0], run[-1] + 1)}
+    # source and drain contacts; a dummy gate ties only to a source strip beside or inside its run
+    tied = set()
+    for run in _runs(dummy):
+        sources = [index for index in range(run[0], run[-1] + 2) if row.strips[index] == SOURCE]
+        ends = [index for index in (run[0], run[-1] + 1) if index in sources]
+        tied |= set(ends or sources[:1])
     for index, (strip_x0, strip_x1) in enumerate(shape.strips):
         x = (strip_x0 + strip_x1) // 2
         if index == 0:

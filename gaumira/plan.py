@@ -1,11 +1,23 @@
 import math
 import string
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from gaumira.params import PATTERNS, ParamError
+from gaumira.tech import rule
 
 FILLER = "x"
 LETTERS = string.ascii_uppercase
+SOURCE, GATE, BODY = "S", "G", "B"
+SPLITS = (1, 2, 4)
+
+# a one-row pattern longer than this many row heights is folded
+FOLD_ASPECT = 10
+# heads, tracks and tap bar of a row, about 3 um whatever the width
+ROW_OVERHEAD_UM = 3.0
+# a centroid2d grid counts as near square within this factor
+SQUARE_BAND = 2.0
+# orders tried for one split when no order shares only sources
+FALLBACK_ORDERS = 200
 
 
 @dataclass(frozen=True)
@@ -33,6 +45,7 @@ class Plan:
     grid: list
     split: int
     rows: list
+    partings: dict
 
     @property
     def fingers(self):
@@ -43,143 +56,392 @@ class Plan:
         return [f"M{index + 1}" for index in range(len(self.params.ratio))]
 
 
-def _interleave(counts):
-    keyed = [((unit + 0.5) / count, device, ) for device, count in enumerate(counts) for unit in range(count)]
-    return [device for _, device in sorted(keyed)]
-
-
-def _palindrome(counts, clustered):
-    odd = [device for device, count in enumerate(counts) if count % 2]
-    if len(odd) > 1:
-        return None
-    halves = [count // 2 for count in counts]
-    if clustered:
-        half = [device for device, count in enumerate(halves) for _ in range(count)]
-    else:
-        half = _interleave(halves)
-    return half + odd + half[::-1]
+def _drain(device):
+    return f"D{device + 1}"
 
 
 def _letters(sequence):
     return "".join(FILLER if device is None else LETTERS[device] for device in sequence)
 
 
-def _row_pattern(params, clustered):
-    for split in (1, 2, 4):
+def _devices(letters):
+    return [None if letter == FILLER else LETTERS.index(letter) for letter in letters]
+
+
+def _interleave(counts):
+    keyed = [((unit + 0.5) / count, device) for device, count in enumerate(counts) for unit in range(count)]
+    return [device for _, device in sorted(keyed)]
+
+
+# strips of one row
+
+def _orient(devices):
+    """Strip nets of one row of fingers (None is a dummy), and the gaps that still need a parting dummy.
+
+    A run of an odd finger count ends on its drain at one side, which must face a dummy whose
+    other side is a source. The run tries its outer side first, so a half-turn symmetric grid
+    asks for symmetric gaps.
+    """
+    count = len(devices)
+    strips = [SOURCE] * (count + 1)
+    claimed, wanted = set(), []
+    runs, start = [], 0
+    for index in range(1, count + 1):
+        if index == count or devices[index] != devices[start]:
+            if devices[start] is not None:
+                runs.append((start, index, devices[start]))
+            start = index
+
+    for start, stop, device in runs:
+        length = stop - start
+        if length % 2 == 0:
+            continue
+        outer_left = start + stop <= count
+        sides = ("left", "right") if outer_left else ("right", "left")
+        facing = None
+        for side in sides:
+            neighbour = start - 1 if side == "left" else stop
+            if 0 <= neighbour < count and devices[neighbour] is None and neighbour not in claimed:
+                claimed.add(neighbour)
+                facing = side
+                break
+        if facing is None:
+            wanted.append(start if outer_left else stop)
+            continue
+        strips[start if facing == "left" else stop] = _drain(device)
+        for offset in range(1, length):
+            position = start + offset if facing == "left" else stop - offset
+            strips[position] = _drain(device) if offset % 2 == 0 else SOURCE
+    for start, stop, device in runs:
+        if (stop - start) % 2 == 0:
+            for offset in range(1, stop - start, 2):
+                strips[start + offset] = _drain(device)
+    return strips, wanted, len(claimed)
+
+
+def _expand(slots, per_slot, dummies, partings):
+    """Finger devices of one row, and the slot boundary that each gap between fingers lies on."""
+    devices = [None] * dummies
+    boundary = {}
+    for position, letter in enumerate(slots + FILLER):
+        boundary[len(devices)] = position
+        devices += [None] * partings.get(position, 0)
+        boundary[len(devices)] = position
+        if position < len(slots):
+            devices += [None if letter == FILLER else LETTERS.index(letter)] * per_slot
+    return devices + [None] * dummies, boundary
+
+
+def _symmetric(grid):
+    return [row[::-1] for row in reversed(grid)] == grid
+
+
+def _parting(grid, per_slot, dummies):
+    """Dummy fingers to insert at slot boundaries, the same in every row, and the drains they face."""
+    partings = {}
+    columns = len(grid[0])
+    for _ in range(columns * len(grid) + 2):
+        wanted, faced = set(), 0
+        for slots in grid:
+            devices, boundary = _expand(slots, per_slot, dummies, partings)
+            _, gaps, claimed = _orient(devices)
+            wanted |= {boundary[gap] for gap in gaps}
+            faced += claimed
+        if not wanted:
+            return partings, faced
+        if _symmetric(grid):
+            wanted |= {columns - position for position in wanted}
+        for position in wanted:
+            partings[position] = partings.get(position, 0) + 1
+    raise ParamError(f"grid {'/'.join(grid)} found no parting dummies")
+
+
+def _cost(grid, per_slot, dummies):
+    partings, faced = _parting(grid, per_slot, dummies)
+    return sum(partings.values()), faced
+
+
+
+# one-row orders
+
+def _preferred(halves, used, last, closed, clustered):
+    left = [device for device in range(len(halves)) if used[device] < halves[device] and device not in closed]
+    if clustered:
+        return sorted(left, key=lambda device: (device != last, device))
+    return sorted(left, key=lambda device: ((used[device] + 0.5) / halves[device], device))
+
+
+def _even_half(halves, clustered, first_odd):
+    """The most spread (or clustered) half of a palindrome whose runs all hold an even slot count.
+
+    The last run of the half is doubled at the centre, so it may be odd. With first_odd the
+    run at the row end may be odd too, because its drain can face the end dummy.
+    """
+    failed = set()
+
+    def search(order, used, run, closed):
+        last = order[-1] if order else None
+        key = (tuple(used), last, run % 2, run == len(order), closed)
+        if key in failed:
+            return None
+        if sum(used) == sum(halves):
+            return list(order)
+        for device in _preferred(halves, used, last, closed, clustered):
+            if last is not None and device != last and run % 2 and not (first_odd and run == len(order)):
+                continue
+            shut = closed | {last} if clustered and last is not None and device != last else closed
+            used[device] += 1
+            order.append(device)
+            found = search(order, used, run + 1 if device == last else 1, shut)
+            order.pop()
+            used[device] -= 1
+            if found is not None:
+                return found
+        failed.add(key)
+        return None
+
+    return search([], [0] * len(halves), 0, frozenset())
+
+
+def _any_halves(halves, clustered, limit):
+    """Halves in order of preference, whatever their runs, up to limit of them."""
+    found = []
+
+    def walk(order, used, closed):
+        if len(found) >= limit:
+            return
+        if sum(used) == sum(halves):
+            found.append(list(order))
+            return
+        last = order[-1] if order else None
+        for device in _preferred(halves, used, last, closed, clustered):
+            used[device] += 1
+            order.append(device)
+            walk(order, used, closed | {last} if clustered and last is not None and device != last else closed)
+            order.pop()
+            used[device] -= 1
+
+    walk([], [0] * len(halves), frozenset())
+    return found
+
+
+def _one_rows(counts, per_slot, clustered):
+    """Candidate palindromes for these unit counts, best first."""
+    odd = [device for device, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        return []
+    halves = [count // 2 for count in counts]
+    if per_slot % 2 == 0:
+        halves_found = _any_halves(halves, clustered, 1)
+    else:
+        halves_found = []
+        if not odd:
+            for first_odd in (False, True):
+                half = _even_half(halves, clustered, first_odd)
+                if half is not None:
+                    halves_found = [half]
+                    break
+        if not halves_found:
+            halves_found = _any_halves(halves, clustered, FALLBACK_ORDERS)
+    return [_letters(half + odd + half[::-1]) for half in halves_found]
+
+
+def _row_length_um(params, per_slot, slots):
+    return (slots * per_slot + 2 * params.dummies) * (params.l + rule("licon_size") / 1000
+                                                      + 2 * rule("licon_gate_space") / 1000)
+
+
+def _row_height_um(params):
+    return params.w + ROW_OVERHEAD_UM
+
+
+def _fold(params, row, per_slot):
+    """Fold a palindrome into rows of equal length when it is too long for its height.
+
+    Rows within the limit come first, then the fewest dummy fingers added, the fewest drains
+    facing dummies and the fewest rows, or the shortest rows where no fold reaches the limit.
+    """
+    limit = FOLD_ASPECT * _row_height_um(params)
+    if _row_length_um(params, per_slot, len(row)) <= limit:
+        return [row]
+    choices = []
+    for rows in range(2, len(row) + 1):
+        # an odd palindrome keeps its centre slot only in an odd number of rows
+        if len(row) % 2 and rows % 2 == 0:
+            continue
+        columns = math.ceil(len(row) / rows)
+        if len(row) % 2 and (rows * columns - len(row)) % 2:
+            columns += 1
+        pad = rows * columns - len(row)
+        padded = row[:len(row) // 2] + FILLER + row[len(row) // 2:] if pad % 2 else row
+        padded = FILLER * (pad // 2) + padded + FILLER * (pad // 2)
+        grid = [padded[index * columns:(index + 1) * columns] for index in range(rows)]
+        partings, faced = _cost(grid, per_slot, params.dummies)
+        waste = partings * rows + pad * per_slot
+        meets = _row_length_um(params, per_slot, columns) <= limit
+        choices.append(((not meets, waste, faced, rows if meets else -rows), grid))
+        if columns == 1:
+            break
+    return min(choices)[1]
+
+
+def _row_pattern(params, clustered, advise=True):
+    best = None
+    for split in SPLITS:
         if params.fingers % split:
             break
-        row = _palindrome([count * split for count in params.ratio], clustered)
-        if row is not None:
-            return [_letters(row)], split
-    raise ParamError(f"{params.name}: ratio {list(params.ratio)} has no one-row common-centroid order "
-                     f"with {params.fingers} fingers a unit; use more fingers or centroid2d")
-
-
-def _grid_pattern(params):
-    for split in (1, 2, 4):
-        if params.fingers % split:
+        per_slot = params.fingers // split
+        for row in _one_rows([count * split for count in params.ratio], per_slot, clustered):
+            cost = _cost([row], per_slot, params.dummies)
+            if best is None or cost < best[0]:
+                best = (cost, row, split)
+            if cost == (0, 0):
+                break
+        if best and best[0] == (0, 0):
             break
-        counts = [count * split for count in params.ratio]
-        total = sum(counts)
-        target = math.sqrt(total * _aspect(params, split))
-        choices = [params.rows] if params.rows else sorted(range(1, total + 1), key=lambda rows: abs(rows - target))
-        for rows in choices:
-            for columns in range(math.ceil(total / rows), math.ceil(total / rows) + 3):
-                grid = _point_symmetric(counts, rows, columns)
-                if grid:
-                    return grid, split
-    raise ParamError(f"{params.name}: ratio {list(params.ratio)} has no point-symmetric grid "
-                     f"with {params.fingers} fingers a unit; use more fingers")
+    if best is None:
+        raise ParamError(f"{params.name}: ratio {list(params.ratio)} has no one-row common-centroid order "
+                         f"with {params.fingers} fingers a unit{_advice(params) if advise else ''}")
+    _, row, split = best
+    return _fold(params, row, params.fingers // split), split
 
 
-def _point_symmetric(counts, rows, columns):
+# centroid2d grids
+
+def _halves(counts, paired):
+    """Half of a point-symmetric sequence, units spread evenly or kept in pairs of one device."""
+    halves = [count // 2 for count in counts]
+    if not paired:
+        return _interleave(halves)
+    pairs = [device for device in _interleave([half // 2 for half in halves]) for _ in range(2)]
+    singles = [device for device, half in enumerate(halves) if half % 2]
+    return pairs + singles
+
+
+def _point_symmetric(counts, rows, columns, paired=False):
     fillers = rows * columns - sum(counts)
     odd = [device for device, count in enumerate(counts) if count % 2] + ([None] if fillers % 2 else [])
     if fillers < 0 or len(odd) > (1 if rows * columns % 2 else 0):
         return None
-    half = [None] * (fillers // 2) + _interleave([count // 2 for count in counts])
+    half = [None] * (fillers // 2) + _halves(counts, paired)
     sites = half + odd + half[::-1]
     return [_letters(sites[row * columns:(row + 1) * columns]) for row in range(rows)]
 
 
-def _aspect(params, split):
-    slot_width = params.fingers // split * (params.l + 1.0)
-    row_height = params.w + 3.0
-    return slot_width / row_height
+def _grid_pattern(params, advise=True):
+    """The point-symmetric grid with the fewest added dummy fingers near a square, or the squarest one."""
+    for split in SPLITS:
+        if params.fingers % split:
+            break
+        per_slot = params.fingers // split
+        counts = [count * split for count in params.ratio]
+        total = sum(counts)
+        choices = []
+        for rows in [params.rows] if params.rows else range(1, total + 1):
+            least = math.ceil(total / rows)
+            for columns in range(least, least + 3):
+                grids = {_point_symmetric(counts, rows, columns, paired) is not None
+                         and tuple(_point_symmetric(counts, rows, columns, paired)) or None
+                         for paired in (False, per_slot % 2 == 1)} - {None}
+                if not grids:
+                    continue
+                aspect = _row_length_um(params, per_slot, columns) / (rows * _row_height_um(params))
+                skew = abs(math.log(aspect))
+                near = skew <= math.log(SQUARE_BAND)
+                for grid in sorted(grids):
+                    partings, _ = _parting(list(grid), per_slot, params.dummies)
+                    waste = (rows * columns - total) * per_slot + sum(partings.values()) * rows
+                    choices.append(((not near, waste if near else 0, skew, waste), list(grid)))
+                break
+        if choices:
+            return min(choices)[1], split
+    raise ParamError(f"{params.name}: ratio {list(params.ratio)} has no point-symmetric grid "
+                     f"with {params.fingers} fingers a unit{_advice(params) if advise else ''}")
 
 
-def _explicit_pattern(params):
+# explicit patterns
+
+def _explicit_pattern(params, advise=True):
+    advice = _advice(params) if advise else ""
     grid = [row for row in params.pattern.replace(" ", "").split("/")]
     allowed = set(LETTERS[:len(params.ratio)]) | {FILLER}
     for row in grid:
         if not row:
-            raise ParamError(f"{params.name}: pattern {params.pattern!r} has an empty row")
+            raise ParamError(f"{params.name}: pattern {params.pattern!r} has an empty row{advice}")
         stray = sorted(set(row) - allowed)
         if stray:
-            raise ParamError(f"{params.name}: pattern letters {''.join(stray)} name no device of ratio {list(params.ratio)}")
+            raise ParamError(f"{params.name}: pattern letters {''.join(stray)} name no device "
+                             f"of ratio {list(params.ratio)}{advice}")
     if len({len(row) for row in grid}) > 1:
-        raise ParamError(f"{params.name}: pattern rows differ in length")
+        raise ParamError(f"{params.name}: pattern rows differ in length{advice}")
     text = "".join(grid)
     counts = [text.count(LETTERS[device]) for device in range(len(params.ratio))]
     split = counts[0] // params.ratio[0] if counts[0] % params.ratio[0] == 0 else 0
     if split == 0 or counts != [count * split for count in params.ratio]:
         raise ParamError(f"{params.name}: pattern {params.pattern!r} holds units {counts}, "
-                         f"which do not match ratio {list(params.ratio)}")
+                         f"which do not match ratio {list(params.ratio)}{advice}")
     if params.fingers % split:
         raise ParamError(f"{params.name}: pattern splits each unit in {split}, "
-                         f"which {params.fingers} fingers do not allow")
+                         f"which {params.fingers} fingers do not allow{advice}")
     return grid, split
 
 
-def pattern_grid(params):
+def pattern_grid(params, advise=True):
     if params.pattern == "interdigitated":
-        return _row_pattern(params, clustered=False)
+        return _row_pattern(params, clustered=False, advise=advise)
     if params.pattern == "abba":
-        return _row_pattern(params, clustered=True)
+        return _row_pattern(params, clustered=True, advise=advise)
     if params.pattern == "centroid2d":
-        return _grid_pattern(params)
+        return _grid_pattern(params, advise=advise)
     if set(params.pattern.lower()) <= set(string.ascii_lowercase) and params.pattern.islower() \
             and FILLER not in params.pattern:
         raise ParamError(f"{params.name}: unknown pattern {params.pattern!r} (named ones: {', '.join(PATTERNS)})")
-    return _explicit_pattern(params)
+    return _explicit_pattern(params, advise=advise)
 
 
-def _row(params, slots, per_slot, index):
-    source, body = "S", "B"
-    dummy = Finger("dummy", source, source, source, body, params.w, params.l)
-    fingers = [dummy] * params.dummies
-    strips = [source] * (params.dummies + 1)
-
-    for position, letter in enumerate(slots):
-        if letter == FILLER:
-            if strips[-1] != source:
-                raise ParamError(f"{params.name}: row {index} slot {position} would join {strips[-1]} "
-                                 f"to a filler dummy; use an even finger count")
-            fingers += [dummy] * per_slot
-            strips += [source] * per_slot
+def _advice(params):
+    """Changes of one parameter that would build, tried in turn, as the end of a refusal."""
+    trials = [("fingers", params.fingers * 2), ("fingers", params.fingers * 4)]
+    trials += [("pattern", name) for name in PATTERNS]
+    builds = []
+    for key, value in trials:
+        if getattr(params, key) == value:
             continue
-        drain = f"D{LETTERS.index(letter) + 1}"
-        device = f"M{LETTERS.index(letter) + 1}"
-        if strips[-1] not in (source, drain):
-            raise ParamError(f"{params.name}: row {index} slot {position} would join {strips[-1]} and {drain} "
-                             f"in one diffusion; use an even finger count or a dummy between them")
-        for _ in range(per_slot):
-            left = strips[-1]
-            right = drain if left == source else source
-            fingers.append(Finger(device, drain, "G", source, body, params.w, params.l))
-            strips.append(right)
+        changed = replace(params, **{key: value}, rows=None if key == "pattern" else params.rows)
+        if builds and key == "fingers" and builds[-1].startswith("fingers"):
+            continue
+        try:
+            pattern_grid(changed, advise=False)
+        except ParamError:
+            continue
+        builds.append(f"{key} = {value}" if isinstance(value, int) else f'{key} = "{value}"')
+    if not builds:
+        return "; no change of fingers or pattern alone builds"
+    return f"; {' or '.join(builds)} builds"
 
-    if strips[-1] != source:
-        raise ParamError(f"{params.name}: row {index} ends on {strips[-1]}, which the end dummy would join "
-                         f"to {source}; use an even finger count")
-    fingers += [dummy] * params.dummies
-    strips += [source] * params.dummies
+
+# rows
+
+def _row(params, slots, per_slot, partings):
+    devices, _ = _expand(slots, per_slot, params.dummies, partings)
+    strips, wanted, _ = _orient(devices)
+    if wanted:
+        raise ParamError(f"{params.name}: row {slots} still joins two nets after parting")
+    fingers = []
+    for index, device in enumerate(devices):
+        if device is None:
+            left, right = strips[index], strips[index + 1]
+            drain = left if left != SOURCE else right
+            fingers.append(Finger("dummy", drain, SOURCE, SOURCE, BODY, params.w, params.l))
+        else:
+            fingers.append(Finger(f"M{device + 1}", _drain(device), GATE, SOURCE, BODY, params.w, params.l))
     return Row(slots, tuple(fingers), tuple(strips))
 
 
 def plan_cell(params):
     grid, split = pattern_grid(params)
     per_slot = params.fingers // split
-    rows = [_row(params, slots, per_slot, index) for index, slots in enumerate(grid)]
-    ports = [f"D{index + 1}" for index in range(len(params.ratio))] + ["G", "S", "B"]
-    return Plan(params, ports, grid, split, rows)
+    partings, _ = _parting(grid, per_slot, params.dummies)
+    rows = [_row(params, slots, per_slot, partings) for slots in grid]
+    ports = [_drain(index) for index in range(len(params.ratio))] + [GATE, SOURCE, BODY]
+    return Plan(params, ports, grid, split, rows, partings)

@@ -1,0 +1,9 @@
+primitive = "mirror"
+device = "nfet_g5v0d10v5"
+w = 1.0
+l = 0.5
+fingers = 1
+ratio = [1, 4]
+pattern = "BBxAxBB"
+dummies = 1
+ring = "ptap"

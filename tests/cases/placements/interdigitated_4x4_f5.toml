@@ -1,0 +1,9 @@
+primitive = "mirror"
+device = "nfet_g5v0d10v5"
+w = 1.0
+l = 16.0
+fingers = 5
+ratio = [4, 4]
+pattern = "interdigitated"
+dummies = 3
+ring = "ptap"
