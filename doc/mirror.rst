@@ -40,6 +40,11 @@ Each row is a horizontal strip of diffusion crossed by vertical gates. Real gate
 
 A tap bar lies between neighbouring rows and joins the ring on both sides, so every diffusion lies within the kit's 15 um latch-up reach of a contacted tap. The ring carries li and met1 all round. A pfet mirror sits in one nwell that encloses the ring by 0.33 um, and ``hvi`` covers the well, or the ring of an nfet mirror by the same margin. Implants enclose diffusion and tap by 0.125 um, and ``hvntm`` encloses nfet diffusion by 0.185 um. The rules and their sources in the kit's DRC decks are listed in ``gaumira/tech.py``.
 
+Netlist
+-------
+
+Every finger is one kit device (nf = 1) whose drain and source junctions are taken from the strips of its row, each with an area of strip width times ``w`` and a perimeter of the whole rectangle, gate edge included, because the kit's models use permod = 1. A strip between two gates is shared equally by the two fingers beside it, and an end strip goes whole to its finger. ``nrd`` and ``nrs`` are the 0.14 um from the gate edge to the centre of the contact column divided by ``w``, and ``sa``, ``sb`` and ``sd`` are left at zero.
+
 Sweep
 -----
 

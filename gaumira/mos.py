@@ -1,12 +1,9 @@
 from dataclasses import dataclass, field
 
 from gaumira.geometry import cut_line
-from gaumira.plan import SOURCE
+from gaumira.plan import INNER, OUTER, SOURCE
 from gaumira.tech import GRID, rule
 
-OUTER = max(rule("diff_gate_overhang"),
-            rule("diff_licon_enclosure") + rule("licon_size") + rule("licon_gate_space"))
-INNER = rule("licon_size") + 2 * rule("licon_gate_space")
 HEAD_CONTACT = max(rule("polycont_pdiff_space"), rule("polycont_diff_space")) + 15
 HEAD_POLY = HEAD_CONTACT + rule("licon_size") + rule("poly_licon_enclosure_one_way")
 HEAD_NPC = HEAD_CONTACT + rule("licon_size") + rule("npc_licon_enclosure")

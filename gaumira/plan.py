@@ -19,6 +19,12 @@ SQUARE_BAND = 2.0
 # orders tried for one split when no order shares only sources
 FALLBACK_ORDERS = 200
 
+# strip widths in nm
+OUTER = max(rule("diff_gate_overhang"),
+            rule("diff_licon_enclosure") + rule("licon_size") + rule("licon_gate_space"))
+INNER = rule("licon_size") + 2 * rule("licon_gate_space")
+CONTACT_REACH = rule("licon_gate_space") + rule("licon_size") // 2
+
 
 @dataclass(frozen=True)
 class Finger:
@@ -62,10 +68,6 @@ def _drain(device):
 
 def _letters(sequence):
     return "".join(FILLER if device is None else LETTERS[device] for device in sequence)
-
-
-def _devices(letters):
-    return [None if letter == FILLER else LETTERS.index(letter) for letter in letters]
 
 
 def _interleave(counts):
@@ -161,7 +163,6 @@ def _cost(grid, per_slot, dummies):
     return sum(partings.values()), faced
 
 
-
 # one-row orders
 
 def _preferred(halves, used, last, closed, clustered):
@@ -247,8 +248,7 @@ def _one_rows(counts, per_slot, clustered):
 
 
 def _row_length_um(params, per_slot, slots):
-    return (slots * per_slot + 2 * params.dummies) * (params.l + rule("licon_size") / 1000
-                                                      + 2 * rule("licon_gate_space") / 1000)
+    return (slots * per_slot + 2 * params.dummies) * (params.l + INNER / 1000)
 
 
 def _row_height_um(params):
@@ -340,18 +340,18 @@ def _grid_pattern(params, advise=True):
         for rows in [params.rows] if params.rows else range(1, total + 1):
             least = math.ceil(total / rows)
             for columns in range(least, least + 3):
-                grids = {_point_symmetric(counts, rows, columns, paired) is not None
-                         and tuple(_point_symmetric(counts, rows, columns, paired)) or None
-                         for paired in (False, per_slot % 2 == 1)} - {None}
+                arrangements = (False, True) if per_slot % 2 else (False,)
+                grids = [_point_symmetric(counts, rows, columns, paired) for paired in arrangements]
+                grids = [grid for grid in grids if grid]
                 if not grids:
                     continue
                 aspect = _row_length_um(params, per_slot, columns) / (rows * _row_height_um(params))
                 skew = abs(math.log(aspect))
                 near = skew <= math.log(SQUARE_BAND)
-                for grid in sorted(grids):
-                    partings, _ = _parting(list(grid), per_slot, params.dummies)
-                    waste = (rows * columns - total) * per_slot + sum(partings.values()) * rows
-                    choices.append(((not near, waste if near else 0, skew, waste), list(grid)))
+                for grid in grids:
+                    partings, _ = _cost(grid, per_slot, params.dummies)
+                    waste = (rows * columns - total) * per_slot + partings * rows
+                    choices.append(((not near, waste if near else 0, skew, waste), grid))
                 break
         if choices:
             return min(choices)[1], split
@@ -445,3 +445,55 @@ def plan_cell(params):
     rows = [_row(params, slots, per_slot, partings) for slots in grid]
     ports = [_drain(index) for index in range(len(params.ratio))] + [GATE, SOURCE, BODY]
     return Plan(params, ports, grid, split, rows, partings)
+
+
+# junctions
+
+@dataclass(frozen=True)
+class Junction:
+    ad: float
+    As: float
+    pd: float
+    ps: float
+    nrd: float
+    nrs: float
+
+
+def junctions(row, w):
+    """Drain and source junctions of every finger of a row w um wide, in um and um2.
+
+    A perimeter is the whole rectangle of its strip, gate edge included, because the kit's
+    models set permod = 1. A strip between two gates is shared evenly by both fingers.
+    """
+    count = len(row.fingers)
+    if len(row.strips) != count + 1:
+        raise ValueError(f"row {row.slots}: {count} fingers need {count + 1} strips, not {len(row.strips)}")
+    width = round(w * 1e3)
+    squares = CONTACT_REACH / width
+
+    # each finger's share of a strip, in nm2 and nm
+    shares = []
+    for index in range(count + 1):
+        end = index in (0, count)
+        strip = OUTER if end else INNER
+        parts = 1 if end else 2
+        shares.append((strip * width / parts, (2 * strip + 2 * width) / parts))
+
+    result = []
+    for index, finger in enumerate(row.fingers):
+        if finger.w != w:
+            raise ValueError(f"row {row.slots}: finger {index} ({finger.device}) is {finger.w:g} um wide "
+                             f"in a {w:g} um row")
+        left, right = row.strips[index], row.strips[index + 1]
+
+        # drain on the left is tried first, so a dummy with one net on both sides takes its left strip as drain
+        if (left, right) == (finger.d, finger.s):
+            drain, source = shares[index], shares[index + 1]
+        elif (left, right) == (finger.s, finger.d):
+            drain, source = shares[index + 1], shares[index]
+        else:
+            raise ValueError(f"row {row.slots}: finger {index} ({finger.device}) lies between strips "
+                             f"{left} and {right}, not on its drain {finger.d} and source {finger.s}")
+        result.append(Junction(ad=drain[0] / 1e6, As=source[0] / 1e6, pd=drain[1] / 1e3, ps=source[1] / 1e3,
+                               nrd=squares, nrs=squares))
+    return result

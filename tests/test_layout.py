@@ -3,6 +3,7 @@ import pytest
 
 from gaumira.mirror import draw_mirror
 from gaumira.params import load_cell
+from gaumira.plan import junctions
 from gaumira.tech import GRID, LAYERS
 from tests.conftest import ROOT, loaded_packages
 
@@ -49,6 +50,15 @@ def test_gates_match_the_plan(drawn):
     for gate in gates.each():
         box = gate.bbox()
         assert (box.width(), box.height()) == (params.l_nm, params.w_nm)
+
+
+def test_junctions_match_the_drawn_strips(drawn):
+    params, plan, canvas = drawn
+    strips = region(canvas, "diff") - region(canvas, "poly")
+    shares = [junction for row in plan.rows for junction in junctions(row, params.w)]
+    assert strips.count() == sum(len(row.strips) for row in plan.rows)
+    assert sum(junction.ad + junction.As for junction in shares) == pytest.approx(strips.area() / 1e6)
+    assert sum(junction.pd + junction.ps for junction in shares) == pytest.approx(strips.perimeter() / 1e3)
 
 
 def test_one_diffusion_per_row(drawn):

@@ -11,29 +11,78 @@ from tests.conftest import ROOT, loaded_packages
 from tests.refused import CASES, REFUSED
 
 
-def finger(device, d, w, l):
-    return SimpleNamespace(device=device, d=d, g="G", s="S", b="B", w=w, l=l)
+FIXTURES = ROOT / "tests" / "fixtures"
 
 
-PARAMS = SimpleNamespace(name="stub_mirror", primitive="mirror", device="pfet_g5v0d10v5")
+def finger(device, d, l=1.0, w=2.0):
+    return SimpleNamespace(device=device, d=d, g="S" if device == "dummy" else "G", s="S", b="B", w=w, l=l)
+
+
+def row(slots, fingers, strips):
+    return SimpleNamespace(slots=slots, fingers=fingers, strips=strips)
+
+
+PARAMS = SimpleNamespace(name="stub_mirror", primitive="mirror", device="pfet_g5v0d10v5", w=2.0)
 PLAN = SimpleNamespace(
     ports=["D2", "D1", "G", "S", "B"],
-    fingers=[finger("dummy", "S", 2.0, 1.0), finger("M1", "D1", 2.0, 1.0),
-             finger("M2", "D2", 3.5, 0.75), finger("dummy", "S", 2.0, 1.0)],
+    rows=[row("AB", [finger("M1", "D1"), finger("M2", "D2", 0.75), finger("M2", "D2", 0.75)],
+              ("D1", "S", "D2", "S")),
+          row("x", [finger("dummy", "S"), finger("dummy", "S")], ("S", "S", "S"))],
 )
+STUB_FINGERS = [planned for planned_row in PLAN.rows for planned in planned_row.fingers]
 
 
 def instance_lines(text):
     return re.findall(r"^x(\S+)\n\+ (.*?) \n\+ (\S+)\n\+ (.*?) $", text, re.MULTILINE)
 
 
+def netlist_devices(text):
+    found = []
+    for name, nets, device, values in instance_lines(text):
+        d, g, s, b = nets.split()
+        pairs = dict(re.findall(r"(\w+)='([^']*)'", values))
+        found.append(dict(name=name, d=d, g=g, s=s, device=device,
+                          **{key.lower(): float(pairs[key]) for key in ("ad", "As", "pd", "ps", "nrd", "nrs")}))
+    return found
+
+
+def magic_devices(path):
+    assert path.is_file(), f"{path} is missing"
+    lines = path.read_text().splitlines()
+    assert lines and lines[0].startswith("*"), f"{path} does not begin with its comment line"
+    found = []
+    for line in lines[1:]:
+        match = re.fullmatch(r"X\S+ (\S+) (\S+) (\S+) (\S+) (\S+)((?: \w+=\S+)+)", line)
+        assert match, f"{path}: unparsed line {line!r}"
+        d, g, s, b, device, values = match.groups()
+        pairs = dict(pair.split("=") for pair in values.split())
+        found.append(dict(d=d, g=g, s=s, device=device, **{key: float(pairs[key]) for key in ("ad", "as", "pd", "ps")}))
+    assert found, f"{path} has no device lines"
+    return found
+
+
+def junction_on(device, net):
+    """Area and perimeter of the device's junction on net, zero where it has none."""
+    area = perimeter = 0.0
+    if device["d"] == net:
+        area, perimeter = area + device["ad"], perimeter + device["pd"]
+    if device["s"] == net:
+        area, perimeter = area + device["as"], perimeter + device["ps"]
+    return area, perimeter
+
+
+def net_total(devices, net):
+    sides = [junction_on(device, net) for device in devices]
+    return sum(area for area, _ in sides), sum(perimeter for _, perimeter in sides)
+
+
 def test_ports_instances_and_sizes():
     text = spice_text(mirror_module(PARAMS, PLAN))
     assert re.search(r"^\.SUBCKT stub_mirror\n\+ D2 D1 G S B $", text, re.MULTILINE)
     instances = instance_lines(text)
-    assert len(instances) == len(PLAN.fingers)
-    assert [name for name, *_ in instances] == ["dummy_0", "M1_0", "M2_0", "dummy_1"]
-    for (name, nets, device, values), planned in zip(instances, PLAN.fingers):
+    assert len(instances) == len(STUB_FINGERS)
+    assert [name for name, *_ in instances] == ["M1_0", "M2_0", "M2_1", "dummy_0", "dummy_1"]
+    for (name, nets, device, values), planned in zip(instances, STUB_FINGERS):
         assert device == "sky130_fd_pr__pfet_g5v0d10v5"
         assert nets.split() == [planned.d, planned.g, planned.s, planned.b]
         assert f"w='{planned.w:g}' l='{planned.l:g}' nf='1'" in values
@@ -42,7 +91,7 @@ def test_ports_instances_and_sizes():
 
 def test_unknown_device_is_refused():
     with pytest.raises(ValueError, match="no kit device"):
-        mirror_module(SimpleNamespace(name="x", device="nfet_01v8"), PLAN)
+        mirror_module(SimpleNamespace(name="x", device="nfet_01v8", w=2.0), PLAN)
 
 
 def test_missing_cell_file_fails_clearly(tmp_path, capsys):
@@ -68,6 +117,63 @@ def test_cell_netlist_has_one_device_per_finger(cell):
     plan = plan_cell(load_cell(cell))
     text = spice_text(mirror_module(plan.params, plan))
     assert len(instance_lines(text)) == len(plan.fingers)
+
+
+def test_stub_junctions_by_hand():
+    # 2 um wide, end strips 0.265 um and inner strips 0.28 um, contacts 0.14 um from the gate
+    end = (0.265 * 2.0, 2 * 0.265 + 2 * 2.0)
+    inner = (0.28 * 2.0 / 2, (2 * 0.28 + 2 * 2.0) / 2)
+    expected = {
+        "M1_0": (end, inner),
+        "M2_0": (inner, inner),
+        "M2_1": (inner, end),
+        "dummy_0": (end, inner),
+        "dummy_1": (inner, end),
+    }
+    found = netlist_devices(spice_text(mirror_module(PARAMS, PLAN)))
+    assert [device["name"] for device in found] == list(expected)
+    for device in found:
+        (ad, pd), (area, perimeter) = expected[device["name"]]
+        assert (device["ad"], device["as"], device["pd"], device["ps"]) == pytest.approx((ad, area, pd, perimeter))
+        assert (device["nrd"], device["nrs"]) == pytest.approx((0.14 / 2.0, 0.14 / 2.0))
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([row("A", [finger("dummy", "S"), finger("M1", "D1")], ("S", "S"))], "need 3 strips, not 2"),
+    ([row("A", [finger("dummy", "S"), finger("M1", "D1")], ("S", "S", "D2"))], "not on its drain D1"),
+    ([row("A", [finger("M1", "D1"), finger("M1", "D1", w=3.5)], ("S", "D1", "S"))], "3.5 um wide in a 2 um row"),
+], ids=["strip_count", "drain_strip_missing", "width"])
+def test_garbled_row_is_refused(rows, message):
+    with pytest.raises(ValueError, match=message):
+        mirror_module(PARAMS, SimpleNamespace(ports=PLAN.ports, rows=rows))
+
+
+@pytest.mark.parametrize("cell", sorted((ROOT / "cells").glob("*.toml")), ids=lambda path: path.stem)
+def test_cell_junctions_cover_every_strip(cell):
+    plan = plan_cell(load_cell(cell))
+    found = netlist_devices(spice_text(mirror_module(plan.params, plan)))
+    strips = sum(2 * 0.265 + (len(planned.fingers) - 1) * 0.28 for planned in plan.rows)
+    assert sum(device["ad"] + device["as"] for device in found) == pytest.approx(strips * plan.params.w)
+
+
+def test_junctions_agree_with_magic():
+    magic = magic_devices(FIXTURES / "magic_mirror_n1x4_l05.spice")
+    plan = plan_cell(load_cell(ROOT / "cells" / "mirror_n1x4_l05.toml"))
+    ours = netlist_devices(spice_text(mirror_module(plan.params, plan)))
+    assert len(plan.rows) == 1 and len(ours) == len(magic)
+
+    # first D1 finger, which has inner strips on both sides
+    fingers = plan.rows[0].fingers
+    index = next(index for index, planned in enumerate(fingers) if planned.d == "D1")
+    assert 0 < index < len(fingers) - 1
+    ours_device = ours[index]
+    magic_device = next(device for device in magic if device["g"] == "G" and "D1" in (device["d"], device["s"]))
+    assert (ours_device["ad"], ours_device["pd"]) == pytest.approx(junction_on(magic_device, "D1"), rel=0.05)
+    assert (ours_device["as"], ours_device["ps"]) == pytest.approx(junction_on(magic_device, "S"), rel=0.05)
+
+    # magic lumps the area of S onto a few devices, so only the drains are compared as totals
+    for net in ("D1", "D2"):
+        assert net_total(ours, net) == pytest.approx(net_total(magic, net), rel=0.05)
 
 
 def test_netlist_side_loads_no_klayout():

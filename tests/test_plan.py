@@ -4,6 +4,7 @@ import pytest
 
 from gaumira.params import check
 from gaumira.plan import FILLER, LETTERS, plan_cell
+from tests.conftest import loaded_packages
 
 
 def params(**changes):
@@ -65,3 +66,9 @@ def test_dummies_are_tied_to_the_source():
 
 def test_ports():
     assert plan_cell(params(ratio=[4, 5, 1], fingers=4, pattern="centroid2d")).ports == ["D1", "D2", "D3", "G", "S", "B"]
+
+
+def test_plan_loads_neither_klayout_nor_hdl21():
+    loaded = loaded_packages("gaumira.plan", "gaumira.params")
+    assert "gaumira" in loaded
+    assert not loaded & {"klayout", "hdl21", "sky130_hdl21"}

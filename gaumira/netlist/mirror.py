@@ -5,7 +5,7 @@ from sky130_hdl21 import Sky130MosParams
 from sky130_hdl21.primitives import NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
 
 from gaumira.params import load_cell
-from gaumira.plan import plan_cell
+from gaumira.plan import junctions, plan_cell
 
 KIT_DEVICES = {
     "nfet_g5v0d10v5": NMOS_5p5V_D10_STD,
@@ -23,15 +23,19 @@ def mirror_module(params, plan):
         nets[port] = module.add(h.Port(name=port))
 
     counts = {}
-    for finger in plan.fingers:
-        for net in (finger.d, finger.g, finger.s, finger.b):
-            if net not in nets:
-                nets[net] = module.add(h.Signal(name=net))
-        index = counts.get(finger.device, 0)
-        counts[finger.device] = index + 1
-        device = kit_device(Sky130MosParams(w=finger.w, l=finger.l, nf=1, mult=1, m=1))
-        instance = device(d=nets[finger.d], g=nets[finger.g], s=nets[finger.s], b=nets[finger.b])
-        module.add(instance, name=f"{finger.device}_{index}")
+    for row in plan.rows:
+        for finger, junction in zip(row.fingers, junctions(row, params.w)):
+            for net in (finger.d, finger.g, finger.s, finger.b):
+                if net not in nets:
+                    nets[net] = module.add(h.Signal(name=net))
+            index = counts.get(finger.device, 0)
+            counts[finger.device] = index + 1
+            device = kit_device(Sky130MosParams(
+                w=finger.w, l=finger.l, nf=1, mult=1, m=1,
+                ad=junction.ad, As=junction.As, pd=junction.pd, ps=junction.ps,
+                nrd=junction.nrd, nrs=junction.nrs))
+            instance = device(d=nets[finger.d], g=nets[finger.g], s=nets[finger.s], b=nets[finger.b])
+            module.add(instance, name=f"{finger.device}_{index}")
     return module
 
 

@@ -18,7 +18,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Folder | Holds |
 |---|---|
-| `gaumira/` | tech rules (`tech.py`), parameters and placement (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
+| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
 | `blocks/` | the stimulator and the DAC |
