@@ -52,8 +52,8 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
    * - 7
      - With ratio [1, 20] and one finger per unit, M1's drain diffusion is shared with an M2 finger, which shorts D1 to VDD or OUT and fails LVS. Any odd finger count does the same where units of different devices sit side by side.
      - major
-     - Units have an even number of fingers with their sources outside, or a dummy breaks the diffusion between two devices. The generator rejects any placement that would join two nets through shared diffusion.
-     - ``tests/test_params.py`` (the case ``odd_fingers_join`` with fingers = 1 must be refused, and ``odd_fingers_paired`` shows that same-device pairs are accepted), and LVS in ``signoff/primitives.toml`` on points with 2 and 4 fingers
+     - Devices meet only on source strips. A run with an odd finger count faces a dummy with its drain (an end dummy, a filler, or a parting dummy that the planner inserts at one slot boundary in every row), and every dummy gate is tied to ``S``. The dummy stays in the diffusion and in the netlist, so any finger count from 1 builds with an exact centroid.
+     - ``tests/test_plan.py`` (every strip holds one net and no dummy faces two drains, for every named pattern with 1 to 6 fingers, and the placement cases with their expected grids), and LVS in ``signoff/primitives.toml`` on the placement cases with 1, 3, 5 and 6 fingers a unit
      - closed
    * - 8
      - The compliance routine was to be compared with the V_SD at which a single device leaves saturation, which is a different quantity. A pfet_g5v0d10v5 of 800/4 at 200 uA has lost 1 % of its current at 1.93 V while its V_DSsat is 0.21 V.

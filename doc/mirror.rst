@@ -27,16 +27,26 @@ A pattern is a grid of unit slots, one letter a slot (``A`` for device 1, ``B`` 
 
 - ``interdigitated`` is one row, a palindrome with the devices spread evenly over its halves.
 - ``abba`` is one row, a palindrome with each device's units kept together in each half.
-- ``centroid2d`` is a grid whose slots pair off under a half turn about its centre. The number of rows follows ``rows``, or is chosen to make the array roughly square.
+- ``centroid2d`` is a grid whose slots pair off under a half turn about its centre.
 
 Where the counts do not allow an exact centroid, each unit is split into 2 (or 4) slots of fewer fingers, so that a ``[1, 1]`` mirror with 4 fingers a unit becomes ``ABBA`` with 2 fingers a slot. An explicit pattern may split units the same way, as long as its letter counts are the ratio times one whole number.
 
-Fingers of a row share diffusion. A slot with an even finger count has its sources outside, so neighbouring slots share only a source strip. A slot with an odd finger count ends on its drain, and the next slot must then be a unit of the same device, turned round. Any placement that would put two different nets on one strip, or end a row on a drain, is refused with the row and slot that would join them (design review of the plan, finding 7).
+Fingers of a row share diffusion, and two devices may meet only on a source strip. A run of slots of one device with an even finger count has sources at both ends. A run with an odd finger count ends on its drain at one side, and that drain must face a dummy finger whose other side is a source: an end dummy, a filler, or a parting dummy that the planner inserts. A parting dummy is a column of one dummy finger added at the same slot boundary in every row, and for a half-turn symmetric grid at the mirrored boundary too, so rows keep one length and every centroid stays exact. Any finger count from 1 up can therefore be drawn.
+
+The dummy is kept in the diffusion instead of breaking it, because a break would put a diffusion edge next to the fingers beside it, which then see a different stress and edge environment from the fingers inside the row, the effect that end dummies are there to remove. A dummy's gate is tied to ``S``, so it is off whichever drain it faces. Such a dummy is a device from that drain to ``S``, and it stands in the netlist as one, since the netlist is written from the same plan.
+
+The planner searches the orders that a named pattern allows and takes the first one in its order of preference (most spread for ``interdigitated``, device by device for ``abba``) in which every run has an even finger count, so that devices and dummies share only sources. Failing that, it takes an order in which only the runs at the row ends face the end dummies with their drains, and failing that, the order with the fewest parting dummies. A ``[4, 4]`` mirror with 5 fingers a unit of l = 0.5 um is drawn as ``AABBBBAA``, and a ``[1, 4]`` mirror with 1 finger a unit as ``BBABB`` with a parting dummy on each side of ``A``.
+
+A one-row pattern is folded into rows when its row would be more than ten times as long as it is high (each row counted as ``w`` plus 3 um). The palindrome is cut into rows of equal length, padded with fillers at both ends and at its centre where needed, which keeps it half-turn symmetric. Among the folds that reach that limit it takes the one with the fewest added dummy fingers, then the fewest rows. Where none reaches it, it takes the fewest added dummy fingers and then the shortest rows, so the same mirror with l = 16 um becomes four rows ``AA``, ``BB``, ``BB``, ``AA``.
+
+A ``centroid2d`` grid takes ``rows`` when it is given. Otherwise the planner looks at every row count and takes the grid with the fewest added dummy fingers (fillers and parting dummies) among those within a factor of 2 of square, or the squarest grid where none is. Where a unit has an odd finger count, units may also be placed in pairs of one device, which needs fewer parting dummies.
+
+A placement that has no common-centroid order is refused, and the message names each change of ``fingers`` or ``pattern`` that would build, found by planning it. ``tests/cases/placements`` holds placements that must build, and ``tests/cases/bad_params`` those that must be refused.
 
 Layout
 ------
 
-Each row is a horizontal strip of diffusion crossed by vertical gates. Real gates are contacted on a poly head above the diffusion and strapped in li, and a met1 bar carries the strap to the gate trunk on the left of the array. Dummy gates are contacted on a head below the diffusion and tied in li to the source strips beside them. Every source and drain strip has a column of contacts and a met1 stripe that runs down to the met2 track of its net under the row, and each track runs right to a met1 trunk, one trunk a net. The pins are the trunks and the ring's top side, labelled on met1.
+Each row is a horizontal strip of diffusion crossed by vertical gates. Real gates are contacted on a poly head above the diffusion and strapped in li, and a met1 bar carries the strap to the gate trunk on the left of the array. Dummy gates are contacted on a head below the diffusion and tied in li to the source strips beside them, never to a drain strip. Every source and drain strip has a column of contacts and a met1 stripe that runs down to the met2 track of its net under the row, and each track runs right to a met1 trunk, one trunk a net. The pins are the trunks and the ring's top side, labelled on met1.
 
 A tap bar lies between neighbouring rows and joins the ring on both sides, so every diffusion lies within the kit's 15 um latch-up reach of a contacted tap. The ring carries li and met1 all round. A pfet mirror sits in one nwell that encloses the ring by 0.33 um, and ``hvi`` covers the well, or the ring of an nfet mirror by the same margin. Implants enclose diffusion and tap by 0.125 um, and ``hvntm`` encloses nfet diffusion by 0.185 um. The rules and their sources in the kit's DRC decks are listed in ``gaumira/tech.py``.
 
@@ -94,4 +104,46 @@ Sweep
      - interdigitated
      - 2
 
-Each point passes drc, lvs, pex and lef in ``signoff run signoff/primitives.toml``. The centroid and end-dummy checks that read these rows back from the GDS are not built yet, and ``signoff/pending`` lists them.
+The placement cases in ``tests/cases/placements`` are built and signed off with the sweep. Their grids, parting dummies and drains facing dummies are asserted in ``tests/test_plan.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Point
+     - Drawn as
+   * - ``interdigitated_4x4_f5``
+     - nfet [4, 4], 5 fingers, 1 / 16, 3 dummies
+     - ``AA/BB/BB/AA``, sources only
+   * - ``interdigitated_4x4_f5_short``
+     - the same at l = 0.5
+     - ``AABBBBAA``, sources only
+   * - ``odd_1x4_f1``, ``odd_1x20_f1``
+     - [1, 4] and [1, 20], 1 finger
+     - ``BBABB`` and its [1, 20] form, a parting dummy each side of ``A``
+   * - ``abba_1x4_f3``
+     - [1, 4] abba, 3 fingers
+     - ``BBABB``, a parting dummy each side of ``A``
+   * - ``split_1x1_f2``, ``split_1x1_f6``
+     - [1, 1], 2 and 6 fingers split into odd slots
+     - ``ABBA``, the end dummies facing ``D1``
+   * - ``filler_parts_1x4``
+     - ``BBxAxBB``, 1 finger
+     - as written, a filler facing ``D1``
+   * - ``filler_between_drains``
+     - ``BAxAB``, 2 fingers split in 2
+     - as written with two parting dummies, because one filler finger can face only one drain
+   * - ``centroid2d_6x7``
+     - [6, 7], 2 fingers, 0.42 / 16
+     - 13 rows of one unit, no filler (the earlier planner drew 11 by 3 with 20 fillers)
+   * - ``centroid2d_6x7_rows3``
+     - the same with rows = 3
+     - 3 rows of 5 with 2 fillers
+   * - ``centroid2d_6x7_f1``
+     - [6, 7], 1 finger, 1 / 1
+     - units in pairs, 3 rows of 5 with 2 fillers and two parting dummies a row
+   * - ``fold_1x20``
+     - [1, 20] interdigitated, 2 fingers, 0.42 / 0.5
+     - folded into 3 rows of 7
+
+Every sweep point and placement case passed drc, lvs, pex and lef in ``signoff run signoff/primitives.toml`` on the commit that added the cases. The centroid and end-dummy checks that read these rows back from the GDS are not built yet, and ``signoff/pending`` lists them.

@@ -4,6 +4,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+# sweep points and placement cases, every one of which make builds
+CELL_FILES = sorted((ROOT / "cells").glob("*.toml")) + sorted((ROOT / "tests" / "cases" / "placements").glob("*.toml"))
+
 
 def loaded_packages(*modules):
     """Top-level packages that a fresh interpreter has loaded after importing the modules."""

@@ -1,12 +1,12 @@
 import tomllib
 
-from tests.conftest import ROOT
+from tests.conftest import CELL_FILES, ROOT
 
 
 def test_primitives_lists_every_cell():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     listed = config["library"]["cells"]
-    points = sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
+    points = sorted(path.stem for path in CELL_FILES)
     assert sorted(listed) == points
     assert len(listed) == len(set(listed))
 

@@ -1,10 +1,13 @@
+import itertools
 from fractions import Fraction
 
 import pytest
 
-from gaumira.params import check
-from gaumira.plan import FILLER, LETTERS, plan_cell
+from gaumira.params import ParamError, check, load_cell
+from gaumira.plan import FILLER, LETTERS, SOURCE, _orient, plan_cell
 from tests.conftest import loaded_packages
+from tests.placed import PLACED, PLACEMENTS
+from tests.refused import CASES, REFUSED
 
 
 def params(**changes):
@@ -14,27 +17,152 @@ def params(**changes):
     return check("case", table)
 
 
-def centroids(grid):
+def centroids(plan):
+    """Gate centroid of each device in finger pitches and rows, parting dummies counted in."""
     sums = {}
-    for row, letters in enumerate(grid):
-        for column, letter in enumerate(letters):
-            if letter != FILLER:
-                count, x, y = sums.get(letter, (0, 0, 0))
-                sums[letter] = (count + 1, x + column, y + row)
-    return {letter: (Fraction(x, count), Fraction(y, count)) for letter, (count, x, y) in sums.items()}
+    for y, row in enumerate(plan.rows):
+        for x, finger in enumerate(row.fingers):
+            if finger.device != "dummy":
+                count, total_x, total_y = sums.get(finger.device, (0, 0, 0))
+                sums[finger.device] = (count + 1, total_x + x, total_y + y)
+    return {device: (Fraction(x, count), Fraction(y, count)) for device, (count, x, y) in sums.items()}
 
 
-@pytest.mark.parametrize("ratio, fingers, pattern", [
-    ([1, 4], 2, "interdigitated"), ([1, 20], 2, "interdigitated"), ([1, 1], 4, "abba"),
-    ([1, 20], 2, "centroid2d"), ([4, 5, 1], 4, "centroid2d"), ([1, 2, 4, 8, 16], 2, "centroid2d"),
-])
-def test_named_patterns_share_one_centroid(ratio, fingers, pattern):
-    plan = plan_cell(params(ratio=ratio, fingers=fingers, pattern=pattern))
-    assert len({len(row) for row in plan.grid}) == 1
-    found = centroids(plan.grid)
+def faced(plan):
+    return sum(finger.device == "dummy" and finger.d != SOURCE for finger in plan.fingers)
+
+
+def assert_drawable(plan):
+    for row in plan.rows:
+        assert len(row.fingers) == len(plan.rows[0].fingers)
+        assert row.strips[0] == row.strips[-1] == SOURCE
+        ends = row.fingers[:plan.params.dummies] + row.fingers[-plan.params.dummies:]
+        assert all(finger.device == "dummy" for finger in ends)
+        for index, finger in enumerate(row.fingers):
+            sides = (row.strips[index], row.strips[index + 1])
+            assert set(sides) <= {finger.d, finger.s}, (row.slots, index, finger, sides)
+            if finger.device == "dummy":
+                assert (finger.g, finger.s) == (SOURCE, SOURCE)
+                assert sides.count(SOURCE) >= 1, (row.slots, index)
+            else:
+                assert sides[0] != sides[1]
+
+
+POINTS = [dict(ratio=ratio, fingers=fingers, pattern=pattern, dummies=dummies)
+          for ratio, fingers, pattern, dummies in itertools.product(
+              ([1, 1], [1, 4], [4, 4], [1, 20], [6, 7], [4, 5, 1], [1, 2, 4, 8, 16]),
+              (1, 2, 3, 4, 5, 6), ("interdigitated", "abba", "centroid2d"), (1, 2))]
+
+
+def advised(table, message):
+    """Each change that a refusal names, applied to the refused parameters."""
+    assert message.endswith(" builds") and "no change" not in message, message
+    changes = message.rpartition("; ")[2].removesuffix(" builds").split(" or ")
+    fields = ("primitive", "device", "w", "l", "fingers", "ratio", "pattern", "dummies", "ring", "rows")
+    base = {field: getattr(table, field) for field in fields if getattr(table, field) is not None}
+    base["ratio"] = list(table.ratio)
+    for change in changes:
+        key, _, value = change.partition(" = ")
+        changed = dict(base, **{key: int(value) if key == "fingers" else value.strip('"')})
+        if key == "pattern":
+            changed.pop("rows", None)
+        yield check("advised", changed)
+
+
+@pytest.mark.parametrize("point", POINTS, ids=lambda point: "-".join(str(value) for value in point.values()))
+def test_named_patterns_draw_with_one_centroid(point):
+    try:
+        plan = plan_cell(params(**point))
+    except ParamError as error:
+        for changed in advised(params(**point), str(error)):
+            assert_drawable(plan_cell(changed))
+        return
+    assert_drawable(plan)
+    found = centroids(plan)
     assert len(set(found.values())) == 1, found
-    counts = {letter: "".join(plan.grid).count(letter) for letter in found}
-    assert [counts[LETTERS[index]] for index in range(len(ratio))] == [count * plan.split for count in ratio]
+    counts = {device: sum(finger.device == device for finger in plan.fingers) for device in found}
+    assert [counts[f"M{index + 1}"] for index in range(len(point["ratio"]))] == \
+        [count * point["fingers"] for count in point["ratio"]]
+
+
+@pytest.mark.parametrize("case", sorted(PLACED))
+def test_placement_cases(case):
+    grid, parting, facing = PLACED[case]
+    plan = plan_cell(load_cell(PLACEMENTS / f"{case}.toml"))
+    assert plan.grid == grid
+    assert sum(plan.partings.values()) == parting
+    assert faced(plan) == facing
+    assert_drawable(plan)
+    if [row[::-1] for row in reversed(grid)] == grid:
+        assert len(set(centroids(plan).values())) == 1
+
+
+def test_every_placement_case_is_listed():
+    assert {path.stem for path in PLACEMENTS.glob("*.toml")} == set(PLACED)
+
+
+PLACEMENT_REFUSALS = ["grid_even_rows", "one_row_no_order", "pattern_letter", "pattern_mismatch", "pattern_split_fingers"]
+
+
+def test_placement_refusals_are_the_bad_cases_that_load():
+    loading = []
+    for case in sorted(REFUSED):
+        try:
+            load_cell(CASES / "bad_params" / f"{case}.toml")
+        except ParamError:
+            continue
+        loading.append(case)
+    assert loading == PLACEMENT_REFUSALS
+
+
+@pytest.mark.parametrize("case", PLACEMENT_REFUSALS)
+def test_advice_builds(case):
+    table = load_cell(CASES / "bad_params" / f"{case}.toml")
+    with pytest.raises(ParamError) as caught:
+        plan_cell(table)
+    for changed in advised(table, str(caught.value)):
+        assert_drawable(plan_cell(changed))
+
+
+def test_interdigitated_prefers_an_order_that_shares_only_sources():
+    plan = plan_cell(params(w=1.0, l=0.5, fingers=5, ratio=[4, 4], dummies=3))
+    assert plan.grid == ["AABBBBAA"]
+    assert plan.partings == {} and faced(plan) == 0
+
+
+def test_even_fingers_keep_the_most_spread_order():
+    assert plan_cell(params(ratio=[4, 4], fingers=2)).grid == ["ABABBABA"]
+
+
+def test_odd_unit_between_two_devices_gets_parting_dummies():
+    plan = plan_cell(params(ratio=[1, 4], fingers=1))
+    assert plan.grid == ["BBABB"] and plan.partings == {2: 1, 3: 1}
+    devices = "".join("." if finger.device == "dummy" else finger.device[1] for finger in plan.rows[0].fingers)
+    assert devices == ".22.1.22."
+
+
+def test_fewest_fillers_near_square():
+    plan = plan_cell(params(ratio=[6, 7], fingers=2, w=1.0, l=1.0, pattern="centroid2d"))
+    assert plan.grid == ["xABAB", "ABBBA", "BABAx"]
+
+
+def test_long_row_folds():
+    assert len(plan_cell(params(ratio=[1, 20], fingers=2, w=0.42, l=0.5)).rows) == 3
+    assert len(plan_cell(params(ratio=[1, 20], fingers=2, w=1.0, l=0.5)).rows) == 1
+
+
+@pytest.mark.parametrize("devices, strips, wanted", [
+    ([None, 0, 1, None], ["S", "D1", "S", "D2", "S"], []),
+    ([None, 1, 0, None], ["S", "D2", "S", "D1", "S"], []),
+    ([None, 0, 1, 0, None], None, [2]),
+    ([None, 0, 0, None, 1, None], ["S", "S", "D1", "S", "S", "D2", "S"], []),
+    ([None, 0, None, 0, None], ["S", "D1", "S", "S", "D1", "S"], []),
+])
+def test_orient(devices, strips, wanted):
+    found, gaps, _ = _orient(devices)
+    assert gaps == wanted
+    if strips:
+        assert found == strips
 
 
 def test_abba_order():
@@ -52,10 +180,8 @@ def test_fingers_and_dummies_per_row():
 
 def test_shared_strips_hold_one_net():
     plan = plan_cell(params(ratio=[2, 4], fingers=1, pattern="BBAABB"))
-    for row in plan.rows:
-        for index, finger in enumerate(row.fingers):
-            assert {row.strips[index], row.strips[index + 1]} <= {finger.d, finger.s}
-        assert row.strips[0] == row.strips[-1] == "S"
+    assert_drawable(plan)
+    assert plan.partings == {}
 
 
 def test_dummies_are_tied_to_the_source():

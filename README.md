@@ -6,7 +6,7 @@ Gaumira is a Python library of layout primitives for the SKY130 5 V devices (`nf
 
 | Command | Does |
 |---|---|
-| `make` | creates `.venv` and `.venv-hdl21` from `requirements/`, then writes `build/netlist/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every point in `cells/` |
+| `make` | creates `.venv` and `.venv-hdl21` from `requirements/`, then writes `build/netlist/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every point in `cells/` and every case in `tests/cases/placements/` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make signoff-NAME` | one configuration while working (`primitives`, `stimulator`, `dac`) |
 
@@ -35,7 +35,7 @@ The netlist package never imports klayout and the layout package never imports h
 | `primitive` | `mirror` |
 | `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5` |
 | `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, on the 5 nm grid |
-| `fingers` | fingers of one unit |
+| `fingers` | fingers of one unit, any count from 1 (odd runs get parting dummies, see `doc/mirror.rst`) |
 | `ratio` | units of each device, for example `[1, 20]` or `[4, 5, 1]` |
 | `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit) |
 | `rows` | rows of a `centroid2d` grid (optional) |
