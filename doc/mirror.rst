@@ -31,7 +31,7 @@ A pattern is a grid of unit slots, one letter a slot (``A`` for device 1, ``B`` 
 
 Where the counts do not allow an exact centroid, each unit is split into 2 (or 4) slots of fewer fingers, so that a ``[1, 1]`` mirror with 4 fingers a unit becomes ``ABBA`` with 2 fingers a slot. An explicit pattern may split units the same way, as long as its letter counts are the ratio times one whole number.
 
-Fingers of a row share diffusion, and two devices may meet only on a source strip. A run of slots of one device with an even finger count has sources at both ends. A run with an odd finger count ends on its drain at one side, and that drain must face a dummy finger whose other side is a source: an end dummy, a filler, or a parting dummy that the planner inserts. A parting dummy is a column of one dummy finger added at the same slot boundary in every row, and for a half-turn symmetric grid at the mirrored boundary too, so rows keep one length and every centroid stays exact. Any finger count from 1 up can therefore be drawn.
+Fingers of a row share diffusion, and two devices may meet only on a source strip. A run of slots of one device with an even finger count has sources at both ends. A run with an odd finger count ends on its drain at one side, and that drain must face a dummy finger whose other side is a source, because the dummy's gate is tied in li to that source strip. The dummy can be an end dummy, a filler, or a parting dummy that the planner inserts. A parting dummy is a column of one dummy finger added at the same slot boundary in every row, and for a half-turn symmetric grid at the mirrored boundary too, so rows keep one length and every centroid stays exact. Any finger count from 1 up can therefore be drawn.
 
 The dummy is kept in the diffusion instead of breaking it, because a break would put a diffusion edge next to the fingers beside it, which then see a different stress and edge environment from the fingers inside the row, the effect that end dummies are there to remove. A dummy's gate is tied to ``S``, so it is off whichever drain it faces. Such a dummy is a device from that drain to ``S``, and it stands in the netlist as one, since the netlist is written from the same plan.
 

@@ -1,3 +1,4 @@
+import itertools
 import math
 import string
 from dataclasses import dataclass, replace
@@ -155,7 +156,7 @@ def _parting(grid, per_slot, dummies):
             wanted |= {columns - position for position in wanted}
         for position in wanted:
             partings[position] = partings.get(position, 0) + 1
-    raise ParamError(f"grid {'/'.join(grid)} found no parting dummies")
+    raise ParamError(f"grid {'/'.join(grid)}: the parting dummies did not settle")
 
 
 def _cost(grid, per_slot, dummies):
@@ -172,58 +173,39 @@ def _preferred(halves, used, last, closed, clustered):
     return sorted(left, key=lambda device: ((used[device] + 0.5) / halves[device], device))
 
 
-def _even_half(halves, clustered, first_odd):
-    """The most spread (or clustered) half of a palindrome whose runs all hold an even slot count.
+def _half_orders(halves, clustered, closes=None):
+    """Halves of palindromes in order of preference, most spread (or clustered) first.
 
-    The last run of the half is doubled at the centre, so it may be odd. With first_odd the
-    run at the row end may be odd too, because its drain can face the end dummy.
+    closes(run, first) tells whether a run of that many slots may end, first being the run at the
+    row end. The last run of a half is doubled at the centre, so it is not asked.
     """
     failed = set()
 
-    def search(order, used, run, closed):
+    def walk(order, used, run, closed):
         last = order[-1] if order else None
         key = (tuple(used), last, run % 2, run == len(order), closed)
         if key in failed:
-            return None
+            return
         if sum(used) == sum(halves):
-            return list(order)
+            yield list(order)
+            return
+        found = False
         for device in _preferred(halves, used, last, closed, clustered):
-            if last is not None and device != last and run % 2 and not (first_odd and run == len(order)):
+            ends = last is not None and device != last
+            if ends and closes and not closes(run, run == len(order)):
                 continue
-            shut = closed | {last} if clustered and last is not None and device != last else closed
             used[device] += 1
             order.append(device)
-            found = search(order, used, run + 1 if device == last else 1, shut)
+            for half in walk(order, used, 1 if ends or last is None else run + 1,
+                             closed | {last} if clustered and ends else closed):
+                found = True
+                yield half
             order.pop()
             used[device] -= 1
-            if found is not None:
-                return found
-        failed.add(key)
-        return None
+        if not found:
+            failed.add(key)
 
-    return search([], [0] * len(halves), 0, frozenset())
-
-
-def _any_halves(halves, clustered, limit):
-    """Halves in order of preference, whatever their runs, up to limit of them."""
-    found = []
-
-    def walk(order, used, closed):
-        if len(found) >= limit:
-            return
-        if sum(used) == sum(halves):
-            found.append(list(order))
-            return
-        last = order[-1] if order else None
-        for device in _preferred(halves, used, last, closed, clustered):
-            used[device] += 1
-            order.append(device)
-            walk(order, used, closed | {last} if clustered and last is not None and device != last else closed)
-            order.pop()
-            used[device] -= 1
-
-    walk([], [0] * len(halves), frozenset())
-    return found
+    return walk([], [0] * len(halves), 0, frozenset())
 
 
 def _one_rows(counts, per_slot, clustered):
@@ -232,19 +214,19 @@ def _one_rows(counts, per_slot, clustered):
     if len(odd) > 1:
         return []
     halves = [count // 2 for count in counts]
+    found = []
     if per_slot % 2 == 0:
-        halves_found = _any_halves(halves, clustered, 1)
-    else:
-        halves_found = []
-        if not odd:
-            for first_odd in (False, True):
-                half = _even_half(halves, clustered, first_odd)
-                if half is not None:
-                    halves_found = [half]
-                    break
-        if not halves_found:
-            halves_found = _any_halves(halves, clustered, FALLBACK_ORDERS)
-    return [_letters(half + odd + half[::-1]) for half in halves_found]
+        found = list(itertools.islice(_half_orders(halves, clustered), 1))
+    elif not odd:
+        # runs of even slot counts share only sources; an odd run at the row end faces the end dummy
+        for end_odd in (False, True):
+            found = list(itertools.islice(_half_orders(
+                halves, clustered, lambda run, first: run % 2 == 0 or (end_odd and first)), 1))
+            if found:
+                break
+    if not found:
+        found = list(itertools.islice(_half_orders(halves, clustered), FALLBACK_ORDERS))
+    return [_letters(half + odd + half[::-1]) for half in found]
 
 
 def _row_length_um(params, per_slot, slots):
