@@ -133,6 +133,9 @@ The placement cases in ``tests/cases/placements`` are built and signed off with 
    * - ``filler_between_drains``
      - ``BAxAB``, 2 fingers split in 2
      - as written with two parting dummies, because one filler finger can face only one drain
+   * - ``filler_pair_between_drains``
+     - ``BAxxAB``, 2 fingers split in 2
+     - as written, each filler finger facing one ``D1`` and tied to the source strip between them
    * - ``centroid2d_6x7``
      - [6, 7], 2 fingers, 0.42 / 16
      - 13 rows of one unit, no filler (the earlier planner drew 11 by 3 with 20 fillers)

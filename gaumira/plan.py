@@ -13,7 +13,7 @@ SPLITS = (1, 2, 4)
 
 # a one-row pattern longer than this many row heights is folded
 FOLD_ASPECT = 10
-# heads, tracks and tap bar of a row, about 3 um whatever the width
+# heads, tracks and tap bar of a row; the drawn sweep spends 3.3 to 4.3 um
 ROW_OVERHEAD_UM = 3.0
 # a centroid2d grid counts as near square within this factor
 SQUARE_BAND = 2.0

@@ -13,6 +13,7 @@ PLACED = {
     "split_1x1_f6": (["ABBA"], 0, 2),
     "filler_parts_1x4": (["BBxAxBB"], 0, 1),
     "filler_between_drains": (["BAxAB"], 2, 4),
+    "filler_pair_between_drains": (["BAxxAB"], 0, 4),
     "centroid2d_6x7": (list("ABABABBBABABA"), 0, 0),
     "centroid2d_6x7_rows3": (["xABAB", "ABBBA", "BABAx"], 0, 0),
     "centroid2d_6x7_f1": (["xAABB", "ABBBA", "BBAAx"], 2, 7),
