@@ -1,0 +1,54 @@
+Layout checks
+=============
+
+The layout checks read a cell's GDS and its labels, never the plan that drew it, so a fault in the generator is seen as it lands in the layout. They run in ``.venv`` as ``python -m gaumira.checks.layout signoff/NAME.toml``, which judges every cell of the configuration and prints two figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Locked limit
+   * - ``centroid_offset_um``
+     - largest x or y distance between the gate-area centroids of the devices of one mirror, over every mirror of every cell
+     - at most 0.005 um
+   * - ``rows_without_end_dummies``
+     - rows whose first or last finger is not a dummy, summed over every cell
+     - 0
+
+Devices
+-------
+
+Transistors come from KLayout's netlist extraction of the flat layout. Diffusion under ``nsdm`` or ``psdm`` gives an nfet or a pfet wherever poly crosses it, and every gate region is one device, so a finger is a device and nothing is merged. Nets are joined through licon, li, mcon and met1 to met4 with their vias, and a net takes the name of the labels on it (texts on the ``.label`` layers of li to met4). A net with no label has a name of the form ``$12``.
+
+The cell's parameter file says which mirrors the cell must hold. A ``mirror`` cell holds one, whose devices share the gate net ``G`` and the source net ``S``, one device an entry of ``ratio``. Its transistors with the gate on ``G`` are grouped by the terminal that is not on ``S``, and that terminal's net is the device's drain. The check fails, and prints no figure, when the mirror resolves into a different number of devices than the ratio lists, for example when the units of one device have private drains.
+
+Centroid
+--------
+
+The centroid of a device is the centroid of the area of all its gate polygons, computed exactly from the polygons in nm. Rows of different widths therefore weigh by their gate area, not by their finger count. The offset of a mirror is the larger of the spans of its device centroids in x and in y.
+
+End dummies
+-----------
+
+A row is one merged polygon of diffusion that holds gates. Its gates are ordered along x when all of them overlap in y, and along y when all of them overlap in x. A diffusion whose gates satisfy neither is not a row, and it counts as a row without end dummies. A dummy is a transistor whose gate is on the source net ``S``. A row counts when its first or its last gate is not a dummy.
+
+Cross-check with Magic
+----------------------
+
+The ``layout`` bench names one cell (``mirror_p1x20`` in the primitives), and sign-off hands it that cell's extracted netlist in ``$SIGNOFF_NETLIST``. The check counts the transistors of that netlist by kind and gate net and fails unless the count equals KLayout's from the GDS. This ties the GDS that the checks read to the layout that sign-off extracted. Sign-off runs the bench once for each corner, although no corner bears on it (``no_corners``), and each run prints the same figures.
+
+Failures
+--------
+
+A check that cannot decide fails and prints no figure, so every row of the bench fails with it. That holds for a missing, empty or unreadable GDS, a GDS whose top cell is not the cell's name or that has more than one top cell, a layout without transistors, a gate or source net that has no label, a missing parameter file, a cell without a layout, and a netlist that holds none of the configuration's cells or disagrees with the GDS.
+
+Limits of the checks
+--------------------
+
+Pieces of metal that carry the same label but do not touch are one net to the checks, because nets are matched by name. Such an open is an LVS fault. A dummy whose gate is tied to any net other than ``S`` counts as a real finger. Where a mirror's drain is also its gate (a diode-connected device drawn in the cell), the device still groups by its drain, because only the terminal on ``S`` is set aside.
+
+Tests
+-----
+
+``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.

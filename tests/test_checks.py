@@ -1,0 +1,319 @@
+import tomllib
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from gaumira.checks import CheckError
+from gaumira.checks.centroid import Mirror, centroid, devices, offset_nm
+from gaumira.checks.dummies import rows, rows_without_end_dummies
+from gaumira.checks.extract import extract, moments
+from gaumira.checks.layout import judge, main
+from gaumira.checks.netlist import agrees, gate_tally
+from gaumira.mirror import draw_mirror
+from gaumira.params import load_cell
+from tests.conftest import CELL_FILES, ROOT
+from tests.layouts import case
+
+PAIR = Mirror(gate="G", source="S", devices=2)
+LIMITS = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
+CENTROID_MAX_NM = Fraction(str(next(row["max"] for row in LIMITS["spec"] if row["name"] == "centroid"))) * 1000
+
+
+def drawn(name, tmp_path, **changes):
+    return extract(case(name, tmp_path / f"{name}.gds", **changes))
+
+
+# geometry
+
+def test_moments_of_an_l_shape():
+    region = db.Region(db.Box(0, 0, 300, 100)) + db.Region(db.Box(0, 100, 100, 300))
+    area, moment_x, moment_y = moments(region)
+    assert area == 50000
+    assert (moment_x / area, moment_y / area) == (Fraction(110), Fraction(110))
+
+
+def test_moments_of_a_ring_subtract_the_hole():
+    region = db.Region(db.Box(0, 0, 1000, 1000)) - db.Region(db.Box(0, 0, 500, 500))
+    area, moment_x, _ = moments(region)
+    assert area == 750000
+    assert moment_x / area == Fraction(1750, 3)
+
+
+# centroid
+
+def test_centroid_matches_the_hand_calculation(tmp_path):
+    extraction = drawn("hand_centroid", tmp_path)
+    groups = devices(extraction, PAIR)
+    assert centroid(groups["D1"]) == (Fraction(4937.5), Fraction(5062.5))
+    assert centroid(groups["D2"]) == (Fraction(6250, 3), Fraction(18500, 3))
+    assert offset_nm(extraction, PAIR) == Fraction(17125, 6)
+
+
+@pytest.mark.parametrize("name", ["pair", "pair_vertical"])
+def test_common_centroid_gives_zero(name, tmp_path):
+    assert offset_nm(drawn(name, tmp_path), PAIR) == 0
+
+
+# moving one of B's two gates by 2d moves its centroid by d; x in horizontal rows, y in vertical ones
+@pytest.mark.parametrize("name", ["pair", "pair_vertical"])
+@pytest.mark.parametrize("shift, offset, holds", [(10, 5, True), (20, 10, False), (-10, 5, True), (-20, 10, False)])
+def test_one_grid_step_holds_and_two_do_not(name, shift, offset, holds, tmp_path):
+    extraction = drawn(name, tmp_path, shift0=[0, 0, shift, 0])
+    assert offset_nm(extraction, PAIR) == offset
+    assert (offset_nm(extraction, PAIR) <= CENTROID_MAX_NM) == holds
+
+
+def test_worst_axis_is_taken_in_both_orders(tmp_path):
+    along_x = drawn("pair", tmp_path, shift0=[0, 0, 40, 0], shift1=[0, 0, 0, 0])
+    along_y = drawn("pair_vertical", tmp_path, shift0=[0, 0, 40, 0])
+    assert offset_nm(along_x, PAIR) == offset_nm(along_y, PAIR) == 20
+
+
+def test_private_drains_are_refused(tmp_path):
+    with pytest.raises(CheckError, match="resolves into 3 devices, its ratio lists 2"):
+        offset_nm(drawn("private_drains", tmp_path), PAIR)
+
+
+def test_fewer_devices_than_the_ratio_are_refused(tmp_path):
+    with pytest.raises(CheckError, match="resolves into 2 devices, its ratio lists 3"):
+        offset_nm(drawn("pair", tmp_path), Mirror(gate="G", source="S", devices=3))
+
+
+def test_a_missing_gate_label_is_refused(tmp_path):
+    extraction = drawn("pair", tmp_path, gates0=["S", "X", "X", "S"], gates1=["S", "X", "X", "S"])
+    with pytest.raises(CheckError, match="no net labelled G"):
+        offset_nm(extraction, PAIR)
+
+
+# end dummies
+
+def test_rows_with_dummies_at_both_ends_pass(tmp_path):
+    for name in ("pair", "pair_vertical", "hand_centroid"):
+        assert rows_without_end_dummies(drawn(name, tmp_path), {"S"}) == []
+
+
+def test_a_real_gate_at_the_right_end_fails(tmp_path):
+    extraction = drawn("one_end_dummy", tmp_path)
+    assert len(rows(extraction)) == 2
+    assert len(rows_without_end_dummies(extraction, {"S"})) == 1
+
+
+@pytest.mark.parametrize("bad", [0, 1])
+def test_a_real_gate_at_the_left_end_fails_in_either_row(bad, tmp_path):
+    left = {f"gates{bad}": ["G", "S", "G", "G", "S"], f"strips{bad}": ["D1", "S", "D1", "S", "D2", "S"]}
+    extraction = drawn("pair", tmp_path, **left)
+    assert len(rows_without_end_dummies(extraction, {"S"})) == 1
+
+
+def test_a_vertical_row_with_a_real_gate_on_top_fails(tmp_path):
+    extraction = drawn("pair_vertical", tmp_path, gates1=["S", "G", "G", "G"], strips1=["S", "D2", "S", "D1", "S"])
+    assert len(rows_without_end_dummies(extraction, {"S"})) == 1
+
+
+def test_a_lone_real_gate_fails(tmp_path):
+    extraction = drawn("pair", tmp_path, gates1=["G"], strips1=["S", "D1"])
+    assert len(rows_without_end_dummies(extraction, {"S"})) == 1
+
+
+def test_a_diffusion_that_is_no_row_fails(tmp_path):
+    extraction = drawn("joined_rows", tmp_path)
+    assert rows(extraction) == [None]
+    assert len(rows_without_end_dummies(extraction, {"S"})) == 1
+
+
+def test_unlabelled_dummy_net_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="no net labelled VSS"):
+        rows_without_end_dummies(drawn("pair", tmp_path), {"VSS"})
+
+
+# unreadable layouts
+
+def test_missing_layout(tmp_path):
+    with pytest.raises(CheckError, match="no such layout"):
+        extract(tmp_path / "absent.gds")
+
+
+def test_empty_layout(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    with pytest.raises(CheckError, match="empty file"):
+        extract(path)
+
+
+def test_garbled_layout(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(bytes(range(256)) * 8)
+    with pytest.raises(CheckError, match="unreadable layout"):
+        extract(path)
+
+
+def test_layout_with_two_top_cells(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("one")
+    layout.create_cell("two")
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    with pytest.raises(CheckError, match="2 top cells"):
+        extract(path)
+
+
+def test_layout_without_transistors(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("bare")
+    cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "bare.gds"
+    layout.write(str(path))
+    with pytest.raises(CheckError, match="no transistors"):
+        rows_without_end_dummies(extract(path), {"S"})
+
+
+# the drawn cells
+
+@pytest.mark.parametrize("path", CELL_FILES, ids=lambda path: path.stem)
+def test_every_drawn_cell_holds_both_rows(path, tmp_path):
+    params = load_cell(path)
+    canvas, plan = draw_mirror(params)
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    offset, bad, count = judge(gds, params)
+    assert (offset, bad, count) == (0, 0, len(plan.rows))
+
+
+# against Magic's extraction
+
+MAGIC = (ROOT / "tests" / "fixtures" / "magic_mirror_n1x4_l05.spice").read_text()
+
+
+def netlist(tmp_path, body, cell="mirror_n1x4_l05"):
+    path = tmp_path / "cells.spice"
+    path.write_text(f"* cells\n.subckt {cell} D1 D2 G S B\n{body}.ends\n")
+    return path
+
+
+def drawn_cell(name, tmp_path):
+    canvas, _ = draw_mirror(load_cell(ROOT / "cells" / f"{name}.toml"))
+    gds = tmp_path / f"{name}.gds"
+    canvas.write(gds)
+    return extract(gds)
+
+
+def test_klayout_and_magic_see_the_same_transistors(tmp_path):
+    extraction = drawn_cell("mirror_n1x4_l05", tmp_path)
+    path = netlist(tmp_path, MAGIC)
+    assert gate_tally(path, "mirror_n1x4_l05") == {("nfet", "G"): 10, ("nfet", "S"): 2}
+    agrees(extraction, path)
+
+
+def test_a_transistor_fewer_in_magic_is_refused(tmp_path):
+    extraction = drawn_cell("mirror_n1x4_l05", tmp_path)
+    lines = [line for line in MAGIC.splitlines(keepends=True) if line.startswith("X")]
+    with pytest.raises(CheckError, match="transistors by gate net"):
+        agrees(extraction, netlist(tmp_path, "".join(lines[1:])))
+
+
+def test_continued_cards_are_joined(tmp_path):
+    body = "X0 S G D1 B sky130_fd_pr__nfet_g5v0d10v5\n+ w=2 l=0.5\nX1 S S S B\n+ sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\n"
+    assert gate_tally(netlist(tmp_path, body), "mirror_n1x4_l05") == {("nfet", "G"): 1, ("nfet", "S"): 1}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("X0 S G D1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\n", "cannot read card"),
+    ("X0 S G D1 B sky130_fd_pr__nfet_01v8 w=2 l=0.5\n", "not a 5 V transistor"),
+])
+def test_garbled_netlist_cards_are_refused(body, message, tmp_path):
+    with pytest.raises(CheckError, match=message):
+        gate_tally(netlist(tmp_path, body), "mirror_n1x4_l05")
+
+
+def test_netlist_without_the_cell_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="no subcircuit mirror_n1x4_l05"):
+        gate_tally(netlist(tmp_path, MAGIC, cell="other"), "mirror_n1x4_l05")
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="no such netlist"):
+        gate_tally(tmp_path / "absent.spice", "mirror_n1x4_l05")
+
+
+# the bench's command
+
+CELL = 'primitive = "mirror"\ndevice = "pfet_g5v0d10v5"\nw = 1.0\nl = 0.5\nfingers = 2\nratio = [1, 1]\npattern = "abba"\n'
+
+
+def config(tmp_path, cells):
+    """A configuration over synthetic cells: name -> (layout case, changes)."""
+    folder = tmp_path / "params"
+    folder.mkdir(exist_ok=True)
+    for name, (layout, changes) in cells.items():
+        (folder / f"{name}.toml").write_text(CELL)
+        case(layout, tmp_path / f"{name}.gds", cell=name, **changes)
+    names = ", ".join(f'"{name}"' for name in cells)
+    path = tmp_path / "config.toml"
+    path.write_text(f'[library]\ncells = [{names}]\nlayout = "{tmp_path}/{{cell}}.gds"\n')
+    return path, folder
+
+
+def figures(output):
+    return dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("order", [("five", "ten"), ("ten", "five")])
+def test_the_worst_cell_sets_the_figure_in_both_orders(order, tmp_path, capsys):
+    shifts = {"five": ("pair", {"shift0": [0, 0, 10, 0]}), "ten": ("pair_vertical", {"shift0": [0, 0, 20, 0]})}
+    path, folder = config(tmp_path, {name: shifts[name] for name in order})
+    assert main([str(path), "--folders", str(folder)]) == 0
+    assert figures(capsys.readouterr().out) == {"centroid_offset_um": "0.01", "rows_without_end_dummies": "0"}
+
+
+def test_one_grid_step_prints_at_the_limit(tmp_path, capsys):
+    path, folder = config(tmp_path, {"five": ("pair", {"shift0": [0, 0, 10, 0]})})
+    assert main([str(path), "--folders", str(folder)]) == 0
+    assert float(figures(capsys.readouterr().out)["centroid_offset_um"]) * 1000 == CENTROID_MAX_NM
+
+
+def test_rows_add_up_over_cells(tmp_path, capsys):
+    path, folder = config(tmp_path, {"good": ("pair", {}), "bad": ("one_end_dummy", {}), "worse": ("joined_rows", {})})
+    assert main([str(path), "--folders", str(folder)]) == 0
+    assert figures(capsys.readouterr().out)["rows_without_end_dummies"] == "2"
+
+
+@pytest.mark.parametrize("damage", ["no_gds", "garbled_gds", "no_params", "no_layout", "private_drains"])
+def test_a_cell_that_cannot_be_judged_prints_no_figure(damage, tmp_path, capsys):
+    layout = "private_drains" if damage == "private_drains" else "pair"
+    path, folder = config(tmp_path, {"good": ("pair", {}), "broken": (layout, {})})
+    if damage == "no_gds":
+        (tmp_path / "broken.gds").unlink()
+    if damage == "garbled_gds":
+        (tmp_path / "broken.gds").write_bytes(b"\x00\x06\x00\x02garbled")
+    if damage == "no_params":
+        (folder / "broken.toml").unlink()
+    if damage == "no_layout":
+        path.write_text(path.read_text() + '\n[[cell]]\nname = "broken"\nlayout = ""\n')
+    assert main([str(path), "--folders", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == {}
+    assert "broken" in captured.err
+
+
+@pytest.mark.parametrize("text", [None, "", "[library\n", '[library]\ncells = []\n'])
+def test_an_unreadable_configuration_fails(text, tmp_path, capsys):
+    path = tmp_path / "config.toml"
+    if text is not None:
+        path.write_text(text)
+    assert main([str(path)]) == 1
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_a_layout_of_another_cell_fails(tmp_path, capsys):
+    path, folder = config(tmp_path, {"good": ("pair", {})})
+    case("pair", tmp_path / "good.gds")
+    assert main([str(path), "--folders", str(folder)]) == 1
+    assert "top cell pair" in capsys.readouterr().err
+
+
+def test_a_netlist_of_another_cell_fails(tmp_path, capsys):
+    path, folder = config(tmp_path, {"good": ("pair", {})})
+    assert main([str(path), "--folders", str(folder), "--netlist", str(netlist(tmp_path, MAGIC))]) == 1
+    assert figures(capsys.readouterr().out) == {}

@@ -19,6 +19,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | Folder | Holds |
 |---|---|
 | `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
+| `gaumira/checks/` | the layout checks (centroid, end dummies), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
 | `blocks/` | the stimulator and the DAC |
@@ -43,4 +44,4 @@ The netlist package never imports klayout and the layout package never imports h
 | `ring` | `ptap` around nfets, `ntap` around pfets, or `none` |
 | `kit` | `sky130A` (default) |
 
-`doc/mirror.rst` describes the mirror and its layout.
+`doc/mirror.rst` describes the mirror and its layout, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.

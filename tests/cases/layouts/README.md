@@ -1,0 +1,10 @@
+Small layouts for the tests of the layout checks, drawn by `tests/layouts.py`. Gates sit at fixed places. With l = 500 nm, gate i of a row has its left edge 500 + 1000 i nm along the row from its origin, so each centroid can be worked by hand. Rows lie 8 um apart because each carries its own net buses. The layouts are not DRC clean and are never signed off.
+
+| Case | Holds |
+|---|---|
+| `hand_centroid` | a [1, 1] mirror over rows of two widths, one of them vertical, whose centroids are worked by hand in the file |
+| `pair` | a [1, 1] mirror in two horizontal rows, ABBA across the rows, with both centroids at one point |
+| `pair_vertical` | the same pair in two vertical rows |
+| `one_end_dummy` | a good row, then a row whose right end is a real gate |
+| `private_drains` | a [1, 2] mirror whose second device has a drain net for each unit |
+| `joined_rows` | two rows joined by a bridge of diffusion into one island, which is no row at all |
