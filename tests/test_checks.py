@@ -55,11 +55,14 @@ def test_common_centroid_gives_zero(name, tmp_path):
     assert offset_nm(drawn(name, tmp_path), PAIR) == 0
 
 
-# moving one of B's two gates by 2d moves its centroid by d; x in horizontal rows, y in vertical ones
+# moving one of a device's two gates by 2d moves its centroid by d; x in horizontal rows, y in vertical ones
 @pytest.mark.parametrize("name", ["pair", "pair_vertical"])
+@pytest.mark.parametrize("gate", [1, 2], ids=["D1", "D2"])
 @pytest.mark.parametrize("shift, offset, holds", [(10, 5, True), (20, 10, False), (-10, 5, True), (-20, 10, False)])
-def test_one_grid_step_holds_and_two_do_not(name, shift, offset, holds, tmp_path):
-    extraction = drawn(name, tmp_path, shift0=[0, 0, shift, 0])
+def test_one_grid_step_holds_and_two_do_not(name, gate, shift, offset, holds, tmp_path):
+    shifts = [0, 0, 0, 0]
+    shifts[gate] = shift
+    extraction = drawn(name, tmp_path, shift0=shifts)
     assert offset_nm(extraction, PAIR) == offset
     assert (offset_nm(extraction, PAIR) <= CENTROID_MAX_NM) == holds
 
