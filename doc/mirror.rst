@@ -58,6 +58,8 @@ Every finger is one kit device (nf = 1) whose drain and source junctions are tak
 Sweep
 -----
 
+The points in ``cells/`` reach the extremes of every parameter: both devices, the ratios [1, 1], [1, 4], [1, 20] and [4, 5, 1], 2 and 4 fingers a unit, w from 0.42 to 20 um, l from 0.5 to 16 um, the three named patterns, and 1 and 2 dummies. Each of these values is drawn in more than one point, and every ratio is drawn with both devices and both finger counts. A width of 20 um is not combined with a length of 16 um, which keeps every point below 10,000 um2. Units of 1 and 3 fingers are drawn by the placement cases below rather than by the sweep. ``tests/test_sweep.py`` asserts that the points still reach these values.
+
 .. list-table::
    :header-rows: 1
 
@@ -68,27 +70,23 @@ Sweep
      - Fingers a unit
      - Pattern
      - Dummies
-   * - ``mirror_p1x20``
-     - pfet
-     - [1, 20]
-     - 10 / 12
-     - 2
-     - centroid2d, 7 rows
-     - 1
-   * - ``mirror_p1x1_min``
-     - pfet
+     - Drawn as
+   * - ``mirror_n1x1_w20``
+     - nfet
      - [1, 1]
+     - 20 / 0.5
+     - 2
+     - abba
+     - 2
+     - ``ABBA``, units split in 2
+   * - ``mirror_n1x20_min``
+     - nfet
+     - [1, 20]
      - 0.42 / 0.5
-     - 4
+     - 2
      - abba
      - 1
-   * - ``mirror_n4x5x1``
-     - nfet
-     - [4, 5, 1]
-     - 4 / 16
-     - 4
-     - centroid2d
-     - 1
+     - folded into 3 rows of 7
    * - ``mirror_n1x4_l05``
      - nfet
      - [1, 4]
@@ -96,6 +94,63 @@ Sweep
      - 2
      - interdigitated
      - 1
+     - ``BBABB``
+   * - ``mirror_n1x4_l16``
+     - nfet
+     - [1, 4]
+     - 2 / 16
+     - 4
+     - centroid2d
+     - 2
+     - 5 rows of one unit, ``B/B/A/B/B``
+   * - ``mirror_n4x5x1``
+     - nfet
+     - [4, 5, 1]
+     - 4 / 16
+     - 4
+     - centroid2d
+     - 1
+     - 10 rows of 2, units split in 2
+   * - ``mirror_n4x5x1_abba``
+     - nfet
+     - [4, 5, 1]
+     - 0.42 / 16
+     - 2
+     - abba
+     - 2
+     - folded into ``BBBBB/AAAAC/CAAAA/BBBBB``, units split in 2
+   * - ``mirror_p1x1_l16``
+     - pfet
+     - [1, 1]
+     - 0.42 / 16
+     - 4
+     - centroid2d
+     - 2
+     - ``A/B/B/A``, units split in 2
+   * - ``mirror_p1x1_min``
+     - pfet
+     - [1, 1]
+     - 0.42 / 0.5
+     - 4
+     - abba
+     - 1
+     - ``ABBA``, units split in 2
+   * - ``mirror_p1x20``
+     - pfet
+     - [1, 20]
+     - 10 / 12
+     - 2
+     - centroid2d, 7 rows
+     - 1
+     - 7 rows of 3
+   * - ``mirror_p1x20_w20``
+     - pfet
+     - [1, 20]
+     - 20 / 0.5
+     - 4
+     - interdigitated
+     - 2
+     - one row of 21
    * - ``mirror_p1x4_d2``
      - pfet
      - [1, 4]
@@ -103,6 +158,25 @@ Sweep
      - 2
      - interdigitated
      - 2
+     - ``BBABB``
+   * - ``mirror_p1x4_min``
+     - pfet
+     - [1, 4]
+     - 0.42 / 0.5
+     - 4
+     - abba
+     - 2
+     - ``BBABB``
+   * - ``mirror_p4x5x1_w20``
+     - pfet
+     - [4, 5, 1]
+     - 20 / 4
+     - 2
+     - interdigitated
+     - 1
+     - one row of 20, units split in 2
+
+The run ``taskset -c 0,1 signoff run signoff/primitives.toml --only drc,lvs,pex,lef`` on 2 cores took 21 to 26 s of wall time over three runs for the 13 points and the 14 placement cases. The same checks took 14 s for the 13 points alone and 12 s for the cases alone, each listed in a configuration of its own, and 14 s for the five points of the earlier sweep with the cases.
 
 The placement cases in ``tests/cases/placements`` are built and signed off with the sweep. Their grids, parting dummies and drains facing dummies are asserted in ``tests/test_plan.py``.
 
@@ -149,4 +223,4 @@ The placement cases in ``tests/cases/placements`` are built and signed off with 
      - [1, 20] interdigitated, 2 fingers, 0.42 / 0.5
      - folded into 3 rows of 7
 
-Every sweep point and placement case passed drc, lvs, pex and lef in ``signoff run signoff/primitives.toml`` on the commit that added the cases. The centroid and end-dummy checks that read these rows back from the GDS are not built yet, and ``signoff/pending`` lists them.
+Every sweep point and placement case passed drc, lvs, pex and lef in ``signoff run signoff/primitives.toml`` on the commit that widened the sweep to 13 points. The centroid and end-dummy checks that read these rows back from the GDS are not built yet, and ``signoff/pending`` lists them.
