@@ -1,10 +1,15 @@
 from gaumira.geometry import cut_line
+from gaumira.params import BODY_TAP, GUARD_TAP
+from gaumira.plan import BODY, GUARD
 from gaumira.tech import rule
 
 TAP = rule("licon_size") + 2 * rule("tap_licon_enclosure_one_way")
 LI = rule("licon_size") + 2 * rule("li_licon_enclosure_one_way")
 MET1 = rule("mcon_size") + 2 * rule("met1_mcon_enclosure_adjacent")
 TAP_IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
+WELL = rule("nwell_mv_ntap_enclosure")
+# tap edge of the ntap ring to tap edge of the ptap ring
+RING_GAP = max(rule("mv_nwell_diff_ptap_space"), WELL + rule("ptap_nwell_space"))
 
 
 def draw_tap_bar(canvas, x0, x1, y):
@@ -70,3 +75,32 @@ def draw_ring(canvas, kind, inner, bars=(), net="B"):
     middle -= middle % 5
     canvas.label("met1", net, middle - pin // 2, top_y - half_met1, middle + pin // 2, top_y + half_met1)
     return outer
+
+
+def _grow(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def draw_guard(canvas, ring, polarity, inner, bars=()):
+    """Rings, nwell and thick oxide around the inner box; returns the box that hvi covers.
+
+    The body ring (ptap around nfets, ntap around pfets) carries the tap bars and the pin B.
+    A double ring adds the other tap outside it with the pin GR, so the body tie stays next
+    to the devices: a pfet's ntap ring lies in its nwell inside a ptap ring, and an nfet's
+    ptap ring inside an ntap ring in an nwell of its own.
+    """
+    body = draw_ring(canvas, BODY_TAP[polarity], inner, bars, net=BODY) if ring != "none" else inner
+    if polarity == "p":
+        canvas.box("nwell", *_grow(body, WELL))
+    if ring != "double":
+        return _grow(body, WELL)
+
+    outer = draw_ring(canvas, GUARD_TAP[polarity], _grow(body, RING_GAP), net=GUARD)
+    if polarity == "n":
+        x0, y0, x1, y1 = _grow(outer, WELL)
+        hole = _grow(outer, -(TAP + WELL))
+        canvas.box("nwell", x0, y0, x1, hole[1])
+        canvas.box("nwell", x0, hole[3], x1, y1)
+        canvas.box("nwell", x0, hole[1], hole[0], hole[3])
+        canvas.box("nwell", hole[2], hole[1], x1, hole[3])
+    return _grow(outer, WELL)

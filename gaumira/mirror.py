@@ -1,5 +1,5 @@
 from gaumira.geometry import Canvas, via
-from gaumira.guard_ring import TAP, draw_ring
+from gaumira.guard_ring import TAP, draw_guard
 from gaumira.mos import HEAD_NPC, HEAD_REACH, OUTER, draw_row, row_width
 from gaumira.plan import plan_cell
 from gaumira.tech import rule
@@ -88,16 +88,8 @@ def draw_mirror(params):
             hvntm = rule("hvntm_diff_enclosure")
             canvas.box("hvntm", x0 - hvntm, y0 - hvntm, x1 + hvntm, y1 + hvntm)
 
-    # ring, well and thick oxide
-    if params.ring != "none":
-        outer = draw_ring(canvas, params.ring, (0, 0, inner_x, inner_y), bars, net="B")
-    else:
-        outer = (0, 0, inner_x, inner_y)
-    well = rule("nwell_mv_ntap_enclosure")
-    box = (outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
-    if params.polarity == "p":
-        canvas.box("nwell", *box)
-    canvas.box("hvi", *box)
+    # rings, well and thick oxide
+    canvas.box("hvi", *draw_guard(canvas, params.ring, params.polarity, (0, 0, inner_x, inner_y), bars))
 
     canvas.to_origin()
     return canvas, plan

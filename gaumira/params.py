@@ -8,7 +8,10 @@ KITS = ("sky130A",)
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 PRIMITIVES = ("mirror",)
 PATTERNS = ("interdigitated", "abba", "centroid2d")
-RINGS = {"nfet_g5v0d10v5": ("none", "ptap"), "pfet_g5v0d10v5": ("none", "ntap")}
+RINGS = {"nfet_g5v0d10v5": ("none", "ptap", "double"), "pfet_g5v0d10v5": ("none", "ntap", "double")}
+# the ring that ties a device's body, and the other tap that a double ring adds outside it
+BODY_TAP = {"n": "ptap", "p": "ntap"}
+GUARD_TAP = {"n": "ntap", "p": "ptap"}
 TAGS = ("quiet", "digital", "supply")
 GRID_NM = 5
 MIN_W = 0.42

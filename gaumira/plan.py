@@ -9,6 +9,8 @@ from gaumira.tech import rule
 FILLER = "x"
 LETTERS = string.ascii_uppercase
 SOURCE, GATE, BODY = "S", "G", "B"
+# the outer ring of a double ring
+GUARD = "GR"
 SPLITS = (1, 2, 4)
 
 # a one-row pattern longer than this many row heights is folded
@@ -426,6 +428,8 @@ def plan_cell(params):
     partings, _ = _parting(grid, per_slot, params.dummies)
     rows = [_row(params, slots, per_slot, partings) for slots in grid]
     ports = [_drain(index) for index in range(len(params.ratio))] + [GATE, SOURCE, BODY]
+    if params.ring == "double":
+        ports.append(GUARD)
     return Plan(params, ports, grid, split, rows, partings)
 
 

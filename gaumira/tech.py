@@ -111,6 +111,8 @@ RULES = {
     "mv_ndiff_nwell_space": Rule(340, MAGIC, ("diff/tap.9",)),
     "nwell_width": Rule(840, DECK, ("nwell.1",)),
     "latchup_tap_reach": Rule(15000, MAGIC, ("LU.2", "LU.3")),
+    "ptap_nwell_space": Rule(130, MAGIC, ("diff/tap.11",)),
+    "mv_nwell_diff_ptap_space": Rule(760, MAGIC, ("diff/tap.20", "diff/tap.17", "diff/tap.19")),
 
     # implants and markers
     "implant_diff_enclosure": Rule(125, MAGIC, ("nsd.5a", "psd.5a")),

@@ -3,7 +3,8 @@
 A row is one diffusion with gates at fixed positions: a strip of STRIP nm, then a gate
 of l nm, and so on. Each strip and gate is wired in li to a labelled met1 bus of its
 net, strips above the row and gates below it, so rows must lie 8 um apart. The layouts
-are not meant to be DRC clean. A [[box]] adds one more box on a layer.
+are not meant to be DRC clean. A [[ring]] is a tap ring around a box, tied by one
+contact to a labelled met1 pad unless tied = false, and a [[box]] adds one box on a layer.
 """
 import tomllib
 from pathlib import Path
@@ -18,6 +19,7 @@ CONTACT = 170
 BUS = 200
 BUS_PITCH = 400
 CLEAR = 400
+RING = 400
 
 CASES = Path(__file__).resolve().parent / "cases" / "layouts"
 
@@ -84,10 +86,34 @@ def draw(description, path):
                 if vertical:
                     u0, v0, u1, v1 = v0, u0, v1, u1
                 cell.shapes(index[layer]).insert(db.Box(x0 + u0, y0 + v0, x0 + u1, y0 + v1))
+    for ring in description.get("ring", []):
+        _ring(cell, index, ring)
     for extra in description.get("box", []):
         cell.shapes(index[extra["layer"]]).insert(db.Box(*extra["at"]))
     layout.write(str(path))
     return path
+
+
+def _ring(cell, index, ring):
+    """A tap ring of width RING around the box, tied by one contact stack to a labelled met1 pad."""
+    x0, y0, x1, y1 = ring["at"]
+    width = ring.get("width", RING)
+    tap = db.Region(db.Box(x0, y0, x1, y1)) - db.Region(db.Box(x0 + width, y0 + width, x1 - width, y1 - width))
+    for gap in ring.get("gaps", []):
+        tap -= db.Region(db.Box(*gap))
+    cell.shapes(index["tap"]).insert(tap)
+    implant = "psdm" if ring["kind"] == "ptap" else "nsdm"
+    cell.shapes(index[implant]).insert(tap.sized(125))
+
+    # tie on the top side
+    middle, centre = (x0 + x1) // 2, y1 - width // 2
+    half = CONTACT // 2
+    if ring.get("tied", True):
+        cell.shapes(index["licon"]).insert(db.Box(middle - half, centre - half, middle + half, centre + half))
+    cell.shapes(index["li"]).insert(db.Box(middle - 2 * half, centre - 2 * half, middle + 2 * half, centre + 2 * half))
+    cell.shapes(index["mcon"]).insert(db.Box(middle - half, centre - half, middle + half, centre + half))
+    cell.shapes(index["met1"]).insert(db.Box(middle - 2 * half, centre - 2 * half, middle + 2 * half, centre + 2 * half))
+    cell.shapes(index["met1.label"]).insert(db.Text(ring["net"], db.Trans(middle, centre)))
 
 
 def case(name, path, cell=None, **changes):

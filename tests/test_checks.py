@@ -8,11 +8,14 @@ from gaumira.checks import CheckError
 from gaumira.checks.centroid import Mirror, centroid, devices, offset_nm
 from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract, moments
-from gaumira.checks.layout import judge, main
+from gaumira.checks.layout import judge, main, rings_of
+from gaumira.checks.rings import Ring, ring_faults
 from gaumira.checks.netlist import agrees, gate_tally
 from gaumira.mirror import draw_mirror
 from gaumira.params import load_cell
 from tests.conftest import CELL_FILES, ROOT
+from gaumira.guard_ring import TAP
+from gaumira.tech import LAYERS
 from tests.layouts import case
 
 PAIR = Mirror(gate="G", source="S", devices=2)
@@ -180,8 +183,9 @@ def test_every_drawn_cell_holds_both_rows(path, tmp_path):
     canvas, plan = draw_mirror(params)
     gds = tmp_path / f"{params.name}.gds"
     canvas.write(gds)
-    offset, bad, count = judge(gds, params)
-    assert (offset, bad, count) == (0, 0, len(plan.rows))
+    judged = judge(gds, params)
+    assert (judged.offset_nm, judged.rows_without_end_dummies, judged.rows) == (0, 0, len(plan.rows))
+    assert (judged.ring_gaps, judged.rings_untied) == (0, 0)
 
 
 # against Magic's extraction
@@ -267,7 +271,8 @@ def test_the_worst_cell_sets_the_figure_in_both_orders(order, tmp_path, capsys):
     shifts = {"five": ("pair", {"shift0": [0, 0, 10, 0]}), "ten": ("pair_vertical", {"shift0": [0, 0, 20, 0]})}
     path, folder = config(tmp_path, {name: shifts[name] for name in order})
     assert main([str(path), "--folders", str(folder)]) == 0
-    assert figures(capsys.readouterr().out) == {"centroid_offset_um": "0.01", "rows_without_end_dummies": "0"}
+    assert figures(capsys.readouterr().out) == {"centroid_offset_um": "0.01", "rows_without_end_dummies": "0",
+                                                "ring_gaps": "0", "rings_untied": "0"}
 
 
 def test_one_grid_step_prints_at_the_limit(tmp_path, capsys):
@@ -320,3 +325,127 @@ def test_a_netlist_of_another_cell_fails(tmp_path, capsys):
     path, folder = config(tmp_path, {"good": ("pair", {})})
     assert main([str(path), "--folders", str(folder), "--netlist", str(netlist(tmp_path, MAGIC))]) == 1
     assert figures(capsys.readouterr().out) == {}
+
+
+# rings
+
+RINGS = [Ring("ptap", "B"), Ring("ntap", "GR"), Ring("ptap", "VSUB")]
+
+
+def test_rings_match_the_count_read_from_the_case(tmp_path):
+    description = tomllib.loads((ROOT / "tests" / "cases" / "layouts" / "rings.toml").read_text())
+    gaps, untied = ring_faults(drawn("rings", tmp_path), RINGS)
+    assert (len(gaps), len(untied)) == (description["gaps"], description["untied"])
+    assert (gaps, untied) == ([Ring("ntap", "GR")], [Ring("ptap", "VSUB")])
+
+
+def test_ring_order_does_not_change_the_count(tmp_path):
+    extraction = drawn("rings", tmp_path)
+    assert ring_faults(extraction, RINGS[::-1]) == ([Ring("ntap", "GR")], [Ring("ptap", "VSUB")])
+
+
+def test_a_closed_and_tied_ring_passes(tmp_path):
+    assert ring_faults(drawn("rings", tmp_path), RINGS[:1]) == ([], [])
+
+
+def test_a_ring_that_is_not_there_is_open_and_untied(tmp_path):
+    extraction = drawn("rings", tmp_path)
+    missing = Ring("ntap", "B")
+    assert ring_faults(extraction, [missing]) == ([missing], [missing])
+
+
+def test_a_ring_pin_without_its_label_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="no net labelled VDD"):
+        ring_faults(drawn("rings", tmp_path), [Ring("ntap", "VDD")])
+
+
+def cell_layout(name, tmp_path):
+    params = load_cell(ROOT / "cells" / f"{name}.toml")
+    canvas, _ = draw_mirror(params)
+    return params, canvas
+
+
+def damaged(params, canvas, tmp_path, cut=None, untie=None):
+    """The cell's GDS with a slit cut out of the tap, or with the contacts of one tap kind taken away."""
+    layout, cell = canvas.layout, canvas.cell
+    tap_layer = layout.layer(*LAYERS["tap"])
+    if cut:
+        tap = db.Region(cell.shapes(tap_layer)) - db.Region(db.Box(*cut))
+        cell.shapes(tap_layer).clear()
+        cell.shapes(tap_layer).insert(tap)
+    if untie:
+        tap = db.Region(cell.shapes(tap_layer)) & db.Region(cell.shapes(layout.layer(*LAYERS[untie])))
+        licon = layout.layer(*LAYERS["licon"])
+        kept = db.Region(cell.shapes(licon)).not_interacting(tap)
+        cell.shapes(licon).clear()
+        cell.shapes(licon).insert(kept)
+    gds = tmp_path / f"{params.name}.gds"
+    layout.write(str(gds))
+    return judge(gds, params)
+
+
+def ring_box(canvas, implant):
+    tap = canvas.region("tap") & canvas.region(implant)
+    return tap.bbox()
+
+
+# a slit of one grid step across the left side of a ring, or across the tap bar between two rows
+@pytest.mark.parametrize("name, implant, expected", [
+    ("mirror_n1x4_l05", "psdm", 1), ("mirror_p1x1_double", "nsdm", 1), ("mirror_p1x1_double", "psdm", 1),
+    ("mirror_n1x4_double", "psdm", 1), ("mirror_n1x4_double", "nsdm", 1)])
+def test_one_grid_step_gap_opens_the_ring(name, implant, expected, tmp_path):
+    params, canvas = cell_layout(name, tmp_path)
+    box = ring_box(canvas, implant)
+    middle = (box.bottom + box.top) // 2 // 5 * 5
+    judged = damaged(params, canvas, tmp_path, cut=(box.left - 5, middle, box.left + TAP + 5, middle + 5))
+    assert (judged.ring_gaps, judged.rings_untied) == (expected, 0)
+
+
+def test_a_cut_tap_bar_leaves_the_ring_closed(tmp_path):
+    params, canvas = cell_layout("mirror_p1x20", tmp_path)
+    box = ring_box(canvas, "nsdm")
+    gates = sorted({(gate.bbox().bottom, gate.bbox().top) for gate in (canvas.region("poly") & canvas.region("diff")).each()})
+    rows = [bottom for bottom, _ in gates]
+    middle_x = (box.left + box.right) // 2 // 5 * 5
+    judged = damaged(params, canvas, tmp_path, cut=(middle_x, gates[0][1], middle_x + 5, gates[1][0]))
+    assert (judged.ring_gaps, judged.rings_untied) == (0, 0)
+    [ring] = extract(tmp_path / "mirror_p1x20.gds").taps
+    assert ring.polygon.holes() == len(rows) - 1
+
+
+@pytest.mark.parametrize("name, implant, net", [
+    ("mirror_n1x4_l05", "psdm", "B"), ("mirror_p1x20", "nsdm", "B"),
+    ("mirror_p1x1_double", "nsdm", "B"), ("mirror_p1x1_double", "psdm", "GR"),
+    ("mirror_n1x4_double", "psdm", "B"), ("mirror_n1x4_double", "nsdm", "GR")])
+def test_a_ring_without_contacts_is_untied(name, implant, net, tmp_path):
+    params, canvas = cell_layout(name, tmp_path)
+    judged = damaged(params, canvas, tmp_path, untie=implant)
+    assert (judged.ring_gaps, judged.rings_untied) == (0, 1)
+
+
+def test_rings_follow_the_parameters():
+    assert rings_of(load_cell(ROOT / "cells" / "mirror_n1x4_double.toml")) == [Ring("ptap", "B"), Ring("ntap", "GR")]
+    assert rings_of(load_cell(ROOT / "cells" / "mirror_p1x1_double.toml")) == [Ring("ntap", "B"), Ring("ptap", "GR")]
+    assert rings_of(load_cell(ROOT / "cells" / "mirror_p1x20.toml")) == [Ring("ntap", "B")]
+
+
+@pytest.mark.parametrize("order", [("open", "good"), ("good", "open")])
+def test_ring_counts_add_up_over_cells_in_both_orders(order, tmp_path, capsys):
+    folder = tmp_path / "params"
+    folder.mkdir()
+    for name in order:
+        params, canvas = cell_layout("mirror_n1x4_l05", tmp_path)
+        canvas.cell.name = name
+        (folder / f"{name}.toml").write_text((ROOT / "cells" / "mirror_n1x4_l05.toml").read_text())
+        if name == "open":
+            box = ring_box(canvas, "psdm")
+            tap = canvas.region("tap") - db.Region(db.Box(box.left - 5, box.bottom + 600, box.left + TAP + 5, box.bottom + 605))
+            canvas.cell.shapes(canvas.index["tap"]).clear()
+            canvas.cell.shapes(canvas.index["tap"]).insert(tap)
+        canvas.write(tmp_path / f"{name}.gds")
+    names = ", ".join(f'"{name}"' for name in order)
+    path = tmp_path / "config.toml"
+    path.write_text(f'[library]\ncells = [{names}]\nlayout = "{tmp_path}/{{cell}}.gds"\n')
+    assert main([str(path), "--folders", str(folder)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["ring_gaps"], found["rings_untied"]) == ("1", "0")

@@ -12,6 +12,7 @@ REACHED = {
     "l": {MIN_L, 16.0},
     "pattern": set(PATTERNS),
     "dummies": {1, 2},
+    "ring": {"ptap", "ntap", "double"},
 }
 
 

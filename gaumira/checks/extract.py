@@ -28,10 +28,19 @@ class Gate:
 
 
 @dataclass(frozen=True)
+class Tap:
+    """One merged piece of tap under one implant, with the nets that reach it."""
+    kind: str
+    polygon: object
+    nets: frozenset
+
+
+@dataclass(frozen=True)
 class Extraction:
     cell: str
     gates: list
     nets: set
+    taps: list = ()
 
 
 def _ring(points):
@@ -136,4 +145,23 @@ def extract(path):
                           ends=tuple(sorted((names["S"], names["D"]))), area=area, moment_x=moment_x,
                           moment_y=moment_y, box=(box.left, box.bottom, box.right, box.top), island=inside[0]))
     nets = {net.expanded_name() for net in circuit.each_net()}
-    return Extraction(cell=top.name, gates=gates, nets=nets)
+    return Extraction(cell=top.name, gates=gates, nets=nets, taps=_taps(l2n, layout, top, circuit, layers["tap"]))
+
+
+def _taps(l2n, layout, top, circuit, tap_layer):
+    def drawn(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    reached = []
+    for net in circuit.each_net():
+        shapes = l2n.shapes_of_net(net, tap_layer, True)
+        if not shapes.is_empty():
+            reached.append((net.expanded_name(), shapes))
+    taps = []
+    tap = drawn("tap")
+    for kind, implant in (("ptap", "psdm"), ("ntap", "nsdm")):
+        for polygon in (tap & drawn(implant)).each_merged():
+            piece = db.Region(polygon)
+            names = frozenset(name for name, shapes in reached if not shapes.interacting(piece).is_empty())
+            taps.append(Tap(kind=kind, polygon=polygon, nets=names))
+    return taps

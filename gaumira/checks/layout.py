@@ -1,6 +1,7 @@
 import argparse
 import sys
 import tomllib
+from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
@@ -8,17 +9,37 @@ from gaumira.checks import CheckError
 from gaumira.checks.centroid import Mirror, offset_nm
 from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract
+from gaumira.checks.rings import Ring, ring_faults
 from gaumira.checks.netlist import agrees, subcircuits
-from gaumira.params import ParamError, load_cell
+from gaumira.params import BODY_TAP, GUARD_TAP, ParamError, load_cell
+from gaumira.plan import BODY, GUARD, SOURCE
 
 CELL_FOLDERS = ("cells", "tests/cases/placements")
 
 
+def rings_of(params):
+    if params.ring == "none":
+        return []
+    body = Ring(kind=BODY_TAP[params.polarity], net=BODY)
+    if params.ring == "double":
+        return [body, Ring(kind=GUARD_TAP[params.polarity], net=GUARD)]
+    return [body]
+
+
 def described(params):
-    """Mirrors and dummy-tie nets that a cell's parameters promise."""
+    """Mirrors, dummy-tie nets and rings that a cell's parameters promise."""
     if params.primitive == "mirror":
-        return [Mirror(gate="G", source="S", devices=len(params.ratio))], {"S"}
+        return [Mirror(gate="G", source=SOURCE, devices=len(params.ratio))], {SOURCE}, rings_of(params)
     raise CheckError(f"{params.name}: no layout checks for primitive {params.primitive}")
+
+
+@dataclass(frozen=True)
+class Judged:
+    offset_nm: Fraction
+    rows: int
+    rows_without_end_dummies: int
+    ring_gaps: int
+    rings_untied: int
 
 
 def judge(gds, params, netlist=None):
@@ -27,10 +48,11 @@ def judge(gds, params, netlist=None):
         raise CheckError(f"{params.name}: {gds} has top cell {extraction.cell}")
     if netlist:
         agrees(extraction, netlist)
-    mirrors, sources = described(params)
+    mirrors, sources, rings = described(params)
     offset = max(offset_nm(extraction, mirror) for mirror in mirrors)
     bad = rows_without_end_dummies(extraction, sources)
-    return offset, len(bad), len(rows(extraction))
+    gaps, untied = ring_faults(extraction, rings)
+    return Judged(offset, len(rows(extraction)), len(bad), len(gaps), len(untied))
 
 
 def cells_of(config):
@@ -61,13 +83,14 @@ def parameters(name, folders):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gaumira.checks.layout",
-                                     description="centroid and end-dummy checks of every cell's GDS")
+                                     description="centroid, end-dummy and ring checks of every cell's GDS")
     parser.add_argument("config", help="signoff/NAME.toml")
     parser.add_argument("--netlist", help="extracted netlist whose cells must hold the same transistors")
     parser.add_argument("--folders", nargs="+", default=list(CELL_FOLDERS), help="where parameter files are")
     args = parser.parse_args(argv)
 
-    worst, without, errors = Fraction(0), 0, []
+    worst, errors = Fraction(0), []
+    counts = {"rows_without_end_dummies": 0, "ring_gaps": 0, "rings_untied": 0}
     try:
         cells = cells_of(args.config)
         extracted = subcircuits(args.netlist) & set(cells) if args.netlist else set()
@@ -81,20 +104,24 @@ def main(argv=None):
             if not gds:
                 raise CheckError(f"{name}: no layout")
             netlist = args.netlist if name in extracted else None
-            offset, bad, count = judge(gds, parameters(name, args.folders), netlist)
+            judged = judge(gds, parameters(name, args.folders), netlist)
         except (CheckError, ParamError) as error:
             errors.append(str(error))
             continue
-        print(f"{name}: centroids {float(offset):g} nm apart, {bad} of {count} rows without end dummies")
-        worst = max(worst, offset)
-        without += bad
+        print(f"{name}: centroids {float(judged.offset_nm):g} nm apart, "
+              f"{judged.rows_without_end_dummies} of {judged.rows} rows without end dummies, "
+              f"{judged.ring_gaps} rings open, {judged.rings_untied} untied")
+        worst = max(worst, judged.offset_nm)
+        for key in counts:
+            counts[key] += getattr(judged, key)
 
     if errors:
         for error in errors:
             print(f"layout: {error}", file=sys.stderr)
         return 1
     print(f"centroid_offset_um = {float(worst / 1000):.9g}")
-    print(f"rows_without_end_dummies = {without}")
+    for key, count in counts.items():
+        print(f"{key} = {count}")
     return 0
 
 
