@@ -23,6 +23,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | `cells/` | parameter points of the primitive sweep, one file a cell |
 | `blocks/` | the stimulator and the DAC |
 | `signoff/` | configurations, the locked limits and `pending` |
+| `benches/` | testbenches of the sign-off configurations and the hand calculations that check them |
 | `doc/` | reference pages and the design review table |
 | `tests/` | unit tests, with their inputs in `tests/cases` |
 
