@@ -150,3 +150,84 @@ The placement cases in ``tests/cases/placements`` are built and signed off with 
      - folded into 3 rows of 7
 
 Every sweep point and placement case passed drc, lvs, pex and lef in ``signoff run signoff/primitives.toml`` on the commit that added the cases. The centroid and end-dummy checks that read these rows back from the GDS are not built yet, and ``signoff/pending`` lists them.
+
+Ratio error
+-----------
+
+The ``mirror`` testbench (``benches/mirror.sp``) measures the ratio error of ``mirror_p1x20`` biased as the stimulator uses it. ``S`` and ``B`` are at VDD (5 V), ``D1`` is tied to ``G`` and 10 uA is drawn from it, and a controlled source holds ``D2`` at the voltage of ``D1``, so both devices see the same V_SD and the figure is mismatch alone. The sources, the sense sources and the held drain are ideal elements of the testbench and never of the cell. After the first operating point the held drain is moved 1 V lower in the same sample, which gives the error caused by channel-length modulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``ratio_error_pct``
+     - 100 (I(D2) / (20 I(D1)) - 1) with equal V_SD
+   * - ``systematic_error_1v_pct``
+     - the ratio error with D2 at 1 V more of V_SD, less ``ratio_error_pct``
+
+The stretch row ``mirror_ratio_sigma`` holds the sigma of ``ratio_error_pct`` over 40 fixed-seed samples at tt to at most 0.1884 %. The limit reads the architecture's 0.26 % for 20/12 um units at 10 uA (Gaumira architecture, Output stage, Sizing equations) as the sigma of a unit pair. One unit is then 0.26 % / sqrt(2), and M2's 20 units add a twentieth of its variance, which gives 0.26 % / sqrt(2) times sqrt(1 + 1/20).
+
+Measured figures
+~~~~~~~~~~~~~~~~
+
+Every run below used the extracted netlist unless it says schematic, 3 cores and one ngspice thread a run, and seeds 1 up to the sample count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Mean (%)
+     - Sigma (%)
+     - Worst (%)
+     - Time
+   * - ``signoff sim signoff/primitives.toml mirror --samples 40``
+     - 0.024
+     - 0.250
+     - 0.590
+     - 5.4 s
+   * - the same with ``--samples 300``
+     - 0.015
+     - 0.272
+     - -0.883
+     - 31 s
+   * - the same with ``--samples 300 --schematic``
+     - 0.006
+     - 0.278
+     - -0.789
+     - 51 s
+
+The row misses its limit by a third. The schematic and the extracted netlist list their devices in a different order, so one seed gives different fingers different draws, and the two 300-sample figures differ by sampling alone. Without mismatch (``--samples 0 --corner tt,ss_cold,ff_hot``) the ratio error is below 1e-8 % at every corner, and ``systematic_error_1v_pct`` is 0.92 % at tt, 1.01 % at ss_cold and 0.84 % at ff_hot. The tt figure agrees with g_ds / I_D of 0.94 % per volt from the operating point below. Over the 40 samples ``systematic_error_1v_pct`` has a sigma of 0.0012 %.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+``benches/mirror_hand.py`` (run in ``.venv``, 4.5 s) reads the cell's parameters and the kit's model files, runs one tt operating point of a unit in ngspice, and prints the estimate. ``tests/test_mirror_bench.py`` checks it on points worked by hand and on missing and garbled kit files.
+
+signoff loads the kit's combined model set (``libs.tech/combined``). There the only mismatch of ``pfet_g5v0d10v5`` is an instance ``delvto`` of ``sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5`` (12 mV um, marked in the kit as estimated) divided by sqrt(l w mult). The oxide mismatch line of the same subcircuit is commented out, so sigma(beta)/beta is zero. Each finger is its own instance with its own draw, so a unit of two fingers has sigma(V_T) = 12 mV um / sqrt(2 x 10 um x 12 um) = 0.775 mV, which is the 1/sqrt(W L) law on the unit's whole gate area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity at tt, one unit at 10 uA
+     - Value
+   * - V_SG
+     - 1.622 V
+   * - abs(V_T)
+     - 1.015 V
+   * - g_m / I_D
+     - 3.06 /V
+   * - d ln I_D / d V_T at fixed gate
+     - 3.34 /V
+   * - sigma(V_T), sigma(beta)/beta
+     - 0.775 mV, 0
+   * - sigma of the ratio error with g_m / I_D
+     - 0.243 %
+   * - sigma of the ratio error with d ln I_D / d V_T
+     - 0.265 %
+
+The usual estimate g_m / I_D x sigma(V_T) x sqrt(1 + 1/20) gives 0.243 %. It falls short because the kit's BSIM4 cards (mobmod 0) take the vertical field as (Vgsteff + 2 V_T) / toxe, so a threshold shift at a fixed gate voltage also moves the mobility, and the current changes by 2 (ua + 2 ub E) / (toxe D) = 0.28 /V more than g_m / I_D predicts. With 3.34 /V the estimate is 0.265 %, and a single unit's current has a sigma of 0.259 %. A probe of the 300 schematic decks that printed each finger's V_T showed the ratio error following the threshold difference of M1 and M2 with a correlation of 0.999999 and a slope 1.09 times g_m / I_D, which is 3.34 / 3.06. The probe was not kept.
+
+The 300-sample figure of 0.272 % is 3 % above the hand figure, inside the 4 % standard error of a sigma taken over 300 samples, and the 40-sample figure of 0.250 % is 6 % below it, inside 11 %. The row's limit is not reachable with this unit on the models that signoff loads. The architecture's 0.26 % agrees with the sigma of one unit's current (0.259 %), not of a pair, so the limit may rest on a pair reading of that figure. It is kept as stated, and ``signoff/pending`` lists the row.
+
+The model set in ``libs.tech/ngspice``, which its ``tt_mm`` corner loads, describes the same device differently. Its mismatch corner file sets the vth0 slope to zero and gives the oxide a relative slope of 1.2e-2 um, voff 9 mV um and nfactor 0.02 um, each divided by sqrt(l w mult) in the bin of a 10 by 12 um finger (a few other bins take oxide slopes of 1.4e-2 to 2.3e-2 um). Through K1 = 0.595 and a surface potential of 0.82 V, one oxide draw moves V_T and beta together, which gives a unit sigma(V_T) of 0.418 mV and sigma(beta)/beta of 0.049 % (0.078 % from Cox, less the mobility the thicker oxide gives back). voff and nfactor shape only the subthreshold term, and the script drops them only where g_m / I_D is at most 7 /V. That set would give 0.193 %. It was computed from the same operating point and was not simulated.

@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""Hand estimate of the ratio error sigma of a pfet mirror from the kit's mismatch data."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEVICE = "sky130_fd_pr__pfet_g5v0d10v5"
+THERMAL_VOLTAGE = 0.025865
+INTRINSIC_DENSITY = 1.45e10
+STRONG_INVERSION_GM_OVER_ID = 7.0
+CURRENT_TOLERANCE = 0.01
+REFERENCE_CURRENT = 10e-6
+
+
+class KitDataError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    w: float
+    l: float
+    fingers: int
+    ratio: tuple[int, int]
+
+
+@dataclass(frozen=True)
+class Bias:
+    gm_over_id: float
+    overdrive: float
+    vth: float
+
+
+@dataclass(frozen=True)
+class Source:
+    """One Gaussian draw of one finger at one sigma: its |V_T| shift in V and its relative toxe shift."""
+    name: str
+    vt: float
+    oxide: float
+
+
+def read_unit(path):
+    try:
+        cell = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitDataError(f"{path}: {error}") from error
+    if cell.get("device") != DEVICE.removeprefix("sky130_fd_pr__"):
+        raise KitDataError(f"{path}: device is {cell.get('device')!r}, not pfet_g5v0d10v5")
+    ratio = tuple(cell.get("ratio", ()))
+    if len(ratio) != 2:
+        raise KitDataError(f"{path}: ratio {list(ratio)} does not name two devices")
+    return Unit(w=float(cell["w"]), l=float(cell["l"]), fingers=int(cell["fingers"]), ratio=ratio)
+
+
+# spice text
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitDataError(f"cannot read {path}: {error.strerror}") from error
+
+
+def statements(text):
+    """Statements with their continuation lines joined, comment lines and ';' tails dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        stripped = line.lstrip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def assignments(statement):
+    return {name.lower(): value
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}']+)", statement)}
+
+
+def number(value, name, where):
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise KitDataError(f"{where}: {name} = {value!r} is not a number") from None
+    if not math.isfinite(result):
+        raise KitDataError(f"{where}: {name} = {value!r} is not finite")
+    return result
+
+
+def nominal(value, name, where):
+    """The plain number, or the leading number of a {nominal + MC_MM_SWITCH * ...} expression."""
+    if value is not None and value.startswith("{"):
+        value = re.split(r"\+\s*MC_MM_SWITCH", value.strip("{}"), flags=re.IGNORECASE)[0].strip()
+    return number(value, name, where)
+
+
+def parameters(text):
+    found = {}
+    for statement in statements(text):
+        if statement.lower().startswith(".param"):
+            found.update(assignments(statement[len(".param"):]))
+    return found
+
+
+def subckt(text, name, where):
+    body, inside = [], False
+    for statement in statements(text):
+        words = statement.lower().split()
+        if words[:2] == [".subckt", name.lower()]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return body
+        elif inside:
+            body.append(statement)
+    raise KitDataError(f"{where}: no complete subcircuit {name}")
+
+
+def included(text, name, base, where):
+    for statement in statements(text):
+        words = statement.split(None, 1)
+        if words[0].lower() == ".include" and len(words) == 2:
+            path = words[1].strip().strip("\"'")
+            if Path(path).name == name:
+                return (Path(base) / path).resolve()
+    raise KitDataError(f"{where}: no .include of {name}")
+
+
+def model_bins(lines, prefix, where):
+    bins = []
+    for statement in lines:
+        words = statement.split()
+        if words[0].lower() == ".model" and len(words) > 2 and words[1].lower().startswith(prefix.lower()):
+            bins.append((words[1], assignments(statement)))
+    if not bins:
+        raise KitDataError(f"{where}: no model bins named {prefix}*")
+    return bins
+
+
+def pick_bin(bins, unit, where):
+    """BSIM binning takes lmin <= L < lmax and wmin <= W < wmax, in metres here."""
+    length, width = round(unit.l * 1e-6, 15), round(unit.w * 1e-6, 15)
+    for name, card in bins:
+        edges = [number(card.get(key), key, f"{where} {name}") for key in ("lmin", "lmax", "wmin", "wmax")]
+        if edges[0] <= length < edges[1] and edges[2] <= width < edges[3]:
+            return name, card
+    raise KitDataError(f"{where}: no bin holds w = {unit.w} um, l = {unit.l} um")
+
+
+def binned(card, key, unit, where):
+    """P + lP / L + wP / W + pP / (L W), with binunit 1 in um and otherwise in metres."""
+    scale = 1.0 if number(card.get("binunit", "0"), "binunit", where) == 1 else 1e-6
+    length, width = unit.l * scale, unit.w * scale
+    total = nominal(card.get(key), key, where)
+    for prefix, divisor in (("l", length), ("w", width), ("p", length * width)):
+        if prefix + key in card:
+            total += number(card[prefix + key], prefix + key, where) / divisor
+    return total
+
+
+# threshold and oxide sensitivities of the drain current
+
+def check_strong_inversion(gm_over_id):
+    """voff and nfactor shape only the subthreshold term, and Vgsteff is taken as V_SG - V_T."""
+    if not 0 < gm_over_id <= STRONG_INVERSION_GM_OVER_ID:
+        raise ValueError(f"gm/Id of {gm_over_id:.3f} /V is not strong inversion "
+                         f"(at most {STRONG_INVERSION_GM_OVER_ID} /V)")
+
+
+def sensitivities(card, bias, unit, where):
+    """d ln I / d |V_T| (negated) and d ln beta / d ln toxe of BSIM4 with mobmod 0 and V_BS = 0.
+
+    The effective field (Vgsteff + 2 V_T) / toxe holds V_T twice, so a threshold shift
+    moves the current by more than gm/Id, and a thicker oxide gives back some mobility.
+    """
+    if number(card.get("mobmod", "0"), "mobmod", where) != 0:
+        raise KitDataError(f"{where}: mobmod is not 0")
+    oxide = binned(card, "toxe", unit, where)
+    ua, ub = binned(card, "ua", unit, where), binned(card, "ub", unit, where)
+    field = (bias.overdrive + 2 * bias.vth) / oxide
+    degradation = 1 + ua * field + ub * field ** 2
+    per_volt = (ua + 2 * ub * field) / (oxide * degradation)
+    return bias.gm_over_id + 2 * per_volt, per_volt * (bias.overdrive + 2 * bias.vth) - 1
+
+
+# the model set that signoff loads
+
+def combined_files(pdk_root):
+    folder = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    return folder / "models_global.spice", folder / "models_fet.spice"
+
+
+def combined_mismatch(pdk_root, unit):
+    global_file, fet_file = combined_files(pdk_root)
+    constants = parameters(read_text(global_file))
+
+    sources = []
+    for statement in subckt(read_text(fet_file), DEVICE, fet_file):
+        for name, value in assignments(statement).items():
+            if "mc_mm_switch" not in value.lower():
+                continue
+            if name != "delvto":
+                raise KitDataError(f"{fet_file}: mismatch on {name} is not part of the hand calculation")
+            term = re.search(r"(sw_mm_\w+)\s*\*\s*mismatch_factor\s*\*\s*MC_MM_SWITCH\s*\*\s*AGAUSS\(0,\s*1(?:\.0)?,\s*1\)"
+                             r"\s*/\s*sqrt\(l\*w\*mult\)", value, re.IGNORECASE)
+            if not term:
+                raise KitDataError(f"{fet_file}: delvto mismatch is not A / sqrt(l w mult): {value}")
+            constant = term.group(1).lower()
+            if constant not in constants:
+                raise KitDataError(f"{global_file}: no {constant}")
+            matching = number(constants[constant], constant, global_file)
+            sources.append(Source("delvto", matching / math.sqrt(unit.w * unit.l), 0.0))
+    if not sources:
+        raise KitDataError(f"{fet_file}: {DEVICE} has no mismatch term")
+    return sources
+
+
+def combined_card(pdk_root, unit):
+    _, fet_file = combined_files(pdk_root)
+    body = subckt(read_text(fet_file), DEVICE, fet_file)
+    name, card = pick_bin(model_bins(body, "phv_model", fet_file), unit, fet_file)
+    return card, f"{fet_file} {name}"
+
+
+# the model set in libs.tech/ngspice
+
+def slope_of(card, key, where):
+    value = card.get(key)
+    if value is None:
+        raise KitDataError(f"{where}: no {key}")
+    found = re.search(rf"({DEVICE}__\w+_slope\d*)\s*/\s*sqrt\(l\*w\*mult\)", value, re.IGNORECASE)
+    if not found:
+        raise KitDataError(f"{where}: {key} has no slope / sqrt(l w mult) term: {value}")
+    return found.group(1).lower()
+
+
+def surface_potential(ndep):
+    return 0.4 + THERMAL_VOLTAGE * math.log(ndep / INTRINSIC_DENSITY)
+
+
+def ngspice_set(pdk_root, unit):
+    corners = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice" / "corners"
+    corner_file = corners / "tt.spice"
+    corner_text = read_text(corner_file)
+    mismatch_file = included(corner_text, f"{DEVICE}__mismatch.corner.spice", corners, corner_file)
+    device_file = included(corner_text, f"{DEVICE}__tt.corner.spice", corners, corner_file)
+    model_file = included(read_text(device_file), f"{DEVICE}__tt.pm3.spice", device_file.parent, device_file)
+
+    slopes = parameters(read_text(mismatch_file))
+    bins = model_bins(statements(read_text(model_file)), f"{DEVICE}__model", model_file)
+    name, card = pick_bin(bins, unit, model_file)
+    where = f"{model_file} {name}"
+
+    def slope(key):
+        parameter = slope_of(card, key, where)
+        if parameter not in slopes:
+            raise KitDataError(f"{mismatch_file}: no {parameter}")
+        return number(slopes[parameter], parameter, mismatch_file) / math.sqrt(unit.w * unit.l)
+
+    # a thicker oxide raises |V_T| through K1ox = K1 toxe / toxm, with V_BS = 0
+    oxide = slope("toxe")
+    body = binned(card, "k1", unit, where) * math.sqrt(surface_potential(nominal(card.get("ndep"), "ndep", where)))
+    sources = [Source("toxe", body * oxide, oxide), Source("vth0", slope("vth0"), 0.0)]
+    return sources, card, where
+
+
+# operating point
+
+OP_DECK = """op point of one {device} unit at {current} A
+.lib {library} tt
+.temp 27
+vdd s 0 5
+{fingers}
+iref d 0 {current}
+.control
+set num_threads=1
+op
+print v(s)-v(d)
+print @m.x0.m{device}[gm] @m.x0.m{device}[id] @m.x0.m{device}[vth]
+.endc
+.end
+"""
+
+
+def op_deck(pdk_root, unit):
+    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    read_text(library)
+    fingers = "\n".join(f"x{index} d d s s {DEVICE} w={unit.w} l={unit.l} nf=1" for index in range(unit.fingers))
+    return OP_DECK.format(device=DEVICE, library=library, fingers=fingers, current=REFERENCE_CURRENT)
+
+
+def parse_op(log):
+    keys = {"v(s)-v(d)": "vsg", f"@m.x0.m{DEVICE}[gm]": "gm", f"@m.x0.m{DEVICE}[id]": "id",
+            f"@m.x0.m{DEVICE}[vth]": "vth"}
+    found = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in keys:
+            found[keys[name.strip()]] = number(value.strip(), name.strip(), "ngspice log")
+    missing = sorted(set(keys.values()) - set(found))
+    if missing:
+        raise KitDataError(f"ngspice log has no {', '.join(missing)}")
+    return found
+
+
+def check_current(finger_current, unit):
+    expected = REFERENCE_CURRENT / unit.fingers
+    if abs(abs(finger_current) / expected - 1) > CURRENT_TOLERANCE:
+        raise ValueError(f"a finger carries {finger_current:.4e} A, not {expected:.4e} A within "
+                         f"{CURRENT_TOLERANCE:.0%}, so the operating point is not the bench's")
+
+
+def bias_from(point, unit):
+    check_current(point["id"], unit)
+    gm_over_id = point["gm"] / abs(point["id"])
+    check_strong_inversion(gm_over_id)
+    vth = abs(point["vth"])
+    return Bias(gm_over_id=gm_over_id, overdrive=point["vsg"] - vth, vth=vth)
+
+
+def operating_point(pdk_root, unit):
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "op.sp"
+        deck.write_text(op_deck(pdk_root, unit))
+        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise KitDataError(f"ngspice failed on the operating point:\n{result.stdout}{result.stderr}")
+    return parse_op(result.stdout)
+
+
+# the estimate
+
+def unit_sigmas(sources, beta_per_oxide, unit):
+    """sigma(V_T) in V and sigma(beta)/beta of one unit, its fingers drawn apart."""
+    vt = math.sqrt(sum(source.vt ** 2 for source in sources) / unit.fingers)
+    beta = math.sqrt(sum((beta_per_oxide * source.oxide) ** 2 for source in sources) / unit.fingers)
+    return vt, beta
+
+
+def ratio_sigma_pct(sources, vt_gain, beta_per_oxide, unit):
+    """sigma of 100 (I2 / (n I1) - 1), each device averaging its own fingers' draws."""
+    finger = math.sqrt(sum((vt_gain * source.vt - beta_per_oxide * source.oxide) ** 2 for source in sources))
+    first, second = (count * unit.fingers for count in unit.ratio)
+    return 100 * finger * math.sqrt(1 / first + 1 / second)
+
+
+def report(prefix, sources, card, where, bias, unit):
+    vt_gain, beta_per_oxide = sensitivities(card, bias, unit, where)
+    vt, beta = unit_sigmas(sources, beta_per_oxide, unit)
+    return {
+        f"{prefix}vt_gain_per_v": vt_gain,
+        f"{prefix}sigma_vt_unit_mv": 1e3 * vt,
+        f"{prefix}sigma_beta_unit_pct": 100 * beta,
+        f"{prefix}ratio_error_sigma_gm_pct": ratio_sigma_pct(sources, bias.gm_over_id, -1.0, unit),
+        f"{prefix}ratio_error_sigma_pct": ratio_sigma_pct(sources, vt_gain, beta_per_oxide, unit),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default="cells/mirror_p1x20.toml")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    args = parser.parse_args(argv)
+    if not args.pdk_root:
+        parser.error("PDK_ROOT is not set and --pdk-root is not given")
+
+    unit = read_unit(args.cell)
+    point = operating_point(args.pdk_root, unit)
+    bias = bias_from(point, unit)
+    figures = {"vsg_v": point["vsg"], "vth_v": bias.vth, "gm_over_id_per_v": bias.gm_over_id}
+
+    card, where = combined_card(args.pdk_root, unit)
+    figures.update(report("", combined_mismatch(args.pdk_root, unit), card, where, bias, unit))
+    sources, card, where = ngspice_set(args.pdk_root, unit)
+    figures.update(report("ngspice_", sources, card, where, bias, unit))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (KitDataError, ValueError) as error:
+        print(f"mirror_hand: {error}", file=sys.stderr)
+        sys.exit(1)
