@@ -1,7 +1,7 @@
 Layout checks
 =============
 
-The layout checks read a cell's GDS and its labels, never the plan that drew it, so a fault in the generator is seen as it lands in the layout. They run in ``.venv`` as ``python -m gaumira.checks.layout signoff/NAME.toml``, which judges every cell of the configuration and prints two figures.
+The layout checks read a cell's GDS and its labels, never the plan that drew it, so a fault in the generator is seen as it lands in the layout. They run in ``.venv`` as ``python -m gaumira.checks.layout signoff/NAME.toml``, which judges every cell of the configuration and prints four figures.
 
 .. list-table::
    :header-rows: 1
@@ -14,6 +14,12 @@ The layout checks read a cell's GDS and its labels, never the plan that drew it,
      - at most 0.005 um
    * - ``rows_without_end_dummies``
      - rows whose first or last finger is not a dummy, summed over every cell
+     - 0
+   * - ``ring_gaps``
+     - guard rings whose tap does not close around every gate of the cell, summed over every cell
+     - 0
+   * - ``rings_untied``
+     - guard rings whose tap does not reach its pin, and only it, through contacts and metal
      - 0
 
 Devices
@@ -33,6 +39,13 @@ End dummies
 
 A row is one merged polygon of diffusion that holds gates. Its gates are ordered along x when all of them overlap in y, and along y when all of them overlap in x. A diffusion whose gates satisfy neither is not a row, and it counts as a row without end dummies. A dummy is a transistor whose gate is on the source net ``S``. A row counts when its first or its last gate is not a dummy.
 
+Rings
+-----
+
+The cell's parameters give the rings that it must have. ``ptap`` and ``ntap`` are one ring on the pin ``B``, and ``double`` adds the ring of the other tap on the pin ``GR``. A ring's tap is a merged polygon of tap under ``psdm`` (ptap) or ``nsdm`` (ntap). The net that reaches a piece of tap is found from KLayout's extraction, which joins tap to li through licon and on up through the metals.
+
+Each ring is first matched to a piece of tap of its kind whose only net is the ring's pin. A ring that has no such piece is untied, and it is matched to a piece of its kind that no other ring has taken, the one that closes first and then the largest. A ring is open when it has no piece at all or when the holes of its piece do not hold every gate of the cell. A tap bar between two rows splits the ring's inside into several holes, and a cut bar joins two of them, so a cut bar leaves the ring closed.
+
 Cross-check with Magic
 ----------------------
 
@@ -41,7 +54,7 @@ The ``layout`` bench names one cell (``mirror_p1x20`` in the primitives), and si
 Failures
 --------
 
-A check that cannot decide fails and prints no figure, so every row of the bench fails with it. That holds for a missing, empty or unreadable GDS, a GDS whose top cell is not the cell's name or that has more than one top cell, a layout without transistors, a gate or source net that has no label, a missing parameter file, a cell without a layout, and a netlist that holds none of the configuration's cells or disagrees with the GDS.
+A check that cannot decide fails and prints no figure, so every row of the bench fails with it. That holds for a missing, empty or unreadable GDS, a GDS whose top cell is not the cell's name or that has more than one top cell, a layout without transistors, a gate, source or ring net that has no label, a missing parameter file, a cell without a layout, and a netlist that holds none of the configuration's cells or disagrees with the GDS.
 
 Limits of the checks
 --------------------
@@ -51,4 +64,4 @@ Pieces of metal that carry the same label but do not touch are one net to the ch
 Tests
 -----
 
-``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.
+``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. In ``rings`` a ptap ring is closed and tied, an ntap ring has a 5 nm gap in one side and a second ptap ring has no contact to its pad, and the checks count one open and one untied ring, as the file states. A slit of one grid step across a side of a drawn ring opens it, in either ring of a double ring, and taking the licons off a ring's tap unties it. The planted fault ``ring_gap`` leaves the right side of every ring without tap and rebuilds ``mirror_n1x4_l05``, and ``signoff run signoff/primitives.toml --only faults`` printed one open ring against it. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.

@@ -19,6 +19,8 @@ Ports
      - shared source, and gate, drain and source of every dummy
    * - B
      - body, the guard ring's tap (``ptap`` for nfets, ``ntap`` in nwell for pfets)
+   * - GR
+     - the outer ring of a ``double`` ring (``ntap`` in nwell around nfets, ``ptap`` around pfets), only with ``ring = "double"``
 
 Placement
 ---------
@@ -47,6 +49,8 @@ Layout
 ------
 
 Each row is a horizontal strip of diffusion crossed by vertical gates. Real gates are contacted on a poly head above the diffusion and strapped in li, and a met1 bar carries the strap to the gate trunk on the left of the array. Dummy gates are contacted on a head below the diffusion and tied in li to the source strips beside them, never to a drain strip. Every source and drain strip has a column of contacts and a met1 stripe that runs down to the met2 track of its net under the row, and each track runs right to a met1 trunk, one trunk a net. The pins are the trunks and the ring's top side, labelled on met1.
+
+A ``double`` ring adds a ring of the other tap outside the body ring, 0.76 um away from it, which is the kit's least spacing of a 5 V diffusion in nwell to a ptap. For a pfet mirror the body ring lies in the nwell of the devices and a ptap ring surrounds the well, as the plan defines the double ring. For an nfet mirror the order is the other way round, the ptap body ring inside an ntap ring in an nwell of its own, so that the body tie stays next to the devices and the tap bars can join it. The outer ring carries the pin ``GR``, and the schematic has the port with nothing on it, because the kit's extraction draws no well diode.
 
 A tap bar lies between neighbouring rows and joins the ring on both sides, so every diffusion lies within the kit's 15 um latch-up reach of a contacted tap. The ring carries li and met1 all round. A pfet mirror sits in one nwell that encloses the ring by 0.33 um, and ``hvi`` covers the well, or the ring of an nfet mirror by the same margin. Implants enclose diffusion and tap by 0.125 um, and ``hvntm`` encloses nfet diffusion by 0.185 um. The rules and their sources in the kit's DRC decks are listed in ``gaumira/tech.py``.
 

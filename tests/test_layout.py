@@ -67,25 +67,35 @@ def test_one_diffusion_per_row(drawn):
 def test_wells_and_markers_enclose_the_devices(drawn):
     params, _, canvas = drawn
     active = region(canvas, "diff") + region(canvas, "tap")
+    ntap = region(canvas, "tap") & region(canvas, "nsdm")
+    ptap = region(canvas, "tap") & region(canvas, "psdm")
     assert (active - region(canvas, "hvi")).is_empty()
+    assert (region(canvas, "tap") - ntap - ptap).is_empty()
+    assert (ntap - region(canvas, "nwell")).is_empty()
+    assert (ptap & region(canvas, "nwell")).is_empty()
     if params.polarity == "p":
-        assert (active - region(canvas, "nwell")).is_empty()
+        assert (region(canvas, "diff") - region(canvas, "nwell")).is_empty()
         assert (region(canvas, "diff") - region(canvas, "psdm")).is_empty()
-        assert (region(canvas, "tap") - region(canvas, "nsdm")).is_empty()
     else:
-        assert region(canvas, "nwell").is_empty()
+        assert (region(canvas, "diff") & region(canvas, "nwell")).is_empty()
         assert (region(canvas, "diff") - region(canvas, "nsdm")).is_empty()
         assert (region(canvas, "diff") - region(canvas, "hvntm")).is_empty()
-        assert (region(canvas, "tap") - region(canvas, "psdm")).is_empty()
     assert (region(canvas, "nsdm") & region(canvas, "psdm")).is_empty()
 
 
 def test_ring_is_one_tap_around_every_row(drawn):
     params, plan, canvas = drawn
-    taps = region(canvas, "tap")
+    body, guard = ("psdm", "nsdm") if params.polarity == "n" else ("nsdm", "psdm")
+    taps = (region(canvas, "tap") & region(canvas, body)).merged()
     assert taps.count() == 1
     assert taps.holes().count() == len(plan.rows)
     assert (region(canvas, "diff") - taps.holes()).is_empty()
+    outer = (region(canvas, "tap") & region(canvas, guard)).merged()
+    if params.ring == "double":
+        assert outer.count() == 1 and outer.holes().count() == 1
+        assert (taps - outer.holes()).is_empty()
+    else:
+        assert outer.is_empty()
 
 
 def test_rows_line_up(drawn):

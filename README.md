@@ -19,7 +19,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | Folder | Holds |
 |---|---|
 | `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
-| `gaumira/checks/` | the layout checks (centroid, end dummies), read from the GDS and its labels |
+| `gaumira/checks/` | the layout checks (centroid, end dummies, rings), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
 | `blocks/` | the stimulator and the DAC |
@@ -42,7 +42,7 @@ The netlist package never imports klayout and the layout package never imports h
 | `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit) |
 | `rows` | rows of a `centroid2d` grid (optional) |
 | `dummies` | dummy fingers at each end of every row (default 1) |
-| `ring` | `ptap` around nfets, `ntap` around pfets, or `none` |
+| `ring` | `ptap` around nfets, `ntap` around pfets, `double` (that ring with a ring of the other tap outside it, pin `GR`), or `none` |
 | `kit` | `sky130A` (default) |
 
 `doc/mirror.rst` describes the mirror and its layout, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
