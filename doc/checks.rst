@@ -1,7 +1,7 @@
 Layout checks
 =============
 
-The layout checks read a cell's GDS and its labels, never the plan that drew it, so a fault in the generator is seen as it lands in the layout. They run in ``.venv`` as ``python -m gaumira.checks.layout signoff/NAME.toml``, which judges every cell of the configuration and prints four figures.
+The layout checks read a cell's GDS and its labels, never the plan that drew it, so a fault in the generator is seen as it lands in the layout. They run in ``.venv`` as ``python -m gaumira.checks.layout signoff/NAME.toml``, which judges every cell of the configuration and prints five figures.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,9 @@ The layout checks read a cell's GDS and its labels, never the plan that drew it,
      - 0
    * - ``rings_untied``
      - guard rings whose tap does not reach its pin, and only it, through contacts and metal
+     - 0
+   * - ``unshielded_quiet_digital_runs``
+     - pairs of a quiet and a digital wire closer than 3 um on one or adjacent metals with no grounded wire between them
      - 0
 
 Devices
@@ -46,6 +49,11 @@ The cell's parameters give the rings that it must have. ``ptap`` and ``ntap`` ar
 
 Each ring is first matched to a piece of tap of its kind whose only net is the ring's pin. A ring that has no such piece is untied, and it is matched to a piece of its kind that no other ring has taken, the one that closes first and then the largest. A ring is open when it has no piece at all or when the holes of its piece do not hold every gate of the cell. A tap bar between two rows splits the ring's inside into several holes, and a cut bar joins two of them, so a cut bar leaves the ring closed.
 
+Shields
+-------
+
+A net's tag comes from the ``nets`` table of the cell's parameters (``quiet``, ``digital`` or ``supply``), and every tagged net must be drawn. The grounded net is ``VSS`` when it is tagged ``supply``. For every quiet wire and every digital wire on the same metal or on the metal above or below (li to met4), the two are near when they overlap in plan view or when an edge of one lies closer than 3 um to an edge of the other. The parts of both within 3 um of each other bound the space between them, taken as their convex hull less the two wires. The pair is shielded when the metal of ``VSS`` on either of the two layers cuts that space so that no piece of it touches both wires. A digital wire straight above a quiet one leaves no space between them and is never shielded. Each pair of merged wire pieces that is near and not shielded counts as one run.
+
 Cross-check with Magic
 ----------------------
 
@@ -64,4 +72,4 @@ Pieces of metal that carry the same label but do not touch are one net to the ch
 Tests
 -----
 
-``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. In ``rings`` a ptap ring is closed and tied, an ntap ring has a 5 nm gap in one side and a second ptap ring has no contact to its pad, and the checks count one open and one untied ring, as the file states. A slit of one grid step across a side of a drawn ring opens it, in either ring of a double ring, and taking the licons off a ring's tap unties it. The planted fault ``ring_gap`` leaves the right side of every ring without tap and rebuilds ``mirror_n1x4_l05``, and ``signoff run signoff/primitives.toml --only faults`` printed one open ring against it. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.
+``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. ``shield_count`` holds quiet and digital wires on three metals, and the check finds the two runs that the file counts. A digital met1 wire 3.1 um from a quiet one is out of reach and one 2.9 um away is a run, which a grounded wire between them removes. A shield that is not tied to ``VSS``, or is not tagged, or is shorter than the run, does not shield, and a digital wire on the metal above counts while one two metals up does not. Taking the upper shield out of ``route_met2_dig`` gives one run. In ``rings`` a ptap ring is closed and tied, an ntap ring has a 5 nm gap in one side and a second ptap ring has no contact to its pad, and the checks count one open and one untied ring, as the file states. A slit of one grid step across a side of a drawn ring opens it, in either ring of a double ring, and taking the licons off a ring's tap unties it. The planted fault ``ring_gap`` leaves the right side of every ring without tap and rebuilds ``mirror_n1x4_l05``, and ``signoff run signoff/primitives.toml --only faults`` printed one open ring against it. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.

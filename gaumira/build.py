@@ -3,9 +3,10 @@ import sys
 from pathlib import Path
 
 from gaumira.mirror import draw_mirror
+from gaumira.route import draw_route
 from gaumira.params import ParamError, load_cell
 
-DRAWERS = {"mirror": draw_mirror}
+DRAWERS = {"mirror": draw_mirror, "shielded_route": draw_route}
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 KITS = ("sky130A",)
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-PRIMITIVES = ("mirror",)
+PRIMITIVES = ("mirror", "shielded_route")
 PATTERNS = ("interdigitated", "abba", "centroid2d")
 RINGS = {"nfet_g5v0d10v5": ("none", "ptap", "double"), "pfet_g5v0d10v5": ("none", "ntap", "double")}
 # the ring that ties a device's body, and the other tap that a double ring adds outside it
@@ -82,6 +82,8 @@ def _length(table, key, least):
 def check(name, table):
     if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
         raise ParamError(f"{name}: a cell name takes letters, digits and underscores only")
+    if table.get("primitive") == "shielded_route":
+        return check_route(name, table)
     unknown = sorted(set(table) - set(KEYS))
     if unknown:
         raise ParamError(f"{name}: unknown parameter {', '.join(unknown)}")
@@ -136,6 +138,62 @@ def check(name, table):
     return Params(name=name, primitive=primitive, device=device, w=w, l=l, fingers=fingers,
                   ratio=tuple(ratio), pattern=pattern, dummies=dummies, ring=ring, rows=rows,
                   kit=kit, nets=dict(nets))
+
+
+# shielded routes
+
+ROUTE_KEYS = ("primitive", "kit", "layer", "length", "w", "space", "shield", "digital", "nets")
+ROUTE_LAYERS = ("met1", "met2")
+QUIET, GROUND, DIGITAL = "Q", "VSS", "DIG"
+
+
+@dataclass(frozen=True)
+class RouteParams:
+    name: str
+    primitive: str
+    layer: str
+    length: float
+    w: float
+    space: float
+    shield: float
+    digital: float | None = None
+    kit: str = "sky130A"
+    nets: dict = field(default_factory=dict)
+
+    def nm(self, key):
+        return round(getattr(self, key) * 1000)
+
+
+def check_route(name, table):
+    unknown = sorted(set(table) - set(ROUTE_KEYS))
+    if unknown:
+        raise ParamError(f"{name}: unknown parameter {', '.join(unknown)}")
+    for key in ("layer", "length", "w", "space", "nets"):
+        if key not in table:
+            raise ParamError(f"{name}: {key} is missing")
+    kit = table.get("kit", "sky130A")
+    if kit not in KITS:
+        raise ParamError(f"{name}: unknown kit {kit!r} (known: {', '.join(KITS)})")
+    layer = table["layer"]
+    if layer not in ROUTE_LAYERS:
+        raise ParamError(f"{name}: layer {layer!r} is not one of {', '.join(ROUTE_LAYERS)}")
+    values = {"length": _length(table, "length", 2.0), "w": _length(table, "w", 0.14),
+              "space": _length(table, "space", 0.14)}
+    values["shield"] = _length(table, "shield", 0.26) if "shield" in table else max(values["w"], 0.26)
+    digital = _length(table, "digital", 0.14) if "digital" in table else None
+
+    nets = table["nets"]
+    if not isinstance(nets, dict):
+        raise ParamError(f"{name}: nets must be a table of net tags")
+    for net, tag in nets.items():
+        if tag not in TAGS:
+            raise ParamError(f"{name}: net {net} has unknown tag {tag!r}")
+    wanted = {QUIET: "quiet", GROUND: "supply"} | ({DIGITAL: "digital"} if digital is not None else {})
+    if nets != wanted:
+        tags = ", ".join(f'{net} = "{tag}"' for net, tag in wanted.items())
+        raise ParamError(f"{name}: nets must be {{{tags}}}")
+    return RouteParams(name=name, primitive="shielded_route", layer=layer, digital=digital, kit=kit,
+                       nets=dict(nets), **values)
 
 
 def load_cell(path):

@@ -8,6 +8,14 @@ sys.path.insert(0, str(ROOT))
 CELL_FILES = sorted((ROOT / "cells").glob("*.toml")) + sorted((ROOT / "tests" / "cases" / "placements").glob("*.toml"))
 
 
+def primitive_of(path):
+    import tomllib
+    return tomllib.loads(path.read_text()).get("primitive")
+
+
+MIRROR_FILES = [path for path in CELL_FILES if primitive_of(path) == "mirror"]
+
+
 def loaded_packages(*modules):
     """Top-level packages that a fresh interpreter has loaded after importing the modules."""
     import subprocess

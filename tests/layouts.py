@@ -4,7 +4,8 @@ A row is one diffusion with gates at fixed positions: a strip of STRIP nm, then 
 of l nm, and so on. Each strip and gate is wired in li to a labelled met1 bus of its
 net, strips above the row and gates below it, so rows must lie 8 um apart. The layouts
 are not meant to be DRC clean. A [[ring]] is a tap ring around a box, tied by one
-contact to a labelled met1 pad unless tied = false, and a [[box]] adds one box on a layer.
+contact to a labelled met1 pad unless tied = false, a [[wire]] is a box of metal with the
+label of its net near its left end, and a [[box]] adds one box on a layer.
 """
 import tomllib
 from pathlib import Path
@@ -72,7 +73,7 @@ def draw(description, path):
     layout.dbu = DBU_UM
     cell = layout.create_cell(description.get("name", "case"))
     index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-    for row in description["row"]:
+    for row in description.get("row", []):
         x0, y0 = row["origin"]
         vertical = row.get("vertical", False)
         for layer, shapes in _row_boxes(row).items():
@@ -88,6 +89,11 @@ def draw(description, path):
                 cell.shapes(index[layer]).insert(db.Box(x0 + u0, y0 + v0, x0 + u1, y0 + v1))
     for ring in description.get("ring", []):
         _ring(cell, index, ring)
+    for wire in description.get("wire", []):
+        x0, y0, x1, y1 = wire["at"]
+        cell.shapes(index[wire["layer"]]).insert(db.Box(x0, y0, x1, y1))
+        if "net" in wire:
+            cell.shapes(index[f"{wire['layer']}.label"]).insert(db.Text(wire["net"], db.Trans(x0 + 100, (y0 + y1) // 2)))
     for extra in description.get("box", []):
         cell.shapes(index[extra["layer"]]).insert(db.Box(*extra["at"]))
     layout.write(str(path))
@@ -116,9 +122,13 @@ def _ring(cell, index, ring):
     cell.shapes(index["met1.label"]).insert(db.Text(ring["net"], db.Trans(middle, centre)))
 
 
+def load(name):
+    return tomllib.loads((CASES / f"{name}.toml").read_text())
+
+
 def case(name, path, cell=None, **changes):
     """Draw tests/cases/layouts/NAME.toml, with rows changed by index: changes = {"shift1": [...]}."""
-    description = tomllib.loads((CASES / f"{name}.toml").read_text())
+    description = load(name)
     if cell:
         description["name"] = cell
     for key, value in changes.items():

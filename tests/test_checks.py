@@ -13,7 +13,7 @@ from gaumira.checks.rings import Ring, ring_faults
 from gaumira.checks.netlist import agrees, gate_tally
 from gaumira.mirror import draw_mirror
 from gaumira.params import load_cell
-from tests.conftest import CELL_FILES, ROOT
+from tests.conftest import MIRROR_FILES, ROOT
 from gaumira.guard_ring import TAP
 from gaumira.tech import LAYERS
 from tests.layouts import case
@@ -177,7 +177,7 @@ def test_layout_without_transistors(tmp_path):
 
 # the drawn cells
 
-@pytest.mark.parametrize("path", CELL_FILES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", MIRROR_FILES, ids=lambda path: path.stem)
 def test_every_drawn_cell_holds_both_rows(path, tmp_path):
     params = load_cell(path)
     canvas, plan = draw_mirror(params)
@@ -272,7 +272,8 @@ def test_the_worst_cell_sets_the_figure_in_both_orders(order, tmp_path, capsys):
     path, folder = config(tmp_path, {name: shifts[name] for name in order})
     assert main([str(path), "--folders", str(folder)]) == 0
     assert figures(capsys.readouterr().out) == {"centroid_offset_um": "0.01", "rows_without_end_dummies": "0",
-                                                "ring_gaps": "0", "rings_untied": "0"}
+                                                "ring_gaps": "0", "rings_untied": "0",
+                                                "unshielded_quiet_digital_runs": "0"}
 
 
 def test_one_grid_step_prints_at_the_limit(tmp_path, capsys):

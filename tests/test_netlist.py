@@ -7,7 +7,7 @@ from gaumira.netlist import mirror_module, spice_text
 from gaumira.netlist.__main__ import main
 from gaumira.params import load_cell
 from gaumira.plan import plan_cell
-from tests.conftest import CELL_FILES, ROOT, loaded_packages
+from tests.conftest import MIRROR_FILES, ROOT, loaded_packages
 from tests.refused import CASES, REFUSED
 
 
@@ -112,7 +112,7 @@ def test_bad_parameters_write_no_netlist(case, tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("cell", CELL_FILES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("cell", MIRROR_FILES, ids=lambda path: path.stem)
 def test_cell_netlist_has_one_device_per_finger(cell):
     plan = plan_cell(load_cell(cell))
     text = spice_text(mirror_module(plan.params, plan))
@@ -148,7 +148,7 @@ def test_garbled_row_is_refused(rows, message):
         mirror_module(PARAMS, SimpleNamespace(ports=PLAN.ports, rows=rows))
 
 
-@pytest.mark.parametrize("cell", CELL_FILES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("cell", MIRROR_FILES, ids=lambda path: path.stem)
 def test_cell_junctions_cover_every_strip(cell):
     plan = plan_cell(load_cell(cell))
     found = netlist_devices(spice_text(mirror_module(plan.params, plan)))

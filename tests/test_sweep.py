@@ -1,7 +1,7 @@
 from gaumira.params import DEVICES, MIN_L, MIN_W, PATTERNS, load_cell
-from tests.conftest import ROOT
+from tests.conftest import MIRROR_FILES
 
-POINTS = [load_cell(path) for path in sorted((ROOT / "cells").glob("*.toml"))]
+POINTS = [load_cell(path) for path in MIRROR_FILES if path.parent.name == "cells"]
 
 # values that the sweep must reach, each in at least one point
 REACHED = {

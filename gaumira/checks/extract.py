@@ -1,3 +1,4 @@
+from collections import Counter
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
@@ -41,6 +42,8 @@ class Extraction:
     gates: list
     nets: set
     taps: list = ()
+    wires: dict = None
+    pieces: Counter = None
 
 
 def _ring(points):
@@ -144,8 +147,24 @@ def extract(path):
         gates.append(Gate(name=device.expanded_name(), kind=device.device_class().name, gate=names["G"],
                           ends=tuple(sorted((names["S"], names["D"]))), area=area, moment_x=moment_x,
                           moment_y=moment_y, box=(box.left, box.bottom, box.right, box.top), island=inside[0]))
-    nets = {net.expanded_name() for net in circuit.each_net()}
-    return Extraction(cell=top.name, gates=gates, nets=nets, taps=_taps(l2n, layout, top, circuit, layers["tap"]))
+    pieces = Counter(net.expanded_name() for net in circuit.each_net())
+    nets = set(pieces)
+    return Extraction(cell=top.name, gates=gates, nets=nets, taps=_taps(l2n, layout, top, circuit, layers["tap"]),
+                      wires=_wires(l2n, circuit, layers), pieces=pieces)
+
+
+def _wires(l2n, circuit, layers):
+    """Metal of every labelled net, by layer; pieces that share a label share an entry."""
+    wires = {}
+    for net in circuit.each_net():
+        name = net.expanded_name()
+        if name.startswith("$"):
+            continue
+        for metal in LABELLED:
+            shapes = l2n.shapes_of_net(net, layers[metal], True)
+            if not shapes.is_empty():
+                wires.setdefault(name, {}).setdefault(metal, db.Region()).insert(shapes)
+    return wires
 
 
 def _taps(l2n, layout, top, circuit, tap_layer):

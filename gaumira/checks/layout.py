@@ -10,6 +10,7 @@ from gaumira.checks.centroid import Mirror, offset_nm
 from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract
 from gaumira.checks.rings import Ring, ring_faults
+from gaumira.checks.shields import unshielded_runs
 from gaumira.checks.netlist import agrees, subcircuits
 from gaumira.params import BODY_TAP, GUARD_TAP, ParamError, load_cell
 from gaumira.plan import BODY, GUARD, SOURCE
@@ -26,10 +27,21 @@ def rings_of(params):
     return [body]
 
 
+@dataclass(frozen=True)
+class Expected:
+    """What a cell's parameters promise: mirrors, dummy-tie nets, rings and net tags."""
+    mirrors: list
+    sources: set
+    rings: list
+    tags: dict | None
+
+
 def described(params):
-    """Mirrors, dummy-tie nets and rings that a cell's parameters promise."""
     if params.primitive == "mirror":
-        return [Mirror(gate="G", source=SOURCE, devices=len(params.ratio))], {SOURCE}, rings_of(params)
+        mirror = Mirror(gate="G", source=SOURCE, devices=len(params.ratio))
+        return Expected(mirrors=[mirror], sources={SOURCE}, rings=rings_of(params), tags=params.nets)
+    if params.primitive == "shielded_route":
+        return Expected(mirrors=[], sources=set(), rings=[], tags=params.nets)
     raise CheckError(f"{params.name}: no layout checks for primitive {params.primitive}")
 
 
@@ -40,19 +52,28 @@ class Judged:
     rows_without_end_dummies: int
     ring_gaps: int
     rings_untied: int
+    unshielded_quiet_digital_runs: int
 
 
-def judge(gds, params, netlist=None):
+def judge(gds, params, netlist=None, expected=None):
     extraction = extract(gds)
     if extraction.cell != params.name:
         raise CheckError(f"{params.name}: {gds} has top cell {extraction.cell}")
     if netlist:
         agrees(extraction, netlist)
-    mirrors, sources, rings = described(params)
-    offset = max(offset_nm(extraction, mirror) for mirror in mirrors)
-    bad = rows_without_end_dummies(extraction, sources)
-    gaps, untied = ring_faults(extraction, rings)
-    return Judged(offset, len(rows(extraction)), len(bad), len(gaps), len(untied))
+    expected = expected or described(params)
+    offset = max((offset_nm(extraction, mirror) for mirror in expected.mirrors), default=Fraction(0))
+    if expected.sources:
+        bad = rows_without_end_dummies(extraction, expected.sources)
+    elif extraction.gates:
+        raise CheckError(f"{params.name}: {len(extraction.gates)} transistors in a cell that has none")
+    else:
+        bad = []
+    gaps, untied = ring_faults(extraction, expected.rings) if expected.rings else ([], [])
+    if expected.tags is None:
+        raise CheckError(f"{params.name}: no tag table for its nets")
+    runs = unshielded_runs(extraction, expected.tags)
+    return Judged(offset, len(rows(extraction)), len(bad), len(gaps), len(untied), len(runs))
 
 
 def cells_of(config):
@@ -83,14 +104,14 @@ def parameters(name, folders):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gaumira.checks.layout",
-                                     description="centroid, end-dummy and ring checks of every cell's GDS")
+                                     description="centroid, end-dummy, ring and shield checks of every cell's GDS")
     parser.add_argument("config", help="signoff/NAME.toml")
     parser.add_argument("--netlist", help="extracted netlist whose cells must hold the same transistors")
     parser.add_argument("--folders", nargs="+", default=list(CELL_FOLDERS), help="where parameter files are")
     args = parser.parse_args(argv)
 
     worst, errors = Fraction(0), []
-    counts = {"rows_without_end_dummies": 0, "ring_gaps": 0, "rings_untied": 0}
+    counts = {"rows_without_end_dummies": 0, "ring_gaps": 0, "rings_untied": 0, "unshielded_quiet_digital_runs": 0}
     try:
         cells = cells_of(args.config)
         extracted = subcircuits(args.netlist) & set(cells) if args.netlist else set()
@@ -110,7 +131,8 @@ def main(argv=None):
             continue
         print(f"{name}: centroids {float(judged.offset_nm):g} nm apart, "
               f"{judged.rows_without_end_dummies} of {judged.rows} rows without end dummies, "
-              f"{judged.ring_gaps} rings open, {judged.rings_untied} untied")
+              f"{judged.ring_gaps} rings open, {judged.rings_untied} untied, "
+              f"{judged.unshielded_quiet_digital_runs} unshielded quiet runs")
         worst = max(worst, judged.offset_nm)
         for key in counts:
             counts[key] += getattr(judged, key)

@@ -4,6 +4,7 @@ import hdl21 as h
 from sky130_hdl21 import Sky130MosParams
 from sky130_hdl21.primitives import NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
 
+from gaumira.netlist.route import route_module
 from gaumira.params import load_cell
 from gaumira.plan import junctions, plan_cell
 
@@ -41,6 +42,8 @@ def mirror_module(params, plan):
 
 def cell_module(path):
     params = load_cell(path)
+    if params.primitive == "shielded_route":
+        return route_module(params)
     if params.primitive != "mirror":
         raise ValueError(f"{params.name}: no netlist generator for primitive {params.primitive!r}")
     return mirror_module(params, plan_cell(params))

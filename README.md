@@ -18,8 +18,8 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Folder | Holds |
 |---|---|
-| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
-| `gaumira/checks/` | the layout checks (centroid, end dummies, rings), read from the GDS and its labels |
+| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`, `route.py`), the LEF writer |
+| `gaumira/checks/` | the layout checks (centroid, end dummies, rings, shields), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
 | `blocks/` | the stimulator and the DAC |
@@ -34,7 +34,7 @@ The netlist package never imports klayout and the layout package never imports h
 
 | Key | Meaning |
 |---|---|
-| `primitive` | `mirror` |
+| `primitive` | `mirror` or `shielded_route` |
 | `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5` |
 | `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, on the 5 nm grid |
 | `fingers` | fingers of one unit, any count from 1 (odd runs get parting dummies, see `doc/mirror.rst`) |
@@ -44,5 +44,6 @@ The netlist package never imports klayout and the layout package never imports h
 | `dummies` | dummy fingers at each end of every row (default 1) |
 | `ring` | `ptap` around nfets, `ntap` around pfets, `double` (that ring with a ring of the other tap outside it, pin `GR`), or `none` |
 | `kit` | `sky130A` (default) |
+| `nets` | tags of the cell's nets, `quiet`, `digital` or `supply`, read by the shield check |
 
-`doc/mirror.rst` describes the mirror and its layout, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
+`doc/mirror.rst` describes the mirror and its layout, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
