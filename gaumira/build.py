@@ -2,10 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
+from gaumira.diffpair import draw_diffpair
 from gaumira.mirror import draw_mirror
 from gaumira.params import ParamError, load_cell
 
-DRAWERS = {"mirror": draw_mirror}
+DRAWERS = {"mirror": draw_mirror, "diffpair": draw_diffpair}
 
 
 def main(argv=None):

@@ -8,6 +8,8 @@ HEAD_CONTACT = max(rule("polycont_pdiff_space"), rule("polycont_diff_space")) + 
 HEAD_POLY = HEAD_CONTACT + rule("licon_size") + rule("poly_licon_enclosure_one_way")
 HEAD_NPC = HEAD_CONTACT + rule("licon_size") + rule("npc_licon_enclosure")
 HEAD_REACH = HEAD_NPC
+# a second gate strap sits this far above the first, one met1 bar and its space
+STRAP_PITCH = rule("licon_size") + 2 * rule("met1_mcon_enclosure_adjacent") + rule("met1_space")
 
 
 @dataclass
@@ -17,7 +19,13 @@ class RowShape:
     strips: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     stripes: dict = field(default_factory=dict)
-    gate_bar: tuple = None
+    gate_bars: dict = field(default_factory=dict)
+
+    @property
+    def gate_bar(self):
+        if len(self.gate_bars) > 1:
+            raise ValueError(f"row has gate bars on {', '.join(self.gate_bars)}, not one")
+        return next(iter(self.gate_bars.values()), None)
 
 
 def row_width(fingers, length):
@@ -34,11 +42,12 @@ def _runs(indices):
     return runs
 
 
-def draw_row(canvas, row, x0, y0, width_nm, length_nm):
+def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURCE):
     """Draw one row of fingers with its lower left diffusion corner at (x0, y0).
 
-    Real gates are contacted on a head above the diffusion and strapped in li. Dummy
-    gates are contacted on a head below it and tied in li to the source strips beside them.
+    Real gates are contacted on a head above the diffusion and strapped in li, one strap
+    for each gate net in levels, the first nearest the diffusion. Dummy gates are contacted
+    on a head below it and tied in li to the source strips beside them.
     """
     count = len(row.fingers)
     x1 = x0 + row_width(count, length_nm)
@@ -58,6 +67,12 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
 
     real = [index for index, finger in enumerate(row.fingers) if finger.device != "dummy"]
     dummy = [index for index, finger in enumerate(row.fingers) if finger.device == "dummy"]
+    if levels is None:
+        levels = sorted({row.fingers[index].g for index in real})
+    stray = sorted({row.fingers[index].g for index in real} - set(levels))
+    if stray:
+        raise ValueError(f"row {row.slots}: gates on {', '.join(stray)} have no strap")
+    level = {index: levels.index(row.fingers[index].g) for index in real}
     half = rule("licon_size") // 2
     top_contact = y1 + HEAD_CONTACT + half
     bottom_contact = y0 - HEAD_CONTACT - half
@@ -65,14 +80,17 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
     # gates with heads
     for index, (gate_x0, gate_x1) in enumerate(shape.gates):
         if index in real:
-            canvas.box("poly", gate_x0, y0 - rule("poly_gate_overhang"), gate_x1, y1 + HEAD_POLY)
-            cut_line(canvas, "licon", top_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
+            lift = level[index] * STRAP_PITCH
+            canvas.box("poly", gate_x0, y0 - rule("poly_gate_overhang"), gate_x1, y1 + HEAD_POLY + lift)
+            cut_line(canvas, "licon", top_contact + lift, gate_x0, gate_x1, rule("poly_licon_enclosure"))
         else:
             canvas.box("poly", gate_x0, y0 - HEAD_POLY, gate_x1, y1 + rule("poly_gate_overhang"))
             cut_line(canvas, "licon", bottom_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
+
+    # one npc over every strap, because npc shapes closer than their spacing rule must merge
     if real:
         canvas.box("npc", shape.gates[real[0]][0], y1 + HEAD_CONTACT - rule("npc_licon_enclosure"),
-                   shape.gates[real[-1]][1], y1 + HEAD_NPC)
+                   shape.gates[real[-1]][1], y1 + HEAD_NPC + max(level.values()) * STRAP_PITCH)
     for run in _runs(dummy):
         canvas.box("npc", shape.gates[run[0]][0], y0 - HEAD_NPC,
                    shape.gates[run[-1]][1], y0 - HEAD_CONTACT + rule("npc_licon_enclosure"))
@@ -80,7 +98,7 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
     # source and drain contacts; a dummy gate ties only to a source strip beside or inside its run
     tied = set()
     for run in _runs(dummy):
-        sources = [index for index in range(run[0], run[-1] + 2) if row.strips[index] == SOURCE]
+        sources = [index for index in range(run[0], run[-1] + 2) if row.strips[index] == source]
         ends = [index for index in (run[0], run[-1] + 1) if index in sources]
         tied |= set(ends or sources[:1])
     for index, (strip_x0, strip_x1) in enumerate(shape.strips):
@@ -99,15 +117,19 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm):
         canvas.box("li", x - half, li_low, x + half, li_high)
         shape.stripes[index] = (x, mcons[-1] + half + rule("met1_mcon_enclosure"))
 
-    # gate strap
-    strap_low, strap_high = top_contact - half, top_contact + half
+    # gate straps
     margin = rule("poly_licon_enclosure") - rule("li_licon_enclosure_one_way")
-    if real:
-        first, last = shape.gates[real[0]], shape.gates[real[-1]]
+    reach = rule("met1_mcon_enclosure_adjacent")
+    for step, net in enumerate(levels):
+        strapped = [index for index in real if level[index] == step]
+        if not strapped:
+            continue
+        contact = top_contact + step * STRAP_PITCH
+        strap_low, strap_high = contact - half, contact + half
+        first, last = shape.gates[strapped[0]], shape.gates[strapped[-1]]
         canvas.box("li", first[0] + margin, strap_low, last[1] - margin, strap_high)
-        cut_line(canvas, "mcon", top_contact, first[0], last[1], rule("poly_licon_enclosure"))
-        reach = rule("met1_mcon_enclosure_adjacent")
-        shape.gate_bar = (first[0], strap_low - reach, last[1], strap_high + reach)
+        cut_line(canvas, "mcon", contact, first[0], last[1], rule("poly_licon_enclosure"))
+        shape.gate_bars[net] = (first[0], strap_low - reach, last[1], strap_high + reach)
 
     # dummy ties
     for run in _runs(dummy):

@@ -6,15 +6,17 @@ from pathlib import Path
 
 KITS = ("sky130A",)
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-PRIMITIVES = ("mirror",)
+PRIMITIVES = ("mirror", "diffpair")
 PATTERNS = ("interdigitated", "abba", "centroid2d")
+PAIR_PATTERNS = ("abba", "centroid2d")
 RINGS = {"nfet_g5v0d10v5": ("none", "ptap"), "pfet_g5v0d10v5": ("none", "ntap")}
 TAGS = ("quiet", "digital", "supply")
 GRID_NM = 5
 MIN_W = 0.42
 MIN_L = 0.50
 
-KEYS = ("primitive", "kit", "device", "w", "l", "fingers", "ratio", "pattern", "dummies", "ring", "rows", "nets")
+KEYS = ("primitive", "kit", "device", "w", "l", "fingers", "ratio", "pattern", "dummies", "ring", "rows", "tail",
+        "nets")
 
 
 class ParamError(ValueError):
@@ -34,6 +36,7 @@ class Params:
     dummies: int = 1
     ring: str = "none"
     rows: int | None = None
+    tail: int = 0
     kit: str = "sky130A"
     nets: dict = field(default_factory=dict)
 
@@ -74,6 +77,18 @@ def _length(table, key, least):
     if not on_grid(value):
         raise ParamError(f"{key} = {value} um is off the {GRID_NM} nm grid")
     return value
+
+
+def _diffpair(name, ratio, pattern):
+    if len(ratio) != 2:
+        units = max(ratio)
+        raise ParamError(f"{name}: a diffpair has two devices, not {len(ratio)}; ratio = [{units}, {units}] builds")
+    if ratio[0] != ratio[1]:
+        fixes = " or ".join(f"ratio = [{units}, {units}]" for units in sorted(set(ratio)))
+        raise ParamError(f"{name}: a diffpair's devices must have equal units, not {ratio}; {fixes} builds")
+    if pattern in PATTERNS and pattern not in PAIR_PATTERNS:
+        raise ParamError(f'{name}: pattern "{pattern}" is for mirrors; a diffpair takes pattern = "abba", '
+                         f'"centroid2d" or rows of A and B such as "ABABBABA"')
 
 
 def check(name, table):
@@ -119,6 +134,16 @@ def check(name, table):
     if not isinstance(pattern, str) or not pattern:
         raise ParamError(f"{name}: pattern must be a name or a string of device letters")
 
+    tail = table.get("tail", 0)
+    if isinstance(tail, bool) or not isinstance(tail, int):
+        raise ParamError(f"{name}: tail must be a whole number of units, not {tail!r}; tail = 0 draws none")
+    if tail < 0:
+        raise ParamError(f"{name}: tail = {tail} is below 0; tail = 0 draws none")
+    if primitive == "diffpair":
+        _diffpair(name, ratio, pattern)
+    elif tail:
+        raise ParamError(f'{name}: tail belongs to a diffpair; remove it or set primitive = "diffpair"')
+
     ring = table.get("ring", "none")
     if ring not in RINGS[device]:
         raise ParamError(f"{name}: ring {ring!r} does not suit {device} (allowed: {', '.join(RINGS[device])})")
@@ -132,7 +157,7 @@ def check(name, table):
 
     return Params(name=name, primitive=primitive, device=device, w=w, l=l, fingers=fingers,
                   ratio=tuple(ratio), pattern=pattern, dummies=dummies, ring=ring, rows=rows,
-                  kit=kit, nets=dict(nets))
+                  tail=tail, kit=kit, nets=dict(nets))
 
 
 def load_cell(path):

@@ -3,12 +3,14 @@ import math
 import string
 from dataclasses import dataclass, replace
 
-from gaumira.params import PATTERNS, ParamError
+from gaumira.params import PAIR_PATTERNS, PATTERNS, ParamError
 from gaumira.tech import rule
 
 FILLER = "x"
 LETTERS = string.ascii_uppercase
 SOURCE, GATE, BODY = "S", "G", "B"
+PAIR_GATES = ("G1", "G2")
+TAIL, TAIL_GATE, TAIL_SOURCE, TAIL_SLOT = "tail", "TG", "TS", "T"
 SPLITS = (1, 2, 4)
 
 # a one-row pattern longer than this many row heights is folded
@@ -53,6 +55,7 @@ class Plan:
     split: int
     rows: list
     partings: dict
+    tail_rows: int = 0
 
     @property
     def fingers(self):
@@ -384,7 +387,7 @@ def pattern_grid(params, advise=True):
 def _advice(params):
     """Changes of one parameter that would build, tried in turn, as the end of a refusal."""
     trials = [("fingers", params.fingers * 2), ("fingers", params.fingers * 4)]
-    trials += [("pattern", name) for name in PATTERNS]
+    trials += [("pattern", name) for name in (PAIR_PATTERNS if params.primitive == "diffpair" else PATTERNS)]
     builds = []
     for key, value in trials:
         if getattr(params, key) == value:
@@ -425,8 +428,49 @@ def plan_cell(params):
     per_slot = params.fingers // split
     partings, _ = _parting(grid, per_slot, params.dummies)
     rows = [_row(params, slots, per_slot, partings) for slots in grid]
+    if params.primitive == "diffpair":
+        return _diffpair(params, grid, split, rows, partings)
     ports = [_drain(index) for index in range(len(params.ratio))] + [GATE, SOURCE, BODY]
     return Plan(params, ports, grid, split, rows, partings)
+
+
+# diffpair
+
+def _tail_row(params, fingers, length):
+    """A row of the tail's fingers, centred among dummies, as long as the pair's rows."""
+    spare = length - 2 * params.dummies - fingers
+    left = params.dummies + spare // 2
+    devices = [None] * left + [0] * fingers + [None] * (length - left - fingers)
+    strips, _, _ = _orient(devices)
+    nets = {SOURCE: TAIL_SOURCE, _drain(0): SOURCE}
+    strips = tuple(nets[strip] for strip in strips)
+    row = []
+    for index, device in enumerate(devices):
+        if device is None:
+            left_strip, right_strip = strips[index], strips[index + 1]
+            drain = left_strip if left_strip != TAIL_SOURCE else right_strip
+            row.append(Finger("dummy", drain, TAIL_SOURCE, TAIL_SOURCE, BODY, params.w, params.l))
+        else:
+            row.append(Finger(TAIL, SOURCE, TAIL_GATE, TAIL_SOURCE, BODY, params.w, params.l))
+    slots = "".join(FILLER if device is None else TAIL_SLOT for device in devices[params.dummies:-params.dummies])
+    return Row(slots, tuple(row), strips)
+
+
+def _diffpair(params, grid, split, rows, partings):
+    """The pair planned as a [k, k] mirror with a gate each, and the tail in rows of its own below it."""
+    gates = {f"M{index + 1}": gate for index, gate in enumerate(PAIR_GATES)}
+    pair = [Row(row.slots, tuple(finger if finger.device == "dummy" else replace(finger, g=gates[finger.device])
+                                 for finger in row.fingers), row.strips) for row in rows]
+
+    # every tail row holds as many fingers as the pair's rows, so the gates line up in columns
+    length = len(rows[0].fingers)
+    room = length - 2 * params.dummies
+    total = params.tail * params.fingers
+    count = math.ceil(total / room)
+    tail = [_tail_row(params, total // count + (index < total % count), length) for index in range(count)]
+
+    ports = [_drain(0), _drain(1), *PAIR_GATES, SOURCE] + ([TAIL_GATE, TAIL_SOURCE] if tail else []) + [BODY]
+    return Plan(params, ports, grid, split, tail + pair, partings, tail_rows=len(tail))
 
 
 # junctions

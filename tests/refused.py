@@ -18,4 +18,12 @@ REFUSED = {
     "unknown_key": "unknown parameter width",
     "garbled": "not valid TOML",
     "name-with-dash": "a cell name takes letters, digits and underscores only",
+    "diffpair_unequal": "devices must have equal units, not [2, 3]; ratio = [2, 2] or ratio = [3, 3] builds",
+    "diffpair_three_devices": "a diffpair has two devices, not 3; ratio = [2, 2] builds",
+    "diffpair_interdigitated": 'pattern "interdigitated" is for mirrors; a diffpair takes pattern = "abba"',
+    "diffpair_one_finger": "ratio [1, 1] has no one-row common-centroid order with 1 fingers a unit; fingers = 2 builds",
+    "diffpair_ring_wrong_tap": "ring 'ntap' does not suit nfet_g5v0d10v5 (allowed: none, ptap)",
+    "diffpair_tail_negative": "tail = -1 is below 0; tail = 0 draws none",
+    "diffpair_tail_fraction": "tail must be a whole number of units, not 1.5",
+    "mirror_with_tail": 'tail belongs to a diffpair; remove it or set primitive = "diffpair"',
 }

@@ -8,14 +8,16 @@ from gaumira.checks import CheckError
 from gaumira.checks.centroid import Mirror, centroid, devices, offset_nm
 from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract, moments
-from gaumira.checks.layout import judge, main
+from gaumira.build import DRAWERS
+from gaumira.checks.layout import described, judge, main, worst_offset
 from gaumira.checks.netlist import agrees, gate_tally
-from gaumira.mirror import draw_mirror
-from gaumira.params import load_cell
+from gaumira.params import check, load_cell
 from tests.conftest import CELL_FILES, ROOT
 from tests.layouts import case
 
 PAIR = Mirror(gate="G", source="S", devices=2)
+DIFFPAIR = Mirror(gate=("G1", "G2"), source="S", devices=2)
+TAIL = Mirror(gate="TG", source="TS", devices=1)
 LIMITS = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
 CENTROID_MAX_NM = Fraction(str(next(row["max"] for row in LIMITS["spec"] if row["name"] == "centroid"))) * 1000
 
@@ -73,6 +75,50 @@ def test_worst_axis_is_taken_in_both_orders(tmp_path):
     assert offset_nm(along_x, PAIR) == offset_nm(along_y, PAIR) == 20
 
 
+def test_two_gate_centroid_matches_the_hand_calculation(tmp_path):
+    extraction = drawn("hand_diffpair", tmp_path)
+    groups = devices(extraction, DIFFPAIR)
+    assert sorted(groups) == ["D1", "D2"]
+    assert {gate.gate for gate in groups["D1"]} == {"G1"} and {gate.gate for gate in groups["D2"]} == {"G2"}
+    assert centroid(groups["D1"]) == (Fraction(7250, 3), Fraction(18500, 3))
+    assert centroid(groups["D2"]) == (Fraction(6250, 3), Fraction(18500, 3))
+    assert offset_nm(extraction, DIFFPAIR) == Fraction(1000, 3)
+
+
+def test_the_tail_is_one_device_on_the_pair_source(tmp_path):
+    groups = devices(drawn("hand_diffpair", tmp_path), TAIL)
+    assert list(groups) == ["S"] and len(groups["S"]) == 2
+
+
+@pytest.mark.parametrize("mirrors", [[DIFFPAIR, TAIL], [TAIL, DIFFPAIR]], ids=["pair_first", "tail_first"])
+def test_the_worst_group_of_a_cell_is_taken_in_both_orders(mirrors, tmp_path):
+    assert worst_offset(drawn("hand_diffpair", tmp_path), mirrors) == Fraction(1000, 3)
+
+
+def test_one_gate_net_in_a_set_is_the_mirror(tmp_path):
+    extraction = drawn("hand_centroid", tmp_path)
+    assert offset_nm(extraction, Mirror(gate=("G",), source="S", devices=2)) == offset_nm(extraction, PAIR)
+
+
+def test_crossed_pair_gates_are_refused(tmp_path):
+    extraction = drawn("hand_diffpair", tmp_path, gates0=["S", "G2", "G2", "S"])
+    with pytest.raises(CheckError, match="device on drain D1 has gates on G1, G2"):
+        offset_nm(extraction, DIFFPAIR)
+
+
+def test_a_missing_second_gate_label_is_refused(tmp_path):
+    extraction = drawn("hand_diffpair", tmp_path, gates0=["S", "G1", "G1", "S"], gates1=["S", "G1", "G1", "S"])
+    with pytest.raises(CheckError, match="no net labelled G2"):
+        offset_nm(extraction, DIFFPAIR)
+
+
+def test_a_pair_whose_halves_share_a_drain_is_refused(tmp_path):
+    extraction = drawn("hand_diffpair", tmp_path, strips0=["S", "D1", "S", "D1", "S"],
+                       strips1=["S", "D1", "S", "D1", "S"])
+    with pytest.raises(CheckError, match="resolves into 1 devices, its ratio lists 2"):
+        offset_nm(extraction, DIFFPAIR)
+
+
 def test_private_drains_are_refused(tmp_path):
     with pytest.raises(CheckError, match="resolves into 3 devices, its ratio lists 2"):
         offset_nm(drawn("private_drains", tmp_path), PAIR)
@@ -125,6 +171,12 @@ def test_a_diffusion_that_is_no_row_fails(tmp_path):
     assert len(rows_without_end_dummies(extraction, {"S"})) == 1
 
 
+def test_tail_dummies_count_on_their_own_source(tmp_path):
+    extraction = drawn("hand_diffpair", tmp_path)
+    assert rows_without_end_dummies(extraction, {"S", "TS"}) == []
+    assert rows_without_end_dummies(extraction, {"S"}) == [2]
+
+
 def test_unlabelled_dummy_net_is_refused(tmp_path):
     with pytest.raises(CheckError, match="no net labelled VSS"):
         rows_without_end_dummies(drawn("pair", tmp_path), {"VSS"})
@@ -174,10 +226,22 @@ def test_layout_without_transistors(tmp_path):
 
 # the drawn cells
 
+PAIR_TABLE = dict(primitive="diffpair", device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=2, ratio=[2, 2],
+                  pattern="abba", ring="ptap")
+
+
+@pytest.mark.parametrize("tail, groups, sources", [
+    (0, [DIFFPAIR], {"S"}),
+    (4, [DIFFPAIR, TAIL], {"S", "TS"}),
+])
+def test_a_diffpair_promises_its_pair_and_its_tail(tail, groups, sources):
+    assert described(check("pair", dict(PAIR_TABLE, tail=tail))) == (groups, sources)
+
+
 @pytest.mark.parametrize("path", CELL_FILES, ids=lambda path: path.stem)
 def test_every_drawn_cell_holds_both_rows(path, tmp_path):
     params = load_cell(path)
-    canvas, plan = draw_mirror(params)
+    canvas, plan = DRAWERS[params.primitive](params)
     gds = tmp_path / f"{params.name}.gds"
     canvas.write(gds)
     offset, bad, count = judge(gds, params)
@@ -196,7 +260,8 @@ def netlist(tmp_path, body, cell="mirror_n1x4_l05"):
 
 
 def drawn_cell(name, tmp_path):
-    canvas, _ = draw_mirror(load_cell(ROOT / "cells" / f"{name}.toml"))
+    params = load_cell(ROOT / "cells" / f"{name}.toml")
+    canvas, _ = DRAWERS[params.primitive](params)
     gds = tmp_path / f"{name}.gds"
     canvas.write(gds)
     return extract(gds)
@@ -243,14 +308,15 @@ def test_missing_netlist_is_refused(tmp_path):
 # the bench's command
 
 CELL = 'primitive = "mirror"\ndevice = "pfet_g5v0d10v5"\nw = 1.0\nl = 0.5\nfingers = 2\nratio = [1, 1]\npattern = "abba"\n'
+PAIR_CELL = CELL.replace('"mirror"', '"diffpair"').replace("[1, 1]", "[2, 2]") + "tail = 2\n"
 
 
-def config(tmp_path, cells):
+def config(tmp_path, cells, text=CELL):
     """A configuration over synthetic cells: name -> (layout case, changes)."""
     folder = tmp_path / "params"
     folder.mkdir(exist_ok=True)
     for name, (layout, changes) in cells.items():
-        (folder / f"{name}.toml").write_text(CELL)
+        (folder / f"{name}.toml").write_text(text)
         case(layout, tmp_path / f"{name}.gds", cell=name, **changes)
     names = ", ".join(f'"{name}"' for name in cells)
     path = tmp_path / "config.toml"
@@ -274,6 +340,12 @@ def test_one_grid_step_prints_at_the_limit(tmp_path, capsys):
     path, folder = config(tmp_path, {"five": ("pair", {"shift0": [0, 0, 10, 0]})})
     assert main([str(path), "--folders", str(folder)]) == 0
     assert float(figures(capsys.readouterr().out)["centroid_offset_um"]) * 1000 == CENTROID_MAX_NM
+
+
+def test_a_diffpair_cell_prints_its_pair_offset(tmp_path, capsys):
+    path, folder = config(tmp_path, {"pair": ("hand_diffpair", {})}, text=PAIR_CELL)
+    assert main([str(path), "--folders", str(folder)]) == 0
+    assert figures(capsys.readouterr().out) == {"centroid_offset_um": "0.333333333", "rows_without_end_dummies": "0"}
 
 
 def test_rows_add_up_over_cells(tmp_path, capsys):

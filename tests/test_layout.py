@@ -1,17 +1,21 @@
 import klayout.db as db
 import pytest
 
-from gaumira.mirror import draw_mirror
+from gaumira.build import DRAWERS
+from gaumira.checks.extract import extract
+from gaumira.mos import HEAD_POLY, STRAP_PITCH
 from gaumira.params import load_cell
-from gaumira.plan import junctions
+from gaumira.plan import PAIR_GATES, junctions
 from gaumira.tech import GRID, LAYERS
 from tests.conftest import CELL_FILES, loaded_packages
+
+PAIR_FILES = [path for path in CELL_FILES if load_cell(path).primitive == "diffpair"]
 
 
 @pytest.fixture(scope="module", params=CELL_FILES, ids=lambda path: path.stem)
 def drawn(request):
     params = load_cell(request.param)
-    canvas, plan = draw_mirror(params)
+    canvas, plan = DRAWERS[params.primitive](params)
     return params, plan, canvas
 
 
@@ -98,7 +102,37 @@ def test_rows_line_up(drawn):
     assert len({tuple(sorted(lefts)) for lefts in rows.values()}) == 1
 
 
+def test_transistors_are_wired_as_planned(drawn, tmp_path):
+    params, plan, canvas = drawn
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    found = sorted(extract(gds).gates, key=lambda gate: (gate.box[1], gate.box[0]))
+    planned = [finger for row in plan.rows for finger in row.fingers]
+    assert len(found) == len(planned)
+    for gate, finger in zip(found, planned):
+        assert (gate.gate, gate.ends) == (finger.g, tuple(sorted((finger.d, finger.s)))), (gate.name, finger)
+
+
+@pytest.mark.parametrize("path", PAIR_FILES, ids=lambda path: path.stem)
+def test_each_pair_gate_reaches_its_own_strap(path):
+    params = load_cell(path)
+    canvas, plan = DRAWERS[params.primitive](params)
+    diffusions = sorted((box.bottom, box.top) for box in (shape.bbox() for shape in region(canvas, "diff").each()))
+    heads = {}
+    for polygon in region(canvas, "poly").each():
+        box = polygon.bbox()
+        row = next(index for index, (low, high) in enumerate(diffusions) if low < box.top and box.bottom < high)
+        heads.setdefault(row, []).append((box.left, box.top - diffusions[row][1]))
+    for index, row in enumerate(plan.rows):
+        reach = [top for _, top in sorted(heads[index])]
+        for finger, top in zip(row.fingers, reach, strict=True):
+            if finger.g in PAIR_GATES:
+                assert top == HEAD_POLY + PAIR_GATES.index(finger.g) * STRAP_PITCH
+            elif finger.device != "dummy":
+                assert top == HEAD_POLY
+
+
 def test_layout_side_loads_no_hdl21():
-    loaded = loaded_packages("gaumira.build", "gaumira.lef", "gaumira.mirror")
+    loaded = loaded_packages("gaumira.build", "gaumira.lef", "gaumira.mirror", "gaumira.diffpair")
     assert "klayout" in loaded
     assert not loaded & {"hdl21", "sky130_hdl21"}

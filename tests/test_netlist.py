@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from gaumira.netlist import mirror_module, spice_text
+from gaumira.netlist import MODULES, diffpair_module, mirror_module, spice_text
 from gaumira.netlist.__main__ import main
 from gaumira.params import load_cell
 from gaumira.plan import plan_cell
@@ -112,11 +112,28 @@ def test_bad_parameters_write_no_netlist(case, tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
+def cell_text(plan):
+    return spice_text(MODULES[plan.params.primitive](plan.params, plan))
+
+
 @pytest.mark.parametrize("cell", CELL_FILES, ids=lambda path: path.stem)
 def test_cell_netlist_has_one_device_per_finger(cell):
     plan = plan_cell(load_cell(cell))
-    text = spice_text(mirror_module(plan.params, plan))
-    assert len(instance_lines(text)) == len(plan.fingers)
+    assert len(instance_lines(cell_text(plan))) == len(plan.fingers)
+
+
+@pytest.mark.parametrize("cell", CELL_FILES, ids=lambda path: path.stem)
+def test_cell_netlist_devices_match_the_plan(cell):
+    plan = plan_cell(load_cell(cell))
+    text = cell_text(plan)
+    assert re.search(rf"^\.SUBCKT {plan.params.name}\n\+ {' '.join(plan.ports)} $", text, re.MULTILINE)
+    found = netlist_devices(text)
+    counts = {}
+    for device, planned in zip(found, plan.fingers, strict=True):
+        index = counts.get(planned.device, 0)
+        counts[planned.device] = index + 1
+        assert device["name"] == f"{planned.device}_{index}"
+        assert (device["d"], device["g"], device["s"]) == (planned.d, planned.g, planned.s)
 
 
 def test_stub_junctions_by_hand():
@@ -151,7 +168,7 @@ def test_garbled_row_is_refused(rows, message):
 @pytest.mark.parametrize("cell", CELL_FILES, ids=lambda path: path.stem)
 def test_cell_junctions_cover_every_strip(cell):
     plan = plan_cell(load_cell(cell))
-    found = netlist_devices(spice_text(mirror_module(plan.params, plan)))
+    found = netlist_devices(cell_text(plan))
     strips = sum(2 * 0.265 + (len(planned.fingers) - 1) * 0.28 for planned in plan.rows)
     assert sum(device["ad"] + device["as"] for device in found) == pytest.approx(strips * plan.params.w)
 
@@ -174,6 +191,43 @@ def test_junctions_agree_with_magic():
     # magic lumps the area of S onto a few devices, so only the drains are compared as totals
     for net in ("D1", "D2"):
         assert net_total(ours, net) == pytest.approx(net_total(magic, net), rel=0.05)
+
+
+PAIR_PARAMS = SimpleNamespace(name="stub_pair", primitive="diffpair", device="nfet_g5v0d10v5", w=2.0)
+
+
+def pair_finger(device, d, g, s):
+    return SimpleNamespace(device=device, d=d, g=g, s=s, b="B", w=2.0, l=1.0)
+
+
+def pair_plan(second_gate="G2"):
+    tail = row("TT", [pair_finger("dummy", "TS", "TS", "TS"), pair_finger("tail", "S", "TG", "TS"),
+                      pair_finger("tail", "S", "TG", "TS"), pair_finger("dummy", "TS", "TS", "TS")],
+               ("TS", "TS", "S", "TS", "TS"))
+    pair = row("AB", [pair_finger("dummy", "D1", "S", "S"), pair_finger("M1", "D1", "G1", "S"),
+                      pair_finger("M2", "D2", second_gate, "S"), pair_finger("dummy", "D2", "S", "S")],
+               ("S", "D1", "S", "D2", "S"))
+    return SimpleNamespace(ports=["D1", "D2", "G1", "G2", "S", "TG", "TS", "B"], rows=[tail, pair])
+
+
+def test_pair_instances_and_nets():
+    text = spice_text(diffpair_module(PAIR_PARAMS, pair_plan()))
+    assert re.search(r"^\.SUBCKT stub_pair\n\+ D1 D2 G1 G2 S TG TS B $", text, re.MULTILINE)
+    found = netlist_devices(text)
+    assert [device["name"] for device in found] == ["dummy_0", "tail_0", "tail_1", "dummy_1",
+                                                     "dummy_2", "M1_0", "M2_0", "dummy_3"]
+    assert [(device["d"], device["g"], device["s"]) for device in found] == [
+        ("TS", "TS", "TS"), ("S", "TG", "TS"), ("S", "TG", "TS"), ("TS", "TS", "TS"),
+        ("D1", "S", "S"), ("D1", "G1", "S"), ("D2", "G2", "S"), ("D2", "S", "S")]
+
+
+@pytest.mark.parametrize("module, plan, message", [
+    (diffpair_module, pair_plan("G1"), "finger of M2 with its gate on G1, not G2"),
+    (mirror_module, pair_plan(), "finger of tail with its gate on TG, not G"),
+], ids=["crossed_pair_gate", "pair_plan_as_mirror"])
+def test_a_finger_on_the_wrong_gate_is_refused(module, plan, message):
+    with pytest.raises(ValueError, match=message):
+        module(PAIR_PARAMS, plan)
 
 
 def test_netlist_side_loads_no_klayout():

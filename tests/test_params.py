@@ -1,9 +1,10 @@
 import pytest
 
 from gaumira.build import main as build
-from gaumira.params import ParamError, load_cell
+from gaumira.params import ParamError, check, load_cell
 from gaumira.plan import plan_cell
 from tests.refused import CASES, REFUSED
+
 
 def refusal(path):
     with pytest.raises(ParamError) as caught:
@@ -34,7 +35,14 @@ def test_missing_cell_file(tmp_path):
         load_cell(tmp_path / "absent.toml")
 
 
-@pytest.mark.parametrize("case", ["w_at_min", "l_at_min", "odd_fingers_paired"])
+@pytest.mark.parametrize("case", ["w_at_min", "l_at_min", "odd_fingers_paired", "diffpair_tail_zero",
+                                  "diffpair_tail_one"])
 def test_limits_themselves_are_accepted(case):
     plan = plan_cell(load_cell(CASES / "good_params" / f"{case}.toml"))
     assert plan.fingers
+
+
+def test_a_mirror_may_name_the_default_tail():
+    table = dict(primitive="mirror", device="nfet_g5v0d10v5", w=1.0, l=0.5, fingers=2, ratio=[1, 4],
+                 pattern="interdigitated", tail=0)
+    assert check("mirror_tail_zero", table).tail == 0

@@ -3,8 +3,8 @@ from fractions import Fraction
 
 import pytest
 
-from gaumira.params import ParamError, check, load_cell
-from gaumira.plan import FILLER, LETTERS, SOURCE, _orient, plan_cell
+from gaumira.params import PAIR_PATTERNS, ParamError, check, load_cell
+from gaumira.plan import FILLER, LETTERS, SOURCE, TAIL, TAIL_GATE, TAIL_SOURCE, _orient, plan_cell
 from tests.conftest import loaded_packages
 from tests.placed import PLACED, PLACEMENTS
 from tests.refused import CASES, REFUSED
@@ -101,7 +101,8 @@ def test_every_placement_case_is_listed():
     assert {path.stem for path in PLACEMENTS.glob("*.toml")} == set(PLACED)
 
 
-PLACEMENT_REFUSALS = ["grid_even_rows", "one_row_no_order", "pattern_letter", "pattern_mismatch", "pattern_split_fingers"]
+PLACEMENT_REFUSALS = ["diffpair_one_finger", "grid_even_rows", "one_row_no_order", "pattern_letter", "pattern_mismatch",
+                      "pattern_split_fingers"]
 
 
 def test_placement_refusals_are_the_bad_cases_that_load():
@@ -198,3 +199,88 @@ def test_plan_loads_neither_klayout_nor_hdl21():
     loaded = loaded_packages("gaumira.plan", "gaumira.params")
     assert "gaumira" in loaded
     assert not loaded & {"klayout", "hdl21", "sky130_hdl21"}
+
+
+# diffpair
+
+def pair(**changes):
+    table = dict(primitive="diffpair", device="nfet_g5v0d10v5", w=2.0, l=1.0, fingers=2, ratio=[2, 2],
+                 pattern="abba", dummies=1, ring="ptap")
+    table.update(changes)
+    return check("pair", table)
+
+
+PAIR_POINTS = [dict(ratio=[units, units], fingers=fingers, pattern=pattern, dummies=dummies, tail=tail)
+               for units, fingers, pattern, dummies, tail in itertools.product(
+                   (1, 2, 3, 4, 6), (1, 2, 3, 4), PAIR_PATTERNS, (1, 2), (0, 1, 5))]
+PAIR_GATE = {"M1": "G1", "M2": "G2"}
+
+
+def assert_tail(plan):
+    params = plan.params
+    tail = plan.rows[:plan.tail_rows]
+    length = len(plan.rows[-1].fingers)
+    counts = []
+    for row in tail:
+        assert len(row.fingers) == length
+        assert row.strips[0] == row.strips[-1] == TAIL_SOURCE
+        devices = [finger.device for finger in row.fingers]
+        assert devices[:params.dummies] == devices[-params.dummies:] == ["dummy"] * params.dummies
+        real = [index for index, device in enumerate(devices) if device == TAIL]
+        assert real == list(range(real[0], real[-1] + 1)), row.slots
+        counts.append(len(real))
+        for index, finger in enumerate(row.fingers):
+            sides = (row.strips[index], row.strips[index + 1])
+            assert set(sides) <= {finger.d, finger.s}, (row.slots, index, finger, sides)
+            if finger.device == "dummy":
+                assert (finger.g, finger.s) == (TAIL_SOURCE, TAIL_SOURCE) and TAIL_SOURCE in sides
+            else:
+                assert (finger.d, finger.g, finger.s) == (SOURCE, TAIL_GATE, TAIL_SOURCE)
+    assert sum(counts) == params.tail * params.fingers
+    if counts:
+        assert max(counts) - min(counts) <= 1
+
+
+@pytest.mark.parametrize("point", PAIR_POINTS, ids=lambda point: "-".join(str(value) for value in point.values()))
+def test_pair_is_planned_as_its_mirror_with_a_gate_each(point):
+    mirror = {key: value for key, value in point.items() if key != "tail"}
+    try:
+        expected = plan_cell(pair(primitive="mirror", **mirror))
+    except ParamError:
+        with pytest.raises(ParamError):
+            plan_cell(pair(**point))
+        return
+    plan = plan_cell(pair(**point))
+    assert (plan.grid, plan.split, plan.partings) == (expected.grid, expected.split, expected.partings)
+    assert plan.tail_rows == len(plan.rows) - len(expected.rows)
+    for row, twin in zip(plan.rows[plan.tail_rows:], expected.rows):
+        assert row.strips == twin.strips
+        for finger, other in zip(row.fingers, twin.fingers, strict=True):
+            assert (finger.device, finger.d, finger.s) == (other.device, other.d, other.s)
+            assert finger.g == PAIR_GATE.get(finger.device, SOURCE)
+    found = centroids(plan)
+    assert found["M1"] == found["M2"]
+    assert_tail(plan)
+    assert bool(plan.tail_rows) == bool(point["tail"])
+
+
+@pytest.mark.parametrize("tail, ports", [
+    (0, ["D1", "D2", "G1", "G2", "S", "B"]),
+    (2, ["D1", "D2", "G1", "G2", "S", "TG", "TS", "B"]),
+])
+def test_pair_ports(tail, ports):
+    assert plan_cell(pair(tail=tail)).ports == ports
+
+
+def test_tail_fills_rows_as_long_as_the_pair():
+    plan = plan_cell(pair(ratio=[2, 2], fingers=2, pattern="ABBA/BAAB", tail=3))
+    assert plan.grid == ["ABBA", "BAAB"] and plan.tail_rows == 2
+    devices = ["".join("T" if finger.device == TAIL else "." for finger in row.fingers) for row in plan.rows[:2]]
+    assert devices == [".TTT..", ".TTT.."]
+    assert plan.rows[0].strips == ("TS", "S", "TS", "S", "TS", "TS", "TS")
+
+
+def test_a_tail_takes_as_many_rows_as_it_fills():
+    plan = plan_cell(pair(ratio=[1, 1], fingers=4, pattern="centroid2d", tail=3))
+    assert plan.grid == ["AB", "BA"]
+    assert [row.slots for row in plan.rows[:plan.tail_rows]] == ["TTTT"] * 3

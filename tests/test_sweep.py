@@ -1,7 +1,10 @@
-from gaumira.params import DEVICES, MIN_L, MIN_W, PATTERNS, load_cell
+from gaumira.params import DEVICES, MIN_L, MIN_W, PAIR_PATTERNS, PATTERNS, load_cell
+from gaumira.plan import plan_cell
 from tests.conftest import ROOT
 
 POINTS = [load_cell(path) for path in sorted((ROOT / "cells").glob("*.toml"))]
+MIRRORS = [point for point in POINTS if point.primitive == "mirror"]
+PAIRS = [point for point in POINTS if point.primitive == "diffpair"]
 
 # values that the sweep must reach, each in at least one point
 REACHED = {
@@ -16,12 +19,23 @@ REACHED = {
 
 
 def test_sweep_reaches_every_extreme():
-    assert len(POINTS) >= 12
+    assert len(MIRRORS) >= 12
     for key, values in REACHED.items():
-        assert values <= {getattr(point, key) for point in POINTS}, key
+        assert values <= {getattr(point, key) for point in MIRRORS}, key
+
+
+def test_pair_sweep_covers_both_devices_patterns_and_tails():
+    assert len(PAIRS) >= 4
+    for device in DEVICES:
+        assert set(PAIR_PATTERNS) <= {point.pattern for point in PAIRS if point.device == device}, device
+    assert {point.pattern for point in PAIRS} - set(PAIR_PATTERNS), "no explicit pattern"
+    assert {bool(point.tail) for point in PAIRS} == {False, True}
+    assert {point.fingers % 2 for point in PAIRS} == {0, 1}
+    assert min(point.l for point in PAIRS) <= 1.0 and max(point.l for point in PAIRS) >= 4.0
+    assert any(plan_cell(point).partings for point in PAIRS), "no parting dummies"
 
 
 def test_sweep_points_are_distinct():
-    tables = {(point.device, point.ratio, point.fingers, point.w, point.l, point.pattern, point.rows,
-               point.dummies, point.ring) for point in POINTS}
+    tables = {(point.primitive, point.device, point.ratio, point.fingers, point.w, point.l, point.pattern, point.rows,
+               point.dummies, point.ring, point.tail) for point in POINTS}
     assert len(tables) == len(POINTS)

@@ -18,7 +18,16 @@ def described(params):
     """Mirrors and dummy-tie nets that a cell's parameters promise."""
     if params.primitive == "mirror":
         return [Mirror(gate="G", source="S", devices=len(params.ratio))], {"S"}
+    if params.primitive == "diffpair":
+        pair = Mirror(gate=("G1", "G2"), source="S", devices=2)
+        if params.tail:
+            return [pair, Mirror(gate="TG", source="TS", devices=1)], {"S", "TS"}
+        return [pair], {"S"}
     raise CheckError(f"{params.name}: no layout checks for primitive {params.primitive}")
+
+
+def worst_offset(extraction, mirrors):
+    return max(offset_nm(extraction, mirror) for mirror in mirrors)
 
 
 def judge(gds, params, netlist=None):
@@ -28,7 +37,7 @@ def judge(gds, params, netlist=None):
     if netlist:
         agrees(extraction, netlist)
     mirrors, sources = described(params)
-    offset = max(offset_nm(extraction, mirror) for mirror in mirrors)
+    offset = worst_offset(extraction, mirrors)
     bad = rows_without_end_dummies(extraction, sources)
     return offset, len(bad), len(rows(extraction))
 

@@ -1,5 +1,8 @@
 """hdl21 netlists of gaumira cells, for the .venv-hdl21 environment; nothing here imports klayout."""
 
-from gaumira.netlist.mirror import KIT_DEVICES, cell_module, mirror_module, spice_text
+from gaumira.netlist.diffpair import diffpair_module
+from gaumira.netlist.mirror import KIT_DEVICES, finger_module, mirror_module, spice_text
 
-__all__ = ["KIT_DEVICES", "cell_module", "mirror_module", "spice_text"]
+MODULES = {"mirror": mirror_module, "diffpair": diffpair_module}
+
+__all__ = ["KIT_DEVICES", "MODULES", "diffpair_module", "finger_module", "mirror_module", "spice_text"]

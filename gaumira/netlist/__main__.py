@@ -2,7 +2,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from gaumira.netlist.mirror import cell_module, spice_text
+from gaumira.netlist import MODULES, spice_text
+from gaumira.params import load_cell
+from gaumira.plan import plan_cell
+
+
+def cell_module(path):
+    params = load_cell(path)
+    if params.primitive not in MODULES:
+        raise ValueError(f"{params.name}: no netlist generator for primitive {params.primitive!r}")
+    return MODULES[params.primitive](params, plan_cell(params))
 
 
 def main(argv=None):

@@ -4,8 +4,7 @@ import hdl21 as h
 from sky130_hdl21 import Sky130MosParams
 from sky130_hdl21.primitives import NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
 
-from gaumira.params import load_cell
-from gaumira.plan import junctions, plan_cell
+from gaumira.plan import junctions
 
 KIT_DEVICES = {
     "nfet_g5v0d10v5": NMOS_5p5V_D10_STD,
@@ -13,7 +12,8 @@ KIT_DEVICES = {
 }
 
 
-def mirror_module(params, plan):
+def finger_module(params, plan):
+    """One kit device a planned finger, named by its device and count, on the plan's nets."""
     if params.device not in KIT_DEVICES:
         raise ValueError(f"{params.name}: no kit device for {params.device!r} (known: {', '.join(KIT_DEVICES)})")
     kit_device = KIT_DEVICES[params.device]
@@ -39,11 +39,18 @@ def mirror_module(params, plan):
     return module
 
 
-def cell_module(path):
-    params = load_cell(path)
-    if params.primitive != "mirror":
-        raise ValueError(f"{params.name}: no netlist generator for primitive {params.primitive!r}")
-    return mirror_module(params, plan_cell(params))
+def check_gates(params, plan, gates):
+    """Every real finger's gate on the net that its device takes, gates mapping device to net."""
+    for row in plan.rows:
+        for finger in row.fingers:
+            if finger.device != "dummy" and gates(finger.device) != finger.g:
+                raise ValueError(f"{params.name}: row {row.slots} has a finger of {finger.device} "
+                                 f"with its gate on {finger.g}, not {gates(finger.device)}")
+
+
+def mirror_module(params, plan):
+    check_gates(params, plan, lambda device: "G")
+    return finger_module(params, plan)
 
 
 def spice_text(module):

@@ -1,0 +1,99 @@
+from gaumira.geometry import Canvas, via
+from gaumira.guard_ring import TAP, draw_ring
+from gaumira.mirror import CLEAR, TAP_CLEAR, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, _channel
+from gaumira.mos import HEAD_NPC, HEAD_REACH, STRAP_PITCH, draw_row, row_width
+from gaumira.plan import PAIR_GATES, SOURCE, TAIL_GATE, TAIL_SOURCE, plan_cell
+from gaumira.tech import rule
+
+PAIR_NETS = (SOURCE, "D1", "D2")
+TAIL_NETS = (SOURCE, TAIL_SOURCE)
+
+
+def draw_diffpair(params):
+    plan = plan_cell(params)
+    canvas = Canvas(params.name)
+    width, length = params.w_nm, params.l_nm
+    span = row_width(len(plan.rows[0].fingers), length)
+    first_gate, second_gate = PAIR_GATES
+
+    # columns: G1 and TG trunks, rows, then the G2 trunk and the strip trunks
+    right = [second_gate, *PAIR_NETS] + ([TAIL_SOURCE] if plan.tail_rows else [])
+    gate_x = CLEAR + TRUNK // 2
+    rows_x = gate_x + TRUNK // 2 + CLEAR
+    trunk_x = {net: rows_x + span + CLEAR + TRUNK // 2 + index * TRUNK_PITCH for index, net in enumerate(right)}
+    trunk_x[first_gate] = trunk_x[TAIL_GATE] = gate_x
+    inner_x = trunk_x[right[-1]] + TRUNK // 2 + CLEAR
+
+    # tail rows from the bottom, then the pair, a tap bar between neighbours
+    base, bars, shapes, reach = 0, [], [], {}
+    for index, row in enumerate(plan.rows):
+        tail = index < plan.tail_rows
+        nets = TAIL_NETS if tail else PAIR_NETS
+        levels = [TAIL_GATE] if tail else list(PAIR_GATES)
+        if index:
+            bars.append(base)
+            base += TAP
+        below = max(_channel(len(nets)), HEAD_REACH + TAP_CLEAR)
+        above = HEAD_NPC + (len(levels) - 1) * STRAP_PITCH + TAP_CLEAR
+        diff_y = base + below
+        shape = draw_row(canvas, row, rows_x, diff_y, width, length, levels=levels,
+                         source=TAIL_SOURCE if tail else SOURCE)
+        shapes.append(shape)
+
+        # tracks under the row, one a net
+        track_y = {net: base + CLEAR + TRACK // 2 + slot * TRACK_PITCH for slot, net in enumerate(nets)}
+        for strip, net in enumerate(row.strips):
+            x, top = shape.stripes[strip]
+            y = track_y[net]
+            canvas.box("met1", x - TRUNK // 2, y - TRACK // 2, x + TRUNK // 2, top)
+            via(canvas, x, y)
+        for net in nets:
+            xs = [shape.stripes[strip][0] for strip, name in enumerate(row.strips) if name == net]
+            if not xs:
+                continue
+            y = track_y[net]
+            canvas.box("met2", min(xs) - TRACK // 2, y - TRACK // 2, trunk_x[net] + TRACK // 2, y + TRACK // 2)
+            via(canvas, trunk_x[net], y)
+            reach.setdefault(net, []).append((y - TRACK // 2, y + TRACK // 2))
+
+        # gate bars: G1 and TG run left, G2 runs right, so no bar crosses a trunk
+        for net, bar in shape.gate_bars.items():
+            if trunk_x[net] < rows_x:
+                canvas.box("met1", trunk_x[net] - TRUNK // 2, bar[1], bar[2], bar[3])
+            else:
+                canvas.box("met1", bar[0], bar[1], trunk_x[net] + TRUNK // 2, bar[3])
+            reach.setdefault(net, []).append((bar[1], bar[3]))
+        base = diff_y + width + above
+
+    inner_y = base
+
+    # trunks with their pins
+    for net in right + [first_gate] + ([TAIL_GATE] if plan.tail_rows else []):
+        low, high = min(low for low, _ in reach[net]), max(high for _, high in reach[net])
+        x = trunk_x[net]
+        canvas.box("met1", x - TRUNK // 2, low, x + TRUNK // 2, high)
+        canvas.label("met1", net, x - TRUNK // 2, low, x + TRUNK // 2, high)
+
+    # implants and markers over the rows
+    grow = rule("implant_diff_enclosure")
+    implant = "nsdm" if params.polarity == "n" else "psdm"
+    for shape in shapes:
+        x0, y0, x1, y1 = shape.diff
+        canvas.box(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        if params.polarity == "n":
+            hvntm = rule("hvntm_diff_enclosure")
+            canvas.box("hvntm", x0 - hvntm, y0 - hvntm, x1 + hvntm, y1 + hvntm)
+
+    # ring, well and thick oxide
+    if params.ring != "none":
+        outer = draw_ring(canvas, params.ring, (0, 0, inner_x, inner_y), bars, net="B")
+    else:
+        outer = (0, 0, inner_x, inner_y)
+    well = rule("nwell_mv_ntap_enclosure")
+    box = (outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
+    if params.polarity == "p":
+        canvas.box("nwell", *box)
+    canvas.box("hvi", *box)
+
+    canvas.to_origin()
+    return canvas, plan

@@ -1,0 +1,8 @@
+primitive = "diffpair"
+device = "pfet_g5v0d10v5"
+w = 2.0
+l = 1.0
+fingers = 2
+ratio = [2, 2]
+pattern = "interdigitated"
+ring = "ntap"

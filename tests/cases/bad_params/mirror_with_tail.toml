@@ -1,0 +1,9 @@
+primitive = "mirror"
+device = "nfet_g5v0d10v5"
+w = 2.0
+l = 1.0
+fingers = 2
+ratio = [1, 4]
+pattern = "interdigitated"
+tail = 2
+ring = "ptap"

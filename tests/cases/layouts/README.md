@@ -3,6 +3,7 @@ Small layouts for the tests of the layout checks, drawn by `tests/layouts.py`. G
 | Case | Holds |
 |---|---|
 | `hand_centroid` | a [1, 1] mirror over rows of two widths, one of them vertical, whose centroids are worked by hand in the file |
+| `hand_diffpair` | a [2, 2] differential pair with gates G1 and G2 over rows of two widths, and a tail row on TG and TS, whose centroids are worked by hand in the file |
 | `pair` | a [1, 1] mirror in two horizontal rows, ABBA across the rows, with both centroids at one point |
 | `pair_vertical` | the same pair in two vertical rows |
 | `one_end_dummy` | a good row, then a row whose right end is a real gate |
