@@ -23,6 +23,8 @@ Transistors come from KLayout's netlist extraction of the flat layout. Diffusion
 
 The cell's parameter file says which mirrors the cell must hold. A ``mirror`` cell holds one, whose devices share the gate net ``G`` and the source net ``S``, one device an entry of ``ratio``. Its transistors with the gate on ``G`` are grouped by the terminal that is not on ``S``, and that terminal's net is the device's drain. The check fails, and prints no figure, when the mirror resolves into a different number of devices than the ratio lists, for example when the units of one device have private drains.
 
+A ``diffpair`` cell holds a group whose two devices have gates of their own. Its transistors with the gate on ``G1`` or ``G2`` are grouped by the terminal that is not on ``S`` and must give 2 devices. The check also fails when one device has gates on both nets, which means that the gates are crossed. With a tail the cell holds a second group, the transistors on ``TG`` grouped by the terminal that is not on ``TS``, which must give 1 device and so always has an offset of zero. The cell's offset is the larger of its groups'.
+
 Centroid
 --------
 
@@ -31,7 +33,7 @@ The centroid of a device is the centroid of the area of all its gate polygons, c
 End dummies
 -----------
 
-A row is one merged polygon of diffusion that holds gates. Its gates are ordered along x when all of them overlap in y, and along y when all of them overlap in x. A diffusion whose gates satisfy neither is not a row, and it counts as a row without end dummies. A dummy is a transistor whose gate is on the source net ``S``. A row counts when its first or its last gate is not a dummy.
+A row is one merged polygon of diffusion that holds gates. Its gates are ordered along x when all of them overlap in y, and along y when all of them overlap in x. A diffusion whose gates satisfy neither is not a row, and it counts as a row without end dummies. A dummy is a transistor whose gate is on the source net ``S``, or in a diffpair with a tail on ``S`` or ``TS``. A row counts when its first or its last gate is not a dummy.
 
 Cross-check with Magic
 ----------------------
@@ -46,9 +48,9 @@ A check that cannot decide fails and prints no figure, so every row of the bench
 Limits of the checks
 --------------------
 
-Pieces of metal that carry the same label but do not touch are one net to the checks, because nets are matched by name. Such an open is an LVS fault. A dummy whose gate is tied to any net other than ``S`` counts as a real finger. Where a mirror's drain is also its gate (a diode-connected device drawn in the cell), the device still groups by its drain, because only the terminal on ``S`` is set aside.
+Pieces of metal that carry the same label but do not touch are one net to the checks, because nets are matched by name. Such an open is an LVS fault. A dummy whose gate is tied to any net other than ``S`` (or ``TS`` in a diffpair with a tail) counts as a real finger. A dummy of a diffpair's tail row tied to ``S`` instead of ``TS`` still counts as a dummy, because both nets are dummy nets of that cell, although it would be a fault in LVS. Where a mirror's drain is also its gate (a diode-connected device drawn in the cell), the device still groups by its drain, because only the terminal on ``S`` is set aside.
 
 Tests
 -----
 
-``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.
+``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. In ``hand_diffpair``, a pair on ``G1`` and ``G2`` over rows of two widths with a tail row, the centroids of ``D1`` and ``D2`` lie at (2416.7, 6166.7) and (2083.3, 6166.7) nm, an offset of 333.33 nm, which the check gives with the pair's group and with the tail's group listed in either order. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.

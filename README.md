@@ -18,7 +18,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Folder | Holds |
 |---|---|
-| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
+| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `diffpair.py`, `guard_ring.py`), the LEF writer |
 | `gaumira/checks/` | the layout checks (centroid, end dummies), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
@@ -33,15 +33,16 @@ The netlist package never imports klayout and the layout package never imports h
 
 | Key | Meaning |
 |---|---|
-| `primitive` | `mirror` |
+| `primitive` | `mirror` or `diffpair` |
 | `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5` |
 | `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, on the 5 nm grid |
 | `fingers` | fingers of one unit, any count from 1 (odd runs get parting dummies, see `doc/mirror.rst`) |
-| `ratio` | units of each device, for example `[1, 20]` or `[4, 5, 1]` |
-| `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit) |
+| `ratio` | units of each device, for example `[1, 20]` or `[4, 5, 1]`; a diffpair takes two equal counts, `[k, k]` |
+| `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit); a diffpair takes all but `interdigitated` |
 | `rows` | rows of a `centroid2d` grid (optional) |
+| `tail` | units of a diffpair's tail device, drawn in rows of their own below the pair (default 0, no tail) |
 | `dummies` | dummy fingers at each end of every row (default 1) |
 | `ring` | `ptap` around nfets, `ntap` around pfets, or `none` |
 | `kit` | `sky130A` (default) |
 
-`doc/mirror.rst` describes the mirror and its layout, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
+`doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
