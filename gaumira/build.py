@@ -2,11 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
+from gaumira.diffpair import draw_diffpair
 from gaumira.mirror import draw_mirror
 from gaumira.route import draw_route
 from gaumira.params import ParamError, load_cell
 
-DRAWERS = {"mirror": draw_mirror, "shielded_route": draw_route}
+DRAWERS = {"mirror": draw_mirror, "diffpair": draw_diffpair, "shielded_route": draw_route}
 
 
 def main(argv=None):

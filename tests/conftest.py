@@ -13,7 +13,8 @@ def primitive_of(path):
     return tomllib.loads(path.read_text()).get("primitive")
 
 
-MIRROR_FILES = [path for path in CELL_FILES if primitive_of(path) == "mirror"]
+# cells with transistors, which the device tests draw and netlist
+DEVICE_FILES = [path for path in CELL_FILES if primitive_of(path) in ("mirror", "diffpair")]
 
 
 def loaded_packages(*modules):

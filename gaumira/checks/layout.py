@@ -9,11 +9,11 @@ from gaumira.checks import CheckError
 from gaumira.checks.centroid import Mirror, offset_nm
 from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract
+from gaumira.checks.netlist import agrees, subcircuits
 from gaumira.checks.rings import Ring, ring_faults
 from gaumira.checks.shields import unshielded_runs
-from gaumira.checks.netlist import agrees, subcircuits
 from gaumira.params import BODY_TAP, GUARD_TAP, ParamError, load_cell
-from gaumira.plan import BODY, GUARD, SOURCE
+from gaumira.plan import BODY, GUARD, PAIR_GATES, SOURCE, TAIL_GATE, TAIL_SOURCE
 
 CELL_FOLDERS = ("cells", "tests/cases/placements")
 
@@ -40,6 +40,12 @@ def described(params):
     if params.primitive == "mirror":
         mirror = Mirror(gate="G", source=SOURCE, devices=len(params.ratio))
         return Expected(mirrors=[mirror], sources={SOURCE}, rings=rings_of(params), tags=params.nets)
+    if params.primitive == "diffpair":
+        pair = Mirror(gate=PAIR_GATES, source=SOURCE, devices=2)
+        if params.tail:
+            tail = Mirror(gate=TAIL_GATE, source=TAIL_SOURCE, devices=1)
+            return Expected(mirrors=[pair, tail], sources={SOURCE, TAIL_SOURCE}, rings=rings_of(params), tags=params.nets)
+        return Expected(mirrors=[pair], sources={SOURCE}, rings=rings_of(params), tags=params.nets)
     if params.primitive == "shielded_route":
         return Expected(mirrors=[], sources=set(), rings=[], tags=params.nets)
     raise CheckError(f"{params.name}: no layout checks for primitive {params.primitive}")
@@ -55,6 +61,10 @@ class Judged:
     unshielded_quiet_digital_runs: int
 
 
+def worst_offset(extraction, mirrors):
+    return max((offset_nm(extraction, mirror) for mirror in mirrors), default=Fraction(0))
+
+
 def judge(gds, params, netlist=None, expected=None):
     extraction = extract(gds)
     if extraction.cell != params.name:
@@ -62,7 +72,7 @@ def judge(gds, params, netlist=None, expected=None):
     if netlist:
         agrees(extraction, netlist)
     expected = expected or described(params)
-    offset = max((offset_nm(extraction, mirror) for mirror in expected.mirrors), default=Fraction(0))
+    offset = worst_offset(extraction, expected.mirrors)
     if expected.sources:
         bad = rows_without_end_dummies(extraction, expected.sources)
     elif extraction.gates:
