@@ -121,7 +121,7 @@ The points in ``cells/`` draw both devices with ``abba``, ``centroid2d`` and an 
      - abba
      - 1
      - ``ABBA`` in a double ring
-     - see below
+     - 341.60
    * - ``diffpair_n2x2_rows``
      - nfet
      - [2, 2]
