@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(CELL_FILES)))
 vpath %.toml cells tests/cases/placements
 CONFIGS := primitives stimulator dac
 LIBRARY := $(wildcard gaumira/*.py)
-NETLISTER := gaumira/params.py gaumira/plan.py gaumira/tech.py $(wildcard gaumira/netlist/*.py)
+NETLISTER := gaumira/params.py gaumira/plan.py gaumira/mim_plan.py gaumira/tech.py $(wildcard gaumira/netlist/*.py)
 
 LAYOUT_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv/bin/python
 HDL21_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv-hdl21/bin/python

@@ -46,6 +46,11 @@ The cell's parameters give the rings that it must have. ``ptap`` and ``ntap`` ar
 
 Each ring is first matched to a piece of tap of its kind whose only net is the ring's pin. A ring that has no such piece is untied, and it is matched to a piece of its kind that no other ring has taken, the one that closes first and then the largest. A ring is open when it has no piece at all or when the holes of its piece do not hold every gate of the cell. A tap bar between two rows splits the ring's inside into several holes, and a cut bar joins two of them, so a cut bar leaves the ring closed.
 
+MIM arrays
+----------
+
+A ``mim_array`` cell has no transistors, so it promises no mirror, dummy-tie net or ring and adds nothing to the four figures. Its own check reads the capacitors from KLayout's extraction, which takes each capm over met3 as one capacitor with its top plate on the net that reaches the capm through via3 and met4, and its bottom plate on the met3. The check fails, and every figure with it, unless the layout holds no transistors, every capacitor is ``w`` by ``l``, every bottom plate is on ``BOT``, each top plate net ``Tk`` holds ``ratio[k]`` units, the capacitors fill a full grid, and the outer ``dummies`` rings hold only units whose top plate is on ``BOT``. A MIM centroid is not checked (``doc/mim_array.rst``).
+
 Cross-check with Magic
 ----------------------
 
@@ -54,7 +59,7 @@ The ``layout`` bench names one cell (``mirror_p1x20`` in the primitives), and si
 Failures
 --------
 
-A check that cannot decide fails and prints no figure, so every row of the bench fails with it. That holds for a missing, empty or unreadable GDS, a GDS whose top cell is not the cell's name or that has more than one top cell, a layout without transistors, a gate, source or ring net that has no label, a missing parameter file, a cell without a layout, and a netlist that holds none of the configuration's cells or disagrees with the GDS.
+A check that cannot decide fails and prints no figure, so every row of the bench fails with it. That holds for a missing, empty or unreadable GDS, a GDS whose top cell is not the cell's name or that has more than one top cell, a mirror whose layout has no transistors, a gate, source, ring or plate net that has no label, a MIM array that breaks its check, a missing parameter file, a cell without a layout, and a netlist that holds none of the configuration's cells or disagrees with the GDS.
 
 Limits of the checks
 --------------------

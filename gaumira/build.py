@@ -2,10 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
+from gaumira.mim_array import draw_mim_array
 from gaumira.mirror import draw_mirror
 from gaumira.params import ParamError, load_cell
 
-DRAWERS = {"mirror": draw_mirror}
+DRAWERS = {"mirror": draw_mirror, "mim_array": draw_mim_array}
 
 
 def main(argv=None):

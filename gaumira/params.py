@@ -4,11 +4,17 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from gaumira.tech import rule
+
 KITS = ("sky130A",)
-DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-PRIMITIVES = ("mirror",)
+MOS_DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+MIM_DEVICE = "cap_mim_m3_1"
+DEVICES = MOS_DEVICES + (MIM_DEVICE,)
+PRIMITIVES = ("mirror", "mim_array")
+PRIMITIVE_DEVICES = {"mirror": MOS_DEVICES, "mim_array": (MIM_DEVICE,)}
 PATTERNS = ("interdigitated", "abba", "centroid2d")
-RINGS = {"nfet_g5v0d10v5": ("none", "ptap", "double"), "pfet_g5v0d10v5": ("none", "ntap", "double")}
+RINGS = {"nfet_g5v0d10v5": ("none", "ptap", "double"), "pfet_g5v0d10v5": ("none", "ntap", "double"),
+         MIM_DEVICE: ("none",)}
 # the ring that ties a device's body, and the other tap that a double ring adds outside it
 BODY_TAP = {"n": "ptap", "p": "ntap"}
 GUARD_TAP = {"n": "ntap", "p": "ptap"}
@@ -16,6 +22,8 @@ TAGS = ("quiet", "digital", "supply")
 GRID_NM = 5
 MIN_W = 0.42
 MIN_L = 0.50
+# a mim unit's w and l are those of its capm plate
+MIN_MIM = rule("capm_width") / 1000
 
 KEYS = ("primitive", "kit", "device", "w", "l", "fingers", "ratio", "pattern", "dummies", "ring", "rows", "nets")
 
@@ -85,7 +93,10 @@ def check(name, table):
     unknown = sorted(set(table) - set(KEYS))
     if unknown:
         raise ParamError(f"{name}: unknown parameter {', '.join(unknown)}")
-    for key in ("primitive", "device", "w", "l", "fingers", "ratio", "pattern"):
+    required = ("primitive", "device", "w", "l", "ratio", "pattern")
+    if table.get("primitive") != "mim_array":
+        required += ("fingers",)
+    for key in required:
         if key not in table:
             raise ParamError(f"{name}: {key} is missing")
 
@@ -98,10 +109,16 @@ def check(name, table):
     device = table["device"]
     if device not in DEVICES:
         raise ParamError(f"{name}: unknown device {device!r} (known: {', '.join(DEVICES)})")
+    if device not in PRIMITIVE_DEVICES[primitive]:
+        raise ParamError(f"{name}: a {primitive} is built of {' or '.join(PRIMITIVE_DEVICES[primitive])}, "
+                         f"not {device}")
 
-    w = _length(table, "w", MIN_W)
-    l = _length(table, "l", MIN_L)
-    fingers = _integer(table, "fingers", 1)
+    mim = primitive == "mim_array"
+    w = _length(table, "w", MIN_MIM if mim else MIN_W)
+    l = _length(table, "l", MIN_MIM if mim else MIN_L)
+    if mim and "fingers" in table and (type(table["fingers"]) is not int or table["fingers"] != 1):
+        raise ParamError(f"{name}: a mim_array has no fingers; leave fingers out")
+    fingers = 1 if mim else _integer(table, "fingers", 1)
     dummies = _integer(table, "dummies", 1) if "dummies" in table else 1
     rows = _integer(table, "rows", 1) if "rows" in table else None
 

@@ -102,6 +102,27 @@ RULES = {
     "met2_via_enclosure": Rule(55, DECK, ("m2.4",)),
     "met2_via_enclosure_adjacent": Rule(85, DECK, ("m2.5",)),
     "met2_area": Rule(67600, DECK, ("m2.6",)),
+    "met3_width": Rule(300, DECK, ("m3.1",)),
+    "met3_space": Rule(300, DECK, ("m3.2",)),
+    # spacing to metal wider than 3 um
+    "met3_wide_space": Rule(400, DECK, ("m3.3cd",)),
+    "via3_size": Rule(200, DECK, ("via3.1_a", "via3.1_b")),
+    "via3_space": Rule(200, DECK, ("via3.2",)),
+    "met3_via3_enclosure": Rule(60, DECK, ("via3.4",)),
+    "met3_via3_enclosure_adjacent": Rule(90, DECK, ("via3.5",)),
+    "met4_width": Rule(300, DECK, ("m4.1",)),
+    "met4_space": Rule(300, DECK, ("m4.2",)),
+    "met4_wide_space": Rule(400, DECK, ("m4.5ab",)),
+    "met4_via3_enclosure": Rule(65, DECK, ("m4.3",)),
+
+    # mim capacitor; magic reads met3 under capm as the bottom plate and via3 on capm as the top contact
+    "capm_width": Rule(1000, DECK, ("capm.1",)),
+    "capm_space": Rule(840, DECK, ("capm.2a",)),
+    "met3_capm_enclosure": Rule(140, DECK, ("capm.3",)),
+    "capm_via3_enclosure": Rule(140, DECK, ("capm.4",)),
+    "capm_via3_space": Rule(140, DECK, ("capm.5",)),
+    # magic asks more of unrelated met3 than the deck's 1.2 um from the plate (capm.2b_a)
+    "capm_met3_space": Rule(1340, MAGIC, ("capm.11",)),
 
     # diffusion, taps and wells
     "mv_diff_tap_space": Rule(270, MAGIC, ("diff/tap.3",)),

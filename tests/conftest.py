@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -6,6 +7,14 @@ sys.path.insert(0, str(ROOT))
 
 # sweep points and placement cases, every one of which make builds
 CELL_FILES = sorted((ROOT / "cells").glob("*.toml")) + sorted((ROOT / "tests" / "cases" / "placements").glob("*.toml"))
+
+
+def _primitive(path):
+    return tomllib.loads(path.read_text()).get("primitive")
+
+
+MIRROR_FILES = [path for path in CELL_FILES if _primitive(path) == "mirror"]
+MIM_FILES = [path for path in CELL_FILES if _primitive(path) == "mim_array"]
 
 
 def loaded_packages(*modules):

@@ -13,7 +13,7 @@ from gaumira.checks.rings import Ring, ring_faults
 from gaumira.checks.netlist import agrees, gate_tally
 from gaumira.mirror import draw_mirror
 from gaumira.params import load_cell
-from tests.conftest import CELL_FILES, ROOT
+from tests.conftest import MIRROR_FILES, ROOT
 from gaumira.guard_ring import TAP
 from gaumira.tech import LAYERS
 from tests.layouts import case
@@ -177,7 +177,7 @@ def test_layout_without_transistors(tmp_path):
 
 # the drawn cells
 
-@pytest.mark.parametrize("path", CELL_FILES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", MIRROR_FILES, ids=lambda path: path.stem)
 def test_every_drawn_cell_holds_both_rows(path, tmp_path):
     params = load_cell(path)
     canvas, plan = draw_mirror(params)

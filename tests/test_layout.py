@@ -5,10 +5,10 @@ from gaumira.mirror import draw_mirror
 from gaumira.params import load_cell
 from gaumira.plan import junctions
 from gaumira.tech import GRID, LAYERS
-from tests.conftest import CELL_FILES, loaded_packages
+from tests.conftest import MIRROR_FILES, loaded_packages
 
 
-@pytest.fixture(scope="module", params=CELL_FILES, ids=lambda path: path.stem)
+@pytest.fixture(scope="module", params=MIRROR_FILES, ids=lambda path: path.stem)
 def drawn(request):
     params = load_cell(request.param)
     canvas, plan = draw_mirror(params)

@@ -1,13 +1,15 @@
 import re
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
 
-from gaumira.netlist import mirror_module, spice_text
+from gaumira.mim_plan import plan_mim
+from gaumira.netlist import mim_array_module, mirror_module, spice_text
 from gaumira.netlist.__main__ import main
 from gaumira.params import load_cell
 from gaumira.plan import plan_cell
-from tests.conftest import CELL_FILES, ROOT, loaded_packages
+from tests.conftest import MIM_FILES, MIRROR_FILES, ROOT, loaded_packages
 from tests.refused import CASES, REFUSED
 
 
@@ -112,7 +114,7 @@ def test_bad_parameters_write_no_netlist(case, tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("cell", CELL_FILES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("cell", MIRROR_FILES, ids=lambda path: path.stem)
 def test_cell_netlist_has_one_device_per_finger(cell):
     plan = plan_cell(load_cell(cell))
     text = spice_text(mirror_module(plan.params, plan))
@@ -148,7 +150,7 @@ def test_garbled_row_is_refused(rows, message):
         mirror_module(PARAMS, SimpleNamespace(ports=PLAN.ports, rows=rows))
 
 
-@pytest.mark.parametrize("cell", CELL_FILES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("cell", MIRROR_FILES, ids=lambda path: path.stem)
 def test_cell_junctions_cover_every_strip(cell):
     plan = plan_cell(load_cell(cell))
     found = netlist_devices(spice_text(mirror_module(plan.params, plan)))
@@ -180,3 +182,49 @@ def test_netlist_side_loads_no_klayout():
     loaded = loaded_packages("gaumira.netlist", "gaumira.netlist.__main__")
     assert "hdl21" in loaded
     assert "klayout" not in loaded
+
+
+# mim arrays
+
+def capacitor_lines(text):
+    return re.findall(r"^x(\S+)\n\+ (\S+) (\S+) \n\+ (\S+)\n\+ (.*?) $", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("cell", MIM_FILES, ids=lambda path: path.stem)
+def test_one_kit_capacitor_a_unit_with_the_top_plate_first(cell):
+    params = load_cell(cell)
+    plan = plan_mim(params)
+    text = spice_text(mim_array_module(params, plan))
+    assert re.search(rf"^\.SUBCKT {params.name}\n\+ {' '.join(plan.ports)} $", text, re.MULTILINE)
+    found = capacitor_lines(text)
+    assert len(found) == len(plan.units)
+    assert sorted((top, bottom) for _, top, bottom, _, _ in found) == sorted((unit.top, "BOT") for unit in plan.units)
+    for name, top, bottom, device, values in found:
+        assert device == "sky130_fd_pr__cap_mim_m3_1"
+        assert values == f"w='{params.w:g}' l='{params.l:g}' mf='1'"
+        assert name.startswith("dummy_") == (top == "BOT")
+    assert " m=" not in text
+
+
+def test_mim_netlist_and_magic_hold_the_same_units():
+    params = load_cell(ROOT / "cells" / "mim_cc.toml")
+    ours = capacitor_lines(spice_text(mim_array_module(params, plan_mim(params))))
+    magic = re.findall(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 l=(\S+) w=(\S+)$",
+                       (FIXTURES / "magic_mim_cc.spice").read_text(), re.MULTILINE)
+    assert sorted((top, bottom) for _, top, bottom, _, _ in ours) == \
+        sorted((top, bottom) for top, bottom, _, _ in magic)
+    assert {(float(w), float(l)) for _, _, w, l in magic} == {(params.w, params.l)}
+
+
+def test_a_mim_unit_on_no_port_is_refused():
+    params = load_cell(ROOT / "cells" / "mim_cc.toml")
+    plan = plan_mim(params)
+    with pytest.raises(ValueError, match="which is no port"):
+        stray = replace(plan.units[0], top="T2")
+        mim_array_module(params, SimpleNamespace(ports=["T1", "BOT"], units=plan.units + [stray]))
+
+
+def test_a_mim_array_of_another_device_is_refused():
+    params = load_cell(ROOT / "cells" / "mim_cc.toml")
+    with pytest.raises(ValueError, match="no kit device"):
+        mim_array_module(replace(params, device="cap_mim_m3_2"), plan_mim(params))

@@ -1,13 +1,18 @@
 import pytest
 
 from gaumira.build import main as build
+from gaumira.mim_plan import plan_mim
 from gaumira.params import ParamError, load_cell
 from gaumira.plan import plan_cell
 from tests.refused import CASES, REFUSED
 
+PLANNERS = {"mirror": plan_cell, "mim_array": plan_mim}
+
+
 def refusal(path):
     with pytest.raises(ParamError) as caught:
-        plan_cell(load_cell(path))
+        params = load_cell(path)
+        PLANNERS[params.primitive](params)
     return str(caught.value)
 
 

@@ -9,7 +9,7 @@ from gaumira.tech import DBU_UM, LAYERS
 
 CUTS = (("poly", "licon"), ("nsd", "licon"), ("psd", "licon"), ("tap", "licon"), ("licon", "li"),
         ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"),
-        ("via2", "met3"), ("met3", "via3"), ("via3", "met4"))
+        ("via2", "met3"), ("met3", "via3"), ("via3", "met4"), ("capm", "mimcc"), ("mimcc", "met4"))
 LABELLED = ("li", "met1", "met2", "met3", "met4")
 
 
@@ -36,11 +36,21 @@ class Tap:
 
 
 @dataclass(frozen=True)
+class Plate:
+    """One MIM capacitor: capm over met3, with the nets of its top and bottom plates."""
+    name: str
+    top: str
+    bottom: str
+    box: tuple
+
+
+@dataclass(frozen=True)
 class Extraction:
     cell: str
     gates: list
     nets: set
     taps: list = ()
+    plates: list = ()
 
 
 def _ring(points):
@@ -97,7 +107,7 @@ def extract(path):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
               for name in ("diff", "tap", "poly", "nsdm", "psdm", "licon", "li", "mcon", "met1",
-                           "via", "met2", "via2", "met3", "via3", "met4")}
+                           "via", "met2", "via2", "met3", "via3", "met4", "capm")}
     texts = {metal: l2n.make_text_layer(layout.layer(*LAYERS[f"{metal}.label"]), f"{metal}.label")
              for metal in LABELLED}
 
@@ -113,8 +123,16 @@ def extract(path):
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("nfet"), {"SD": layers["nsd"], "G": ngate, "P": layers["poly"]})
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("pfet"), {"SD": layers["psd"], "G": pgate, "P": layers["poly"]})
 
+    # via3 on capm contacts the top plate and not the met3 under it, as magic reads it
+    capm, via3 = layers["capm"], layers["via3"]
+    layers["mimcc"], layers["via3"] = via3 & capm, via3 - capm
+    l2n.register(layers["mimcc"], "mimcc")
+    l2n.register(layers["via3"], "via3_off_capm")
+    l2n.extract_devices(db.DeviceExtractorCapacitor("mim", 1.0), {"P1": capm, "P2": layers["met3"]})
+
     # connectivity and labels
-    for name in ("poly", "nsd", "psd", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"):
+    for name in ("poly", "nsd", "psd", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
+                 "met4", "capm", "mimcc"):
         l2n.connect(layers[name])
     for lower, upper in CUTS:
         l2n.connect(layers[lower], layers[upper])
@@ -126,8 +144,11 @@ def extract(path):
     if circuit is None:
         raise CheckError(f"{path}: extraction gave no circuit for {top.name}")
     islands = list(db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).each_merged())
-    gates = []
+    gates, plates = [], []
     for device in circuit.each_device():
+        if device.device_class().name == "mim":
+            plates.append(_plate(l2n, device))
+            continue
         terminals = {terminal.name: terminal.id() for terminal in device.device_class().terminal_definitions()}
         names = {name: device.net_for_terminal(index).expanded_name() for name, index in terminals.items()}
         shapes = l2n.shapes_of_terminal(device.terminal_ref(terminals["G"]))
@@ -145,7 +166,21 @@ def extract(path):
                           ends=tuple(sorted((names["S"], names["D"]))), area=area, moment_x=moment_x,
                           moment_y=moment_y, box=(box.left, box.bottom, box.right, box.top), island=inside[0]))
     nets = {net.expanded_name() for net in circuit.each_net()}
-    return Extraction(cell=top.name, gates=gates, nets=nets, taps=_taps(l2n, layout, top, circuit, layers["tap"]))
+    return Extraction(cell=top.name, gates=gates, nets=nets, taps=_taps(l2n, layout, top, circuit, layers["tap"]),
+                      plates=plates)
+
+
+def _plate(l2n, device):
+    ends = {}
+    region = db.Region()
+    for terminal in device.device_class().terminal_definitions():
+        ends[terminal.name] = device.net_for_terminal(terminal.id()).expanded_name()
+        if terminal.name == "A":
+            for part in l2n.shapes_of_terminal(device.terminal_ref(terminal.id())).values():
+                region += part
+    box = region.bbox()
+    return Plate(name=device.expanded_name(), top=ends["A"], bottom=ends["B"],
+                 box=(box.left, box.bottom, box.right, box.top))
 
 
 def _taps(l2n, layout, top, circuit, tap_layer):

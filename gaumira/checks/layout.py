@@ -9,8 +9,10 @@ from gaumira.checks import CheckError
 from gaumira.checks.centroid import Mirror, offset_nm
 from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract
+from gaumira.checks.mim import MimArray, mim_faults
 from gaumira.checks.rings import Ring, ring_faults
 from gaumira.checks.netlist import agrees, subcircuits
+from gaumira.mim_plan import BOTTOM, top_net
 from gaumira.params import BODY_TAP, GUARD_TAP, ParamError, load_cell
 from gaumira.plan import BODY, GUARD, SOURCE
 
@@ -26,10 +28,23 @@ def rings_of(params):
     return [body]
 
 
+@dataclass(frozen=True)
+class Promised:
+    mirrors: list
+    sources: set
+    rings: list
+    arrays: list = ()
+
+
 def described(params):
-    """Mirrors, dummy-tie nets and rings that a cell's parameters promise."""
+    """Mirrors, dummy-tie nets, rings and MIM arrays that a cell's parameters promise."""
     if params.primitive == "mirror":
-        return [Mirror(gate="G", source=SOURCE, devices=len(params.ratio))], {SOURCE}, rings_of(params)
+        return Promised([Mirror(gate="G", source=SOURCE, devices=len(params.ratio))], {SOURCE}, rings_of(params))
+    if params.primitive == "mim_array":
+        tops = tuple(top_net(device) for device in range(len(params.ratio)))
+        array = MimArray(tops=tops, units=tuple(params.ratio), bottom=BOTTOM, width_nm=params.w_nm,
+                         length_nm=params.l_nm, rings=params.dummies)
+        return Promised([], set(), [], [array])
     raise CheckError(f"{params.name}: no layout checks for primitive {params.primitive}")
 
 
@@ -40,6 +55,7 @@ class Judged:
     rows_without_end_dummies: int
     ring_gaps: int
     rings_untied: int
+    arrays: list = ()
 
 
 def judge(gds, params, netlist=None):
@@ -48,11 +64,15 @@ def judge(gds, params, netlist=None):
         raise CheckError(f"{params.name}: {gds} has top cell {extraction.cell}")
     if netlist:
         agrees(extraction, netlist)
-    mirrors, sources, rings = described(params)
-    offset = max(offset_nm(extraction, mirror) for mirror in mirrors)
-    bad = rows_without_end_dummies(extraction, sources)
-    gaps, untied = ring_faults(extraction, rings)
-    return Judged(offset, len(rows(extraction)), len(bad), len(gaps), len(untied))
+    promised = described(params)
+    arrays = [mim_faults(extraction, array) for array in promised.arrays]
+    # a cell without transistors, such as a MIM array, has no rows, mirrors or rings to judge
+    if not promised.mirrors and not promised.sources and not promised.rings:
+        return Judged(Fraction(0), 0, 0, 0, 0, arrays)
+    offset = max(offset_nm(extraction, mirror) for mirror in promised.mirrors)
+    bad = rows_without_end_dummies(extraction, promised.sources)
+    gaps, untied = ring_faults(extraction, promised.rings)
+    return Judged(offset, len(rows(extraction)), len(bad), len(gaps), len(untied), arrays)
 
 
 def cells_of(config):
@@ -108,9 +128,14 @@ def main(argv=None):
         except (CheckError, ParamError) as error:
             errors.append(str(error))
             continue
-        print(f"{name}: centroids {float(judged.offset_nm):g} nm apart, "
-              f"{judged.rows_without_end_dummies} of {judged.rows} rows without end dummies, "
-              f"{judged.ring_gaps} rings open, {judged.rings_untied} untied")
+        if judged.arrays:
+            for found in judged.arrays:
+                print(f"{name}: {found.rows} rows of {found.columns} MIM units, {found.dummies} of them dummies, "
+                      f"no transistors, as the parameters promise")
+        else:
+            print(f"{name}: centroids {float(judged.offset_nm):g} nm apart, "
+                  f"{judged.rows_without_end_dummies} of {judged.rows} rows without end dummies, "
+                  f"{judged.ring_gaps} rings open, {judged.rings_untied} untied")
         worst = max(worst, judged.offset_nm)
         for key in counts:
             counts[key] += getattr(judged, key)

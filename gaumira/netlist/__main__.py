@@ -2,7 +2,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from gaumira.netlist.mirror import cell_module, spice_text
+from gaumira.mim_plan import plan_mim
+from gaumira.netlist.mim_array import mim_array_module
+from gaumira.netlist.mirror import mirror_module, spice_text
+from gaumira.params import load_cell
+from gaumira.plan import plan_cell
+
+GENERATORS = {"mirror": (plan_cell, mirror_module), "mim_array": (plan_mim, mim_array_module)}
+
+
+def cell_module(path):
+    params = load_cell(path)
+    if params.primitive not in GENERATORS:
+        raise ValueError(f"{params.name}: no netlist generator for primitive {params.primitive!r}")
+    plan, module = GENERATORS[params.primitive]
+    return module(params, plan(params))
 
 
 def main(argv=None):

@@ -4,8 +4,7 @@ import hdl21 as h
 from sky130_hdl21 import Sky130MosParams
 from sky130_hdl21.primitives import NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
 
-from gaumira.params import load_cell
-from gaumira.plan import junctions, plan_cell
+from gaumira.plan import junctions
 
 KIT_DEVICES = {
     "nfet_g5v0d10v5": NMOS_5p5V_D10_STD,
@@ -37,13 +36,6 @@ def mirror_module(params, plan):
             instance = device(d=nets[finger.d], g=nets[finger.g], s=nets[finger.s], b=nets[finger.b])
             module.add(instance, name=f"{finger.device}_{index}")
     return module
-
-
-def cell_module(path):
-    params = load_cell(path)
-    if params.primitive != "mirror":
-        raise ValueError(f"{params.name}: no netlist generator for primitive {params.primitive!r}")
-    return mirror_module(params, plan_cell(params))
 
 
 def spice_text(module):

@@ -1,0 +1,7 @@
+primitive = "mim_array"
+device = "cap_mim_m3_1"
+w = 2.0
+l = 2.0
+ratio = [1, 4]
+pattern = "centroid2d"
+ring = "ptap"
