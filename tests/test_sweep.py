@@ -1,3 +1,8 @@
+import os
+
+import pytest
+
+from benches import mim_hand
 from gaumira.params import DEVICES, MIN_L, MIN_W, PATTERNS, load_cell
 from tests.conftest import ROOT
 
@@ -26,3 +31,17 @@ def test_sweep_points_are_distinct():
     tables = {(point.device, point.ratio, point.fingers, point.w, point.l, point.pattern, point.rows,
                point.dummies, point.ring) for point in POINTS}
     assert len(tables) == len(POINTS)
+
+
+def test_mim_sweep_spans_the_stimulator_capacitors():
+    coefficients = mim_hand.combined(os.environ["PDK_ROOT"])
+    arrays = [point for point in POINTS if point.primitive == "mim_array"]
+    totals = {point.name: sum(point.ratio) * coefficients.farads(point.w, point.l) for point in arrays}
+    smallest = next(point for point in arrays if point.name == min(totals, key=totals.get))
+    largest = next(point for point in arrays if point.name == max(totals, key=totals.get))
+    assert len(arrays) >= 3
+    # Cc of 0.1 pF as one capacitor, CB of 10 pF
+    assert smallest.ratio == (1,) and totals[smallest.name] == pytest.approx(0.1e-12, rel=0.05)
+    assert totals[largest.name] == pytest.approx(10e-12, rel=0.05)
+    assert (1, 4) in {point.ratio for point in arrays}
+    assert {1, 2} <= {point.dummies for point in arrays}

@@ -1,6 +1,6 @@
 # Gaumira
 
-Gaumira is a Python library of layout primitives for the SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`). A primitive is described once, by one TOML table of parameters. An Hdl21 generator turns the table into a SPICE netlist, and a klayout.db generator draws the layout from the library's own device geometry. Two blocks are to be built from it: the output stage of an implantable neural stimulator and the 5-bit current DAC that feeds it.
+Gaumira is a Python library of layout primitives for the SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`). A primitive is described once, by one TOML table of parameters. An Hdl21 generator turns the table into a SPICE netlist, and a klayout.db generator draws the layout from the library's own device geometry. Two blocks are to be built from it: the output stage of an implantable neural stimulator and the 5-bit current DAC that feeds it.
 
 ## Commands
 
@@ -18,8 +18,8 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Folder | Holds |
 |---|---|
-| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`), the LEF writer |
-| `gaumira/checks/` | the layout checks (centroid, end dummies, rings), read from the GDS and its labels |
+| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`, `mim_plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `guard_ring.py`, `mim_array.py`), the LEF writer |
+| `gaumira/checks/` | the layout checks (centroid, end dummies, rings, MIM arrays), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
 | `blocks/` | the stimulator and the DAC |
@@ -34,15 +34,15 @@ The netlist package never imports klayout and the layout package never imports h
 
 | Key | Meaning |
 |---|---|
-| `primitive` | `mirror` |
-| `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5` |
-| `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, on the 5 nm grid |
-| `fingers` | fingers of one unit, any count from 1 (odd runs get parting dummies, see `doc/mirror.rst`) |
-| `ratio` | units of each device, for example `[1, 20]` or `[4, 5, 1]` |
-| `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit) |
+| `primitive` | `mirror` or `mim_array` |
+| `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5` for a mirror, `cap_mim_m3_1` for a MIM array |
+| `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, or of one MIM unit's capm plate, at least 1.0 each, on the 5 nm grid |
+| `fingers` | fingers of one unit, any count from 1 (odd runs get parting dummies, see `doc/mirror.rst`), mirrors only |
+| `ratio` | units of each device or capacitor, for example `[1, 20]` or `[4, 5, 1]`, and for a MIM array at most one odd count, for example `[1]` or `[1, 4]` |
+| `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit), and for a MIM array `centroid2d` or rows |
 | `rows` | rows of a `centroid2d` grid (optional) |
-| `dummies` | dummy fingers at each end of every row (default 1) |
-| `ring` | `ptap` around nfets, `ntap` around pfets, `double` (that ring with a ring of the other tap outside it, pin `GR`), or `none` |
+| `dummies` | dummy fingers at each end of every row, or rings of dummy units round a MIM array (default 1) |
+| `ring` | `ptap` around nfets, `ntap` around pfets, `double` (that ring with a ring of the other tap outside it, pin `GR`), or `none`, which is the only value for a MIM array |
 | `kit` | `sky130A` (default) |
 
-`doc/mirror.rst` describes the mirror and its layout, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
+`doc/mirror.rst` describes the mirror and its layout, `doc/mim_array.rst` the MIM array, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
