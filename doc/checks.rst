@@ -56,6 +56,11 @@ Shields
 
 A net's tag comes from the ``nets`` table of the cell's parameters (``quiet``, ``digital`` or ``supply``), and every tagged net must be drawn. The grounded net is ``VSS`` when it is tagged ``supply``. For every quiet wire and every digital wire on the same metal or on the metal above or below (li to met4), the two are near when they overlap in plan view or when an edge of one lies closer than 3 um to an edge of the other. The parts of both within 3 um of each other bound the space between them, taken as their convex hull less the two wires. The pair is shielded when the metal of ``VSS`` on either of the two layers cuts that space so that no piece of it touches both wires. A digital wire straight above a quiet one leaves no space between them and is never shielded. Each pair of merged wire pieces that is near and not shielded counts as one run.
 
+MIM arrays
+----------
+
+A ``mim_array`` cell has no transistors, so it promises no mirror, dummy-tie net or ring and adds nothing to the centroid, end-dummy and ring figures. Its own check reads the capacitors from KLayout's extraction, which takes each capm over met3 as one capacitor with its top plate on the net that reaches the capm through via3 and met4, and its bottom plate on the met3. The check fails, and every figure with it, unless the layout holds no transistors, every capacitor is ``w`` by ``l``, every bottom plate is on ``BOT``, each top plate net ``Tk`` holds ``ratio[k]`` units, the capacitors fill a full grid, and the outer ``dummies`` rings hold only units whose top plate is on ``BOT``. A MIM centroid is not checked (``doc/mim_array.rst``).
+
 Cross-check with Magic
 ----------------------
 
@@ -64,7 +69,7 @@ The ``layout`` bench names one cell (``mirror_p1x20`` in the primitives), and si
 Failures
 --------
 
-A check that cannot decide fails and prints no figure, so every row of the bench fails with it. That holds for a missing, empty or unreadable GDS, a GDS whose top cell is not the cell's name or that has more than one top cell, a layout without transistors, a gate, source or ring net that has no label, a missing parameter file, a cell without a layout, and a netlist that holds none of the configuration's cells or disagrees with the GDS.
+A check that cannot decide fails and prints no figure, so every row of the bench fails with it. That holds for a missing, empty or unreadable GDS, a GDS whose top cell is not the cell's name or that has more than one top cell, a mirror whose layout has no transistors, a gate, source, ring or plate net that has no label, a MIM array that breaks its check, a missing parameter file, a cell without a layout, and a netlist that holds none of the configuration's cells or disagrees with the GDS.
 
 Limits of the checks
 --------------------

@@ -3,11 +3,13 @@ import sys
 from pathlib import Path
 
 from gaumira.diffpair import draw_diffpair
+from gaumira.mim_array import draw_mim_array
 from gaumira.mirror import draw_mirror
 from gaumira.route import draw_route
 from gaumira.params import ParamError, load_cell
 
-DRAWERS = {"mirror": draw_mirror, "diffpair": draw_diffpair, "shielded_route": draw_route}
+DRAWERS = {"mirror": draw_mirror, "diffpair": draw_diffpair, "mim_array": draw_mim_array,
+           "shielded_route": draw_route}
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -9,12 +10,13 @@ CELL_FILES = sorted((ROOT / "cells").glob("*.toml")) + sorted((ROOT / "tests" / 
 
 
 def primitive_of(path):
-    import tomllib
     return tomllib.loads(path.read_text()).get("primitive")
 
 
 # cells with transistors, which the device tests draw and netlist
 DEVICE_FILES = [path for path in CELL_FILES if primitive_of(path) in ("mirror", "diffpair")]
+MIRROR_FILES = [path for path in CELL_FILES if primitive_of(path) == "mirror"]
+MIM_FILES = [path for path in CELL_FILES if primitive_of(path) == "mim_array"]
 
 
 def loaded_packages(*modules):

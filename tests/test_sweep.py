@@ -1,14 +1,20 @@
-from gaumira.params import DEVICES, MIN_L, MIN_W, PAIR_PATTERNS, PATTERNS, load_cell
+import os
+
+import pytest
+
+from benches import mim_hand
+from gaumira.params import MIN_L, MIN_W, MOS_DEVICES, PAIR_PATTERNS, PATTERNS, load_cell
 from gaumira.plan import plan_cell
-from tests.conftest import DEVICE_FILES
+from tests.conftest import DEVICE_FILES, MIM_FILES
 
 POINTS = [load_cell(path) for path in DEVICE_FILES if path.parent.name == "cells"]
 MIRRORS = [point for point in POINTS if point.primitive == "mirror"]
 PAIRS = [point for point in POINTS if point.primitive == "diffpair"]
+ARRAYS = [load_cell(path) for path in MIM_FILES if path.parent.name == "cells"]
 
 # values that the sweep must reach, each in at least one point
 REACHED = {
-    "device": set(DEVICES),
+    "device": set(MOS_DEVICES),
     "ratio": {(1, 1), (1, 4), (1, 20), (4, 5, 1)},
     "fingers": {2, 4},
     "w": {MIN_W, 20.0},
@@ -27,7 +33,7 @@ def test_sweep_reaches_every_extreme():
 
 def test_pair_sweep_covers_both_devices_patterns_and_tails():
     assert len(PAIRS) >= 4
-    for device in DEVICES:
+    for device in MOS_DEVICES:
         assert set(PAIR_PATTERNS) <= {point.pattern for point in PAIRS if point.device == device}, device
     assert {point.pattern for point in PAIRS} - set(PAIR_PATTERNS), "no explicit pattern"
     assert {bool(point.tail) for point in PAIRS} == {False, True}
@@ -40,3 +46,17 @@ def test_sweep_points_are_distinct():
     tables = {(point.primitive, point.device, point.ratio, point.fingers, point.w, point.l, point.pattern, point.rows,
                point.dummies, point.ring, point.tail) for point in POINTS}
     assert len(tables) == len(POINTS)
+
+
+def test_mim_sweep_spans_the_stimulator_capacitors():
+    coefficients = mim_hand.combined(os.environ["PDK_ROOT"])
+    arrays = ARRAYS
+    totals = {point.name: sum(point.ratio) * coefficients.farads(point.w, point.l) for point in arrays}
+    smallest = next(point for point in arrays if point.name == min(totals, key=totals.get))
+    largest = next(point for point in arrays if point.name == max(totals, key=totals.get))
+    assert len(arrays) >= 3
+    # Cc of 0.1 pF as one capacitor, CB of 10 pF
+    assert smallest.ratio == (1,) and totals[smallest.name] == pytest.approx(0.1e-12, rel=0.05)
+    assert totals[largest.name] == pytest.approx(10e-12, rel=0.05)
+    assert (1, 4) in {point.ratio for point in arrays}
+    assert {1, 2} <= {point.dummies for point in arrays}

@@ -9,9 +9,11 @@ from gaumira.checks import CheckError
 from gaumira.checks.centroid import Mirror, offset_nm
 from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract
+from gaumira.checks.mim import MimArray, mim_faults
 from gaumira.checks.netlist import agrees, subcircuits
 from gaumira.checks.rings import Ring, ring_faults
 from gaumira.checks.shields import unshielded_runs
+from gaumira.mim_plan import BOTTOM, top_net
 from gaumira.params import BODY_TAP, GUARD_TAP, ParamError, load_cell
 from gaumira.plan import BODY, GUARD, PAIR_GATES, SOURCE, TAIL_GATE, TAIL_SOURCE
 
@@ -29,11 +31,12 @@ def rings_of(params):
 
 @dataclass(frozen=True)
 class Expected:
-    """What a cell's parameters promise: mirrors, dummy-tie nets, rings and net tags."""
+    """What a cell's parameters promise: mirrors, dummy-tie nets, rings, net tags and MIM arrays."""
     mirrors: list
     sources: set
     rings: list
     tags: dict | None
+    arrays: list = ()
 
 
 def described(params):
@@ -46,6 +49,11 @@ def described(params):
             tail = Mirror(gate=TAIL_GATE, source=TAIL_SOURCE, devices=1)
             return Expected(mirrors=[pair, tail], sources={SOURCE, TAIL_SOURCE}, rings=rings_of(params), tags=params.nets)
         return Expected(mirrors=[pair], sources={SOURCE}, rings=rings_of(params), tags=params.nets)
+    if params.primitive == "mim_array":
+        tops = tuple(top_net(device) for device in range(len(params.ratio)))
+        array = MimArray(tops=tops, units=tuple(params.ratio), bottom=BOTTOM, width_nm=params.w_nm,
+                         length_nm=params.l_nm, rings=params.dummies)
+        return Expected(mirrors=[], sources=set(), rings=[], tags=params.nets, arrays=[array])
     if params.primitive == "shielded_route":
         return Expected(mirrors=[], sources=set(), rings=[], tags=params.nets)
     raise CheckError(f"{params.name}: no layout checks for primitive {params.primitive}")
@@ -59,6 +67,7 @@ class Judged:
     ring_gaps: int
     rings_untied: int
     unshielded_quiet_digital_runs: int
+    arrays: list = ()
 
 
 def worst_offset(extraction, mirrors):
@@ -72,6 +81,7 @@ def judge(gds, params, netlist=None, expected=None):
     if netlist:
         agrees(extraction, netlist)
     expected = expected or described(params)
+    arrays = [mim_faults(extraction, array) for array in expected.arrays]
     offset = worst_offset(extraction, expected.mirrors)
     if expected.sources:
         bad = rows_without_end_dummies(extraction, expected.sources)
@@ -83,7 +93,7 @@ def judge(gds, params, netlist=None, expected=None):
     if expected.tags is None:
         raise CheckError(f"{params.name}: no tag table for its nets")
     runs = unshielded_runs(extraction, expected.tags)
-    return Judged(offset, len(rows(extraction)), len(bad), len(gaps), len(untied), len(runs))
+    return Judged(offset, len(rows(extraction)), len(bad), len(gaps), len(untied), len(runs), arrays)
 
 
 def cells_of(config):
@@ -139,6 +149,8 @@ def main(argv=None):
         except (CheckError, ParamError) as error:
             errors.append(str(error))
             continue
+        for found in judged.arrays:
+            print(f"{name}: {found.rows} rows of {found.columns} MIM units, {found.dummies} of them dummies, no transistors")
         print(f"{name}: centroids {float(judged.offset_nm):g} nm apart, "
               f"{judged.rows_without_end_dummies} of {judged.rows} rows without end dummies, "
               f"{judged.ring_gaps} rings open, {judged.rings_untied} untied, "

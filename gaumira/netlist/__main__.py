@@ -2,10 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
+from gaumira.mim_plan import plan_mim
 from gaumira.netlist import MODULES, spice_text
 from gaumira.netlist.route import route_module
 from gaumira.params import load_cell
 from gaumira.plan import plan_cell
+
+PLANNERS = {"mirror": plan_cell, "diffpair": plan_cell, "mim_array": plan_mim}
 
 
 def cell_module(path):
@@ -14,7 +17,7 @@ def cell_module(path):
         return route_module(params)
     if params.primitive not in MODULES:
         raise ValueError(f"{params.name}: no netlist generator for primitive {params.primitive!r}")
-    return MODULES[params.primitive](params, plan_cell(params))
+    return MODULES[params.primitive](params, PLANNERS[params.primitive](params))
 
 
 def main(argv=None):
