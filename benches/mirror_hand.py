@@ -37,6 +37,7 @@ class Bias:
     gm_over_id: float
     overdrive: float
     vth: float
+    vbs: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -179,15 +180,20 @@ def check_strong_inversion(gm_over_id):
 
 
 def sensitivities(card, bias, unit, where):
-    """d ln I / d |V_T| (negated) and d ln beta / d ln toxe of BSIM4 with mobmod 0 and V_BS = 0.
+    """d ln I / d |V_T| (negated) and d ln beta / d ln toxe of BSIM4 with mobmod 0.
 
     The effective field (Vgsteff + 2 V_T) / toxe holds V_T twice, so a threshold shift
     moves the current by more than gm/Id, and a thicker oxide gives back some mobility.
+    bias.vbs is V_BS in the nfet's sense, negative for a reverse-biased body of either type.
     """
     if number(card.get("mobmod", "0"), "mobmod", where) != 0:
         raise KitDataError(f"{where}: mobmod is not 0")
+    if number(card.get("ud", "0"), "ud", where) != 0:
+        raise KitDataError(f"{where}: ud is not 0, and Coulomb scattering is not part of the hand calculation")
     oxide = binned(card, "toxe", unit, where)
     ua, ub = binned(card, "ua", unit, where), binned(card, "ub", unit, where)
+    if bias.vbs:
+        ua += binned(card, "uc", unit, where) * bias.vbs
     field = (bias.overdrive + 2 * bias.vth) / oxide
     degradation = 1 + ua * field + ub * field ** 2
     per_volt = (ua + 2 * ub * field) / (oxide * degradation)
@@ -201,12 +207,12 @@ def combined_files(pdk_root):
     return folder / "models_global.spice", folder / "models_fet.spice"
 
 
-def combined_mismatch(pdk_root, unit):
+def combined_mismatch(pdk_root, unit, device=DEVICE):
     global_file, fet_file = combined_files(pdk_root)
     constants = parameters(read_text(global_file))
 
     sources = []
-    for statement in subckt(read_text(fet_file), DEVICE, fet_file):
+    for statement in subckt(read_text(fet_file), device, fet_file):
         for name, value in assignments(statement).items():
             if "mc_mm_switch" not in value.lower():
                 continue
@@ -222,14 +228,23 @@ def combined_mismatch(pdk_root, unit):
             matching = number(constants[constant], constant, global_file)
             sources.append(Source("delvto", matching / math.sqrt(unit.w * unit.l), 0.0))
     if not sources:
-        raise KitDataError(f"{fet_file}: {DEVICE} has no mismatch term")
+        raise KitDataError(f"{fet_file}: {device} has no mismatch term")
     return sources
 
 
-def combined_card(pdk_root, unit):
+def model_name(body, device, where):
+    """The model that the subcircuit's own M line names, such as phv_model."""
+    for statement in body:
+        words = statement.split()
+        if words[0].lower() == "m" + device.lower() and len(words) > 5:
+            return words[5]
+    raise KitDataError(f"{where}: {device} has no M line naming its model")
+
+
+def combined_card(pdk_root, unit, device=DEVICE):
     _, fet_file = combined_files(pdk_root)
-    body = subckt(read_text(fet_file), DEVICE, fet_file)
-    name, card = pick_bin(model_bins(body, "phv_model", fet_file), unit, fet_file)
+    body = subckt(read_text(fet_file), device, fet_file)
+    name, card = pick_bin(model_bins(body, model_name(body, device, fet_file), fet_file), unit, fet_file)
     return card, f"{fet_file} {name}"
 
 
