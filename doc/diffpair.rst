@@ -174,3 +174,119 @@ The points in ``cells/`` draw both devices with ``abba``, ``centroid2d`` and an 
      - 570.76
 
 The areas are those printed by ``taskset -c 0,1 signoff run signoff/primitives.toml --only drc,lvs,pex,lef,spec`` on the commit that added the primitive. In that run every point passed drc, lvs, pex and lef, and the ``layout`` bench found every pair centroid offset zero and every row, tail rows included, ending in dummies at both sides. The ring rows of the bench were open at that commit because the ring checks did not exist yet. The point ``diffpair_n2x2_double`` was added with the double ring (Mirror, Layout), which gives a diffpair the pin ``GR``. ``signoff run signoff/primitives.toml`` on the commit that added it passed drc, lvs, pex and lef on it, and its ``layout`` bench held every row, the ring rows included, on every mirror and diffpair point. The run took 26 to 34 s of wall time over three runs on 2 cores for the 6 diffpair points, the 13 mirror points and the 14 placement cases, against 24 s for the mirror points and cases alone in one run on the commit before. The 6 diffpair points alone took 6 to 8 s in a separate configuration, whose ``layout`` bench also matched the transistors of ``diffpair_p2x2_tail`` from Magic's extraction with those of the GDS. The whole configuration, ``taskset -c 0,1 signoff run signoff/primitives.toml`` with the lock and the planted fault ``mirror_off_centroid``, took 42 s on 2 cores and ended ``SIGNOFF OPEN`` with only the ring and shield rows open.
+
+Offset
+------
+
+The ``diffpair`` testbench (``benches/diffpair.sp``) measures the input offset of ``diffpair_n2x2_abba`` and ``diffpair_p3x3_abba`` in one operating point. Each pair takes 20 uA from an ideal tail source, sunk from S to VSS for the nfet and sourced from VDD into S for the pfet, so each side carries 10 uA. B is at VSS for the nfet and at VDD (5 V) for the pfet. G1 is at a common mode of 2.5 V, and 0 V sources hold both drains at the same 2.5 V and sense their currents. A behavioural source drives G2 from the difference of the two drain currents with a gain of 1e8 V/A. The loop gain is then about 1e4, so the offset read is within 0.01 % of the one at equal currents. The sources and the servo are ideal elements of the testbench and never of the cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_n_mv``
+     - V(G1) - V(G2) of ``diffpair_n2x2_abba`` at equal drain currents
+   * - ``offset_p_mv``
+     - V(G1) - V(G2) of ``diffpair_p3x3_abba`` at equal drain currents
+
+The OTA's bias follows I_DAC (Gaumira architecture, Output stage, Loops), which is 10 uA at the operating point, so each side of the bench carries one I_DAC. There the nfet pair runs at g_m / I_D of 16 /V and the pfet pair at 11.9 /V, in moderate inversion, where an input pair gets a high g_m for its current from a small gate. Holding the drains at the common mode keeps every device in saturation whatever threshold it draws, with V_DS near V_GS (1.2 to 1.4 V), well below the drain voltages at which the 5 V nfet's impact-ionisation current becomes noticeable (Gaumira architecture, Output stage, Sizing equations).
+
+The servo's swing is bounded to 0.5 V about the common mode by a tanh. An unbounded servo settled in 2 of 300 pfet samples with G2 near 600 V, where the gate-induced drain leakage of D2's fingers stood in for their channel current. The deck ends ngspice with exit code 1 when either offset exceeds 100 mV, which voids the run, so a servo that has not balanced the currents never passes as a sample.
+
+The stretch rows ``diffpair_offset_sigma_n`` and ``diffpair_offset_sigma_p`` hold the sigma of each figure over 40 fixed-seed samples at tt to at most 2.9 mV and 4.0 mV. The architecture counts the OTA offset in the 3-sigma accuracy of 1.2 % but gives it no share (Gaumira architecture, Output stage, Sizing equations). The offset reaches the output only as a V_SD difference between M1 and M2, which costs about 1.5 % per volt at 10 uA and 4.75 % per volt at code 1 (Gaumira architecture, Output stage, Headroom), so even 10 mV stays below 0.05 % and the budget does not bind these pairs. Each row therefore holds its pair to the matching that the kit states for the gate area, sqrt(2) A_VT / sqrt(W L) with W L the gate area of one device. The kit gives A_VT as 8.2 mV um for ``nfet_g5v0d10v5`` (from pair data of 11.6 mV um) and 12 mV um for ``pfet_g5v0d10v5`` (marked as estimated). One device of ``diffpair_n2x2_abba`` has 4 fingers of 4 by 1 um, 16 um2, which gives 11.6 mV um / 4 um = 2.9 mV. One device of ``diffpair_p3x3_abba`` has 6 fingers of 3 by 1 um, 18 um2, which gives 12 mV um x sqrt(2 / 18 um2) = 4.0 mV. ``tests/test_diffpair_bench.py`` derives both limits again from the kit's files and the cells.
+
+Measured figures
+~~~~~~~~~~~~~~~~
+
+Every run below used the extracted netlists unless it says schematic, ``taskset -c 0,1`` (2 cores), one ngspice thread a run and seeds 1 up to the sample count. The sigma is the one that signoff prints. The mean and the worst sample (largest magnitude) were read from the sample logs of the same run. The time is the run's wall time for both pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Pair
+     - Mean (mV)
+     - Sigma (mV)
+     - Worst (mV)
+     - Time
+   * - ``signoff sim signoff/primitives.toml diffpair --samples 40``
+     - nfet
+     - 0.153
+     - 2.908
+     - 7.170
+     - 14 to 19 s
+   * -
+     - pfet
+     - -0.037
+     - 4.625
+     - -10.654
+     -
+   * - the same with ``--samples 300``
+     - nfet
+     - 0.106
+     - 3.037
+     - 7.878
+     - 87 to 107 s
+   * -
+     - pfet
+     - 0.214
+     - 4.274
+     - 11.775
+     -
+   * - the same with ``--samples 300 --schematic``
+     - nfet
+     - -0.110
+     - 2.989
+     - 9.942
+     - 63 s
+   * -
+     - pfet
+     - -0.323
+     - 4.187
+     - 12.739
+     -
+
+The whole configuration, ``taskset -c 0,1 signoff run signoff/primitives.toml``, gave the same 40-sample figures (2.908 and 4.625 mV), noted both rows as missed stretch rows, took 131 s and ended ``SIGNOFF OPEN`` with only the lvs rows of the routes open. Without mismatch (``--samples 0 --corner tt,ss_cold,ff_hot``) the nfet offset is below 1e-9 mV at every corner. The pfet offset is 4e-5 mV at every corner. It comes from the drain junctions of the two end dummies, which lie on D1 and leak 2.5 pA each at tt.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+``benches/diffpair_hand.py`` (run as ``.venv/bin/python -m benches.diffpair_hand`` from the project's root, 11 s) reads both cells and the kit's combined model set, runs one tt operating point of one side of each pair biased as in the bench (gate and drain at 2.5 V, 10 uA from the source, body at its rail), and prints the estimate. It reuses the kit readers and the BSIM4 sensitivities of the mirror's hand calculation (Mirror, Ratio error, Hand calculation), which also take the device and V_BS. Each finger draws its own ``delvto`` of A_VT / sqrt(l w mult), so a device of N fingers has sigma(V_T) = A_VT / sqrt(N w l), and the offset sigma is sqrt(2) sigma(V_T) times (d ln I_D / d V_T) / (g_m / I_D).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity at tt, one side at 10 uA
+     - nfet
+     - pfet
+   * - abs(V_GS)
+     - 1.243 V
+     - 1.406 V
+   * - abs(V_T)
+     - 1.180 V
+     - 1.261 V
+   * - reverse body bias
+     - 1.258 V
+     - 1.094 V
+   * - g_m / I_D
+     - 15.98 /V
+     - 11.88 /V
+   * - d ln I_D / d V_T at fixed gate
+     - 16.07 /V
+     - 12.13 /V
+   * - sigma(V_T) of a finger, of a device
+     - 4.10 mV, 2.05 mV
+     - 6.93 mV, 2.83 mV
+   * - offset sigma, sqrt(2) sigma(V_T)
+     - 2.899 mV
+     - 4.000 mV
+   * - offset sigma with d ln I_D / d V_T
+     - 2.916 mV
+     - 4.083 mV
+
+The threshold term of the mobility (Mirror, Ratio error, Hand calculation) adds 0.09 /V for the nfet and 0.25 /V for the pfet, against 0.28 /V for the mirror's unit. Beside a g_m / I_D of 12 to 16 /V it raises the offset by only 0.6 % and 2.1 %. With a body bias the field term holds ua + uc V_BS, which the script reads from the card's bin.
+
+The 300-sample figures lie 4.1 % (nfet) and 4.7 % (pfet) above the hand figures, about one standard error of a sigma over 300 samples (4.1 %), and the schematic's lie 2.5 % above. The 40-sample figures lie 0.3 % below and 13 % above, within 1.2 standard errors of a sigma over 40 samples (11 %). A probe of the 300 extracted decks that printed the V_T of every finger showed the offset following the difference of the two devices' mean thresholds with a correlation of 0.9995 in both pairs, and with slopes of 1.003 and 1.019, against 1.006 and 1.021 by hand. The threshold differences that these seeds drew have sigmas of 3.027 and 4.192 mV, 4.4 % and 4.8 % above the kit's 2.899 and 4.000 mV, so the difference between the bench and the hand figures lies in the draws. The probe reran each sample's deck with signoff's start-up file (``SPICE_USERINIT_DIR`` naming the run's ``spice`` folder), without which ngspice draws other values for the same seed. The probe was not kept.
+
+Both rows miss. On the models that signoff loads the offset is the kit's pair figure for the area times 1.006 (nfet) and 1.021 (pfet), so neither limit holds on average, and a 40-sample sigma meets the nfet's only by chance. The limits stay as stated, and ``signoff/pending`` lists the rows with their best figures.
