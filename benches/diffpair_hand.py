@@ -11,14 +11,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.mirror_hand import (Bias, KitDataError, Unit, combined_card, combined_mismatch, number,
-                                 read_text, sensitivities)
+from benches.mirror_hand import (Bias, KitDataError, Unit, check_current, combined_card, combined_mismatch,
+                                 parse_op, read_text, sensitivities)
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 SIDE_CURRENT = 10e-6
 COMMON_MODE = 2.5
 SUPPLY = 5.0
-CURRENT_TOLERANCE = 0.01
 
 
 @dataclass(frozen=True)
@@ -84,30 +83,9 @@ def op_deck(pdk_root, pair):
                           fingers=fingers, tail=tail, current=SIDE_CURRENT)
 
 
-def parse_op(log, device):
-    keys = {"v(s)": "vs", f"@m.x0.m{device}[gm]": "gm", f"@m.x0.m{device}[id]": "id",
-            f"@m.x0.m{device}[vth]": "vth"}
-    found = {}
-    for line in log.splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() in keys:
-            found[keys[name.strip()]] = number(value.strip(), name.strip(), "ngspice log")
-    missing = sorted(set(keys.values()) - set(found))
-    if missing:
-        raise KitDataError(f"ngspice log has no {', '.join(missing)}")
-    return found
-
-
-def check_current(finger_current, pair):
-    expected = SIDE_CURRENT / pair.side_fingers
-    if abs(abs(finger_current) / expected - 1) > CURRENT_TOLERANCE:
-        raise ValueError(f"a finger carries {finger_current:.4e} A, not {expected:.4e} A within "
-                         f"{CURRENT_TOLERANCE:.0%}, so the operating point is not the bench's")
-
-
 def bias_from(point, pair):
     """Gate and body voltages in the nfet's sense, so V_BS is negative for either type."""
-    check_current(point["id"], pair)
+    check_current(point["id"], pair.side_fingers, SIDE_CURRENT)
     if pair.nfet:
         gate, body = COMMON_MODE - point["vs"], -point["vs"]
     else:
@@ -126,7 +104,7 @@ def operating_point(pdk_root, pair):
         result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise KitDataError(f"ngspice failed on the operating point:\n{result.stdout}{result.stderr}")
-    return parse_op(result.stdout, pair.device)
+    return parse_op(result.stdout, pair.device, ("v(s)", "vs"))
 
 
 # the estimate

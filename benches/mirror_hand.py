@@ -315,9 +315,9 @@ def op_deck(pdk_root, unit):
     return OP_DECK.format(device=DEVICE, library=library, fingers=fingers, current=REFERENCE_CURRENT)
 
 
-def parse_op(log):
-    keys = {"v(s)-v(d)": "vsg", f"@m.x0.m{DEVICE}[gm]": "gm", f"@m.x0.m{DEVICE}[id]": "id",
-            f"@m.x0.m{DEVICE}[vth]": "vth"}
+def parse_op(log, device=DEVICE, voltage=("v(s)-v(d)", "vsg")):
+    keys = {voltage[0]: voltage[1], f"@m.x0.m{device}[gm]": "gm", f"@m.x0.m{device}[id]": "id",
+            f"@m.x0.m{device}[vth]": "vth"}
     found = {}
     for line in log.splitlines():
         name, _, value = line.partition(" = ")
@@ -329,15 +329,15 @@ def parse_op(log):
     return found
 
 
-def check_current(finger_current, unit):
-    expected = REFERENCE_CURRENT / unit.fingers
+def check_current(finger_current, fingers, current=REFERENCE_CURRENT):
+    expected = current / fingers
     if abs(abs(finger_current) / expected - 1) > CURRENT_TOLERANCE:
         raise ValueError(f"a finger carries {finger_current:.4e} A, not {expected:.4e} A within "
                          f"{CURRENT_TOLERANCE:.0%}, so the operating point is not the bench's")
 
 
 def bias_from(point, unit):
-    check_current(point["id"], unit)
+    check_current(point["id"], unit.fingers)
     gm_over_id = point["gm"] / abs(point["id"])
     check_strong_inversion(gm_over_id)
     vth = abs(point["vth"])

@@ -102,13 +102,13 @@ def test_coulomb_scattering_fails():
 
 @pytest.mark.parametrize("current", [0.9901 * 2.5e-6, 1.0099 * 2.5e-6, -1.0099 * 2.5e-6])
 def test_current_within_tolerance(current):
-    hand.check_current(current, PAIR_N)
+    hand.check_current(current, PAIR_N.side_fingers, hand.SIDE_CURRENT)
 
 
 @pytest.mark.parametrize("current", [0.9899 * 2.5e-6, 1.0101 * 2.5e-6])
 def test_current_past_tolerance(current):
     with pytest.raises(ValueError, match="not the bench's"):
-        hand.check_current(current, PAIR_N)
+        hand.check_current(current, PAIR_N.side_fingers, hand.SIDE_CURRENT)
 
 
 def test_bias_of_either_type():
@@ -211,23 +211,23 @@ v(s) = 1.257525e+00
 
 
 def test_operating_point_log():
-    point = hand.parse_op(LOG, NFET)
+    point = hand.parse_op(LOG, NFET, ("v(s)", "vs"))
     assert point == pytest.approx({"vs": 1.257525, "gm": 3.99385e-05, "id": 2.500004e-06, "vth": 1.180302})
 
 
 def test_operating_point_log_missing_a_value():
     with pytest.raises(mirror_hand.KitDataError, match="has no vs"):
-        hand.parse_op("\n".join(line for line in LOG.splitlines() if not line.startswith("v(s)")), NFET)
+        hand.parse_op("\n".join(line for line in LOG.splitlines() if not line.startswith("v(s)")), NFET, ("v(s)", "vs"))
 
 
 def test_operating_point_log_of_the_other_device():
     with pytest.raises(mirror_hand.KitDataError, match="has no gm, id, vth"):
-        hand.parse_op(LOG, PFET)
+        hand.parse_op(LOG, PFET, ("v(s)", "vs"))
 
 
 def test_operating_point_log_with_nan():
     with pytest.raises(mirror_hand.KitDataError, match="not finite"):
-        hand.parse_op(LOG.replace("3.993850e-05", "nan"), NFET)
+        hand.parse_op(LOG.replace("3.993850e-05", "nan"), NFET, ("v(s)", "vs"))
 
 
 def test_op_deck_fails_without_the_kit(tmp_path):

@@ -148,13 +148,13 @@ def test_strong_inversion_limit():
 
 @pytest.mark.parametrize("current", [0.9901 * 5e-6, 1.0099 * 5e-6, -1.0099 * 5e-6])
 def test_current_within_tolerance(current):
-    hand.check_current(current, hand.Unit(10, 12, 2, (1, 20)))
+    hand.check_current(current, hand.Unit(10, 12, 2, (1, 20)).fingers)
 
 
 @pytest.mark.parametrize("current", [0.9899 * 5e-6, 1.0101 * 5e-6])
 def test_current_past_tolerance(current):
     with pytest.raises(ValueError, match="not the bench's"):
-        hand.check_current(current, hand.Unit(10, 12, 2, (1, 20)))
+        hand.check_current(current, hand.Unit(10, 12, 2, (1, 20)).fingers)
 
 
 @pytest.mark.parametrize("length, chosen", [(8.0, "model.1"), (20.19, "model.1"), (20.2, "model.2"), (99.99, "model.2")])
