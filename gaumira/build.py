@@ -7,7 +7,8 @@ from gaumira.mirror import draw_mirror
 from gaumira.route import draw_route
 from gaumira.params import ParamError, load_cell
 
-DRAWERS = {"mirror": draw_mirror, "diffpair": draw_diffpair, "shielded_route": draw_route}
+# a unit array is drawn as a mirror, its dummy rows included in the plan
+DRAWERS = {"mirror": draw_mirror, "diffpair": draw_diffpair, "unit_array": draw_mirror, "shielded_route": draw_route}
 
 
 def main(argv=None):

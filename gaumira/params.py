@@ -6,7 +6,7 @@ from pathlib import Path
 
 KITS = ("sky130A",)
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-PRIMITIVES = ("mirror", "diffpair", "shielded_route")
+PRIMITIVES = ("mirror", "diffpair", "unit_array", "shielded_route")
 PATTERNS = ("interdigitated", "abba", "centroid2d")
 PAIR_PATTERNS = ("abba", "centroid2d")
 RINGS = {"nfet_g5v0d10v5": ("none", "ptap", "double"), "pfet_g5v0d10v5": ("none", "ntap", "double")}

@@ -58,6 +58,7 @@ class Plan:
     rows: list
     partings: dict
     tail_rows: int = 0
+    border_rows: int = 0
 
     @property
     def fingers(self):
@@ -426,6 +427,8 @@ def _row(params, slots, per_slot, partings):
 
 
 def plan_cell(params):
+    if params.primitive == "unit_array":
+        return _unit_array(params)
     grid, split = pattern_grid(params)
     per_slot = params.fingers // split
     partings, _ = _parting(grid, per_slot, params.dummies)
@@ -477,6 +480,18 @@ def _diffpair(params, grid, split, rows, partings):
     if params.ring == "double":
         ports.append(GUARD)
     return Plan(params, ports, grid, split, tail + pair, partings, tail_rows=len(tail))
+
+
+# unit array
+
+def _unit_array(params):
+    """The units planned as a mirror whose end dummies are a unit wide, with a row of dummies below and above."""
+    ends = max(params.dummies, params.fingers)
+    plan = plan_cell(replace(params, primitive="mirror", dummies=ends))
+    length = len(plan.rows[0].fingers)
+    dummy = Finger("dummy", SOURCE, SOURCE, SOURCE, BODY, params.w, params.l)
+    border = Row(FILLER * len(plan.grid[0]), (dummy,) * length, (SOURCE,) * (length + 1))
+    return replace(plan, params=params, rows=[border, *plan.rows, border], border_rows=1)
 
 
 # junctions

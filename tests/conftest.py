@@ -14,7 +14,7 @@ def primitive_of(path):
 
 
 # cells with transistors, which the device tests draw and netlist
-DEVICE_FILES = [path for path in CELL_FILES if primitive_of(path) in ("mirror", "diffpair")]
+DEVICE_FILES = [path for path in CELL_FILES if primitive_of(path) in ("mirror", "diffpair", "unit_array")]
 
 
 def loaded_packages(*modules):

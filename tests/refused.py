@@ -26,4 +26,7 @@ REFUSED = {
     "diffpair_tail_negative": "tail = -1 is below 0; tail = 0 draws none",
     "diffpair_tail_fraction": "tail must be a whole number of units, not 1.5",
     "mirror_with_tail": 'tail belongs to a diffpair; remove it or set primitive = "diffpair"',
+    "unit_array_odd_weights": "ratio [1, 2, 4, 8, 16, 31] has no point-symmetric grid with 1 fingers a unit; "
+                              "fingers = 2 builds",
+    "unit_array_with_tail": 'tail belongs to a diffpair; remove it or set primitive = "diffpair"',
 }

@@ -243,6 +243,35 @@ def test_a_diffpair_promises_its_pair_and_its_tail(tail, groups, sources):
     assert (expected.mirrors, expected.sources, expected.rings) == (groups, sources, [Ring("ptap", "B")])
 
 
+UNIT_TABLE = dict(primitive="unit_array", device="pfet_g5v0d10v5", w=2.0, l=8.0, fingers=2,
+                  ratio=[1, 2, 4, 8, 16, 31], pattern="centroid2d", ring="double")
+
+
+def test_a_unit_array_promises_its_weights_as_one_mirror():
+    expected = described(check("units", UNIT_TABLE))
+    assert expected.mirrors == [Mirror(gate="G", source="S", devices=6)]
+    assert (expected.sources, expected.rings) == ({"S"}, [Ring("ntap", "B"), Ring("ptap", "GR")])
+
+
+def unit_case(tmp_path, joined):
+    changes = {"strips1": ["S", "S", "S", "D2", "S", "D1", "S", "D2", "S", "S", "S"]} if joined else {}
+    gds = case("unit_private_drains", tmp_path / "units.gds", cell="units", **changes)
+    return gds, check("units", dict(UNIT_TABLE, ratio=[1, 2], pattern="BAB", ring="none"))
+
+
+def test_a_unit_array_with_joined_drains_holds_every_row(tmp_path):
+    gds, params = unit_case(tmp_path, joined=True)
+    judged = judge(gds, params)
+    assert (judged.offset_nm, judged.rows, judged.rows_without_end_dummies) == (0, 3, 0)
+
+
+def test_a_unit_array_with_private_drains_fails_on_its_count(tmp_path):
+    gds, params = unit_case(tmp_path, joined=False)
+    with pytest.raises(CheckError, match="resolves into 3 devices, its ratio lists 2: D1 .2 gates., D2a .2 gates., "
+                                         "D2b .2 gates."):
+        judge(gds, params)
+
+
 @pytest.mark.parametrize("path", DEVICE_FILES, ids=lambda path: path.stem)
 def test_every_drawn_cell_holds_both_rows(path, tmp_path):
     params = load_cell(path)
@@ -364,10 +393,16 @@ def test_rows_add_up_over_cells(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["rows_without_end_dummies"] == "2"
 
 
-@pytest.mark.parametrize("damage", ["no_gds", "garbled_gds", "no_params", "no_layout", "private_drains"])
+UNIT_CELL = CELL.replace('"mirror"', '"unit_array"').replace("[1, 1]", "[1, 2]").replace('"abba"', '"BAB"')
+
+
+@pytest.mark.parametrize("damage", ["no_gds", "garbled_gds", "no_params", "no_layout", "private_drains",
+                                    "unit_private_drains"])
 def test_a_cell_that_cannot_be_judged_prints_no_figure(damage, tmp_path, capsys):
-    layout = "private_drains" if damage == "private_drains" else "pair"
+    layout = damage if damage.endswith("private_drains") else "pair"
     path, folder = config(tmp_path, {"good": ("pair", {}), "broken": (layout, {})})
+    if damage == "unit_private_drains":
+        (folder / "broken.toml").write_text(UNIT_CELL)
     if damage == "no_gds":
         (tmp_path / "broken.gds").unlink()
     if damage == "garbled_gds":
@@ -380,6 +415,8 @@ def test_a_cell_that_cannot_be_judged_prints_no_figure(damage, tmp_path, capsys)
     captured = capsys.readouterr()
     assert figures(captured.out) == {}
     assert "broken" in captured.err
+    if damage == "unit_private_drains":
+        assert "resolves into 3 devices, its ratio lists 2" in captured.err
 
 
 @pytest.mark.parametrize("text", [None, "", "[library\n", '[library]\ncells = []\n'])
@@ -504,6 +541,25 @@ def test_rings_follow_the_parameters():
     assert rings_of(load_cell(ROOT / "cells" / "mirror_n1x4_double.toml")) == [Ring("ptap", "B"), Ring("ntap", "GR")]
     assert rings_of(load_cell(ROOT / "cells" / "mirror_p1x1_double.toml")) == [Ring("ntap", "B"), Ring("ptap", "GR")]
     assert rings_of(load_cell(ROOT / "cells" / "mirror_p1x20.toml")) == [Ring("ntap", "B")]
+
+
+def test_a_drawn_unit_array_whose_drain_tracks_are_cut_fails_on_its_count(tmp_path):
+    params = load_cell(ROOT / "cells" / "unit_array_p1x1x2.toml")
+    canvas, _ = DRAWERS[params.primitive](params)
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    assert judge(gds, params).offset_nm == 0
+
+    # every drain strip is left on a net of its own
+    wires = extract(gds).wires
+    tracks = canvas.region("met2")
+    for net in ("D1", "D2", "D3"):
+        tracks -= wires[net]["met2"]
+    canvas.cell.shapes(canvas.index["met2"]).clear()
+    canvas.cell.shapes(canvas.index["met2"]).insert(tracks)
+    canvas.write(gds)
+    with pytest.raises(CheckError, match="resolves into 5 devices, its ratio lists 3"):
+        judge(gds, params)
 
 
 @pytest.mark.parametrize("order", [("open", "good"), ("good", "open")])

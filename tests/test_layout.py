@@ -4,12 +4,13 @@ import pytest
 from gaumira.build import DRAWERS
 from gaumira.checks.extract import extract
 from gaumira.mos import HEAD_POLY, STRAP_PITCH
-from gaumira.params import load_cell
+from gaumira.params import check, load_cell
 from gaumira.plan import PAIR_GATES, junctions
 from gaumira.tech import GRID, LAYERS
 from tests.conftest import DEVICE_FILES, loaded_packages
 
 PAIR_FILES = [path for path in DEVICE_FILES if load_cell(path).primitive == "diffpair"]
+UNIT_FILES = [path for path in DEVICE_FILES if load_cell(path).primitive == "unit_array"]
 
 
 @pytest.fixture(scope="module", params=DEVICE_FILES, ids=lambda path: path.stem)
@@ -140,6 +141,38 @@ def test_each_pair_gate_reaches_its_own_strap(path):
                 assert top == HEAD_POLY + PAIR_GATES.index(finger.g) * STRAP_PITCH
             elif finger.device != "dummy":
                 assert top == HEAD_POLY
+
+
+@pytest.mark.parametrize("path", UNIT_FILES, ids=lambda path: path.stem)
+def test_unit_array_is_drawn_inside_its_dummy_border(path, tmp_path):
+    params = load_cell(path)
+    canvas, plan = DRAWERS[params.primitive](params)
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    rows = {}
+    for gate in extract(gds).gates:
+        rows.setdefault(gate.box[1], []).append(gate)
+    rows = [sorted(gates, key=lambda gate: gate.box[0]) for _, gates in sorted(rows.items())]
+    ends = max(params.dummies, params.fingers)
+    assert len(rows) == len(plan.rows)
+    assert {gate.gate for gate in rows[0] + rows[-1]} == {"S"}
+    for gates in rows[1:-1]:
+        nets = [gate.gate for gate in gates]
+        assert nets[:ends] == nets[-ends:] == ["S"] * ends
+        assert "G" in nets
+
+
+@pytest.mark.parametrize("device, ring, taps", [
+    ("pfet_g5v0d10v5", "none", 0), ("pfet_g5v0d10v5", "ntap", 1), ("pfet_g5v0d10v5", "double", 2),
+    ("nfet_g5v0d10v5", "none", 0), ("nfet_g5v0d10v5", "ptap", 1), ("nfet_g5v0d10v5", "double", 2)])
+def test_unit_array_takes_every_ring_of_its_device(device, ring, taps):
+    params = check("units", dict(primitive="unit_array", device=device, w=1.0, l=1.0, fingers=2, ratio=[1, 1, 2],
+                                 pattern="abba", ring=ring))
+    canvas, _ = DRAWERS[params.primitive](params)
+    assert region(canvas, "tap").count() == taps
+    assert (region(canvas, "diff") - region(canvas, "hvi")).is_empty()
+    labels = {shape.text.string for shape in canvas.cell.shapes(canvas.index["met1.label"]).each()}
+    assert ("B" in labels, "GR" in labels) == (ring != "none", ring == "double")
 
 
 def test_layout_side_loads_no_hdl21():

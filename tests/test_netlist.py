@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from gaumira.netlist import MODULES, diffpair_module, mirror_module, spice_text
+from gaumira.netlist import MODULES, diffpair_module, mirror_module, spice_text, unit_array_module
 from gaumira.netlist.__main__ import main
 from gaumira.params import load_cell
 from gaumira.plan import plan_cell
@@ -228,6 +228,49 @@ def test_pair_instances_and_nets():
 def test_a_finger_on_the_wrong_gate_is_refused(module, plan, message):
     with pytest.raises(ValueError, match=message):
         module(PAIR_PARAMS, plan)
+
+
+UNIT_PARAMS = SimpleNamespace(name="stub_units", primitive="unit_array", device="pfet_g5v0d10v5", w=2.0)
+
+
+def unit_plan(border_rows=1, top=None):
+    border = row("xx", [finger("dummy", "S"), finger("dummy", "S")], ("S", "S", "S"))
+    units = row("AB", [finger("M1", "D1"), finger("M2", "D2")], ("D1", "S", "D2"))
+    return SimpleNamespace(ports=["D1", "D2", "G", "S", "B"], rows=[border, units, top or border],
+                           border_rows=border_rows)
+
+
+def test_unit_array_writes_its_dummy_rows():
+    found = netlist_devices(spice_text(unit_array_module(UNIT_PARAMS, unit_plan())))
+    assert [device["name"] for device in found] == ["dummy_0", "dummy_1", "M1_0", "M2_0", "dummy_2", "dummy_3"]
+    assert [(device["d"], device["g"], device["s"]) for device in found] == [
+        ("S", "S", "S"), ("S", "S", "S"), ("D1", "G", "S"), ("D2", "G", "S"), ("S", "S", "S"), ("S", "S", "S")]
+
+
+@pytest.mark.parametrize("plan, message", [
+    (unit_plan(border_rows=0), "needs a row of dummies below and above its units"),
+    (unit_plan(top=row("AB", [finger("M1", "D1"), finger("M2", "D2")], ("D1", "S", "D2"))),
+     "dummy row 2 holds M1 on D1, G, S, where only dummies on S may stand"),
+    (unit_plan(top=row("xx", [finger("dummy", "D1"), finger("dummy", "S")], ("D1", "S", "S"))),
+     "dummy row 2 holds dummy on D1, S, S"),
+], ids=["no_border", "units_on_top", "dummy_on_a_drain"])
+def test_a_unit_array_without_its_dummy_rows_is_refused(plan, message):
+    with pytest.raises(ValueError, match=message):
+        unit_array_module(UNIT_PARAMS, plan)
+
+
+def test_dac_weights_are_one_device_each_in_the_netlist():
+    plan = plan_cell(load_cell(ROOT / "cells" / "unit_array_dac5.toml"))
+    found = netlist_devices(cell_text(plan))
+    drains = {}
+    for device in found:
+        if device["g"] == "G":
+            drains[device["d"]] = drains.get(device["d"], 0) + 1
+    assert drains == {f"D{index + 1}": 2 * weight for index, weight in enumerate((1, 2, 4, 8, 16, 31))}
+    length = len(plan.rows[0].fingers)
+    border = found[:length] + found[-length:]
+    assert all(device["name"].startswith("dummy_") for device in border)
+    assert {(device["d"], device["g"], device["s"]) for device in border} == {("S", "S", "S")}
 
 
 def test_netlist_side_loads_no_klayout():

@@ -102,7 +102,7 @@ def test_every_placement_case_is_listed():
 
 
 PLACEMENT_REFUSALS = ["diffpair_one_finger", "grid_even_rows", "one_row_no_order", "pattern_letter", "pattern_mismatch",
-                      "pattern_split_fingers"]
+                      "pattern_split_fingers", "unit_array_odd_weights"]
 
 
 def test_placement_refusals_are_the_bad_cases_that_load():
@@ -284,3 +284,72 @@ def test_a_tail_takes_as_many_rows_as_it_fills():
     plan = plan_cell(pair(ratio=[1, 1], fingers=4, pattern="centroid2d", tail=3))
     assert plan.grid == ["AB", "BA"]
     assert [row.slots for row in plan.rows[:plan.tail_rows]] == ["TTTT"] * 3
+
+
+# unit array
+
+def units(**changes):
+    table = dict(primitive="unit_array", device="pfet_g5v0d10v5", w=2.0, l=2.0, fingers=2, ratio=[1, 2, 4],
+                 pattern="centroid2d", dummies=1, ring="ntap")
+    table.update(changes)
+    return check("units", table)
+
+
+UNIT_POINTS = [dict(ratio=ratio, fingers=fingers, pattern=pattern, dummies=dummies)
+               for ratio, fingers, pattern, dummies in itertools.product(
+                   ([1, 1], [1, 2, 4], [1, 2, 4, 8], [1, 2, 4, 8, 16, 31]), (1, 2, 3, 4),
+                   ("interdigitated", "abba", "centroid2d"), (1, 3))]
+
+
+def assert_border(plan, ends):
+    length = len(plan.rows[0].fingers)
+    assert plan.border_rows == 1
+    for row in (plan.rows[0], plan.rows[-1]):
+        assert len(row.fingers) == length and row.strips == (SOURCE,) * (length + 1)
+        assert all((finger.device, finger.d, finger.g, finger.s) == ("dummy", SOURCE, SOURCE, SOURCE)
+                   for finger in row.fingers)
+    for row in plan.rows:
+        devices = [finger.device for finger in row.fingers]
+        assert len(devices) == length
+        assert devices[:ends] == devices[-ends:] == ["dummy"] * ends
+
+
+@pytest.mark.parametrize("point", UNIT_POINTS, ids=lambda point: "-".join(str(value) for value in point.values()))
+def test_unit_array_is_its_mirror_between_dummy_rows(point):
+    ends = max(point["dummies"], point["fingers"])
+    try:
+        mirror = plan_cell(units(primitive="mirror", **dict(point, dummies=ends)))
+    except ParamError:
+        with pytest.raises(ParamError):
+            plan_cell(units(**point))
+        return
+    plan = plan_cell(units(**point))
+    assert (plan.grid, plan.split, plan.partings, plan.ports) == (mirror.grid, mirror.split, mirror.partings,
+                                                                 mirror.ports)
+    assert plan.rows[1:-1] == mirror.rows
+    assert_border(plan, ends)
+    assert_drawable(plan)
+    found = centroids(plan)
+    assert len(set(found.values())) == 1, found
+    counts = [sum(finger.device == f"M{index + 1}" for finger in plan.fingers) for index in range(len(point["ratio"]))]
+    assert counts == [count * point["fingers"] for count in point["ratio"]]
+
+
+@pytest.mark.parametrize("fingers, dummies, ends", [(2, 1, 2), (2, 3, 3), (4, 4, 4), (1, 2, 2)])
+def test_end_columns_are_a_unit_wide_or_the_dummies_asked(fingers, dummies, ends):
+    plan = plan_cell(units(fingers=fingers, dummies=dummies, ratio=[1, 2]))
+    assert_border(plan, ends)
+    per_slot = fingers // plan.split
+    assert len(plan.rows[0].fingers) == 2 * ends + len(plan.grid[0]) * per_slot + sum(plan.partings.values())
+
+
+def test_dac_weights_fill_a_point_symmetric_grid():
+    plan = plan_cell(units(ratio=[1, 2, 4, 8, 16, 31], l=8.0))
+    assert plan.split == 2 and len(plan.grid) == 14 and {len(row) for row in plan.grid} == {9}
+    assert plan.grid == [row[::-1] for row in reversed(plan.grid)]
+    assert plan.ports == ["D1", "D2", "D3", "D4", "D5", "D6", "G", "S", "B"]
+    assert len(plan.rows) == 16
+
+
+def test_a_mirror_has_no_dummy_rows():
+    assert plan_cell(params()).border_rows == 0

@@ -5,6 +5,8 @@ from tests.conftest import DEVICE_FILES
 POINTS = [load_cell(path) for path in DEVICE_FILES if path.parent.name == "cells"]
 MIRRORS = [point for point in POINTS if point.primitive == "mirror"]
 PAIRS = [point for point in POINTS if point.primitive == "diffpair"]
+UNITS = [point for point in POINTS if point.primitive == "unit_array"]
+DAC_WEIGHTS = (1, 2, 4, 8, 16, 31)
 
 # values that the sweep must reach, each in at least one point
 REACHED = {
@@ -34,6 +36,19 @@ def test_pair_sweep_covers_both_devices_patterns_and_tails():
     assert {point.fingers % 2 for point in PAIRS} == {0, 1}
     assert min(point.l for point in PAIRS) <= 1.0 and max(point.l for point in PAIRS) >= 4.0
     assert any(plan_cell(point).partings for point in PAIRS), "no parting dummies"
+
+
+def test_unit_array_sweep_holds_the_dac_weights_an_nfet_and_a_small_point():
+    assert len(UNITS) >= 3
+    dac = [point for point in UNITS if point.ratio == DAC_WEIGHTS]
+    assert [point.device for point in dac] == ["pfet_g5v0d10v5"]
+    assert dac[0].nets.get("G") == "quiet"
+    assert any(point.device == "nfet_g5v0d10v5" for point in UNITS)
+    assert min(sum(point.ratio) for point in UNITS) <= 4
+    assert {"ptap", "ntap", "double"} <= {point.ring for point in UNITS}
+    assert {point.fingers % 2 for point in UNITS} == {0, 1}
+    assert any(point.dummies > point.fingers for point in UNITS)
+    assert any(point.dummies < point.fingers for point in UNITS)
 
 
 def test_sweep_points_are_distinct():

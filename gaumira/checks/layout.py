@@ -37,7 +37,7 @@ class Expected:
 
 
 def described(params):
-    if params.primitive == "mirror":
+    if params.primitive in ("mirror", "unit_array"):
         mirror = Mirror(gate="G", source=SOURCE, devices=len(params.ratio))
         return Expected(mirrors=[mirror], sources={SOURCE}, rings=rings_of(params), tags=params.nets)
     if params.primitive == "diffpair":

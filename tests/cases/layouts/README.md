@@ -8,6 +8,7 @@ Small layouts for the tests of the layout checks, drawn by `tests/layouts.py`. G
 | `pair_vertical` | the same pair in two vertical rows |
 | `one_end_dummy` | a good row, then a row whose right end is a real gate |
 | `private_drains` | a [1, 2] mirror whose second device has a drain net for each unit |
+| `unit_private_drains` | a [1, 2] unit array with its dummy rows and unit-wide end columns, whose second weight has a drain net for each unit |
 | `joined_rows` | two rows joined by a bridge of diffusion into one island, which is no row at all |
 | `rings` | the pair inside three rings: one closed and tied, one with a gap of one grid step, one without a contact, as counted in the file |
 | `shield_pair` | a quiet and a digital met1 wire 3.1 um apart, which the tests move to 2.9 um and onto other metals |
