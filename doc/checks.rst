@@ -30,7 +30,7 @@ Devices
 
 Transistors come from KLayout's netlist extraction of the flat layout. Diffusion under ``nsdm`` or ``psdm`` gives an nfet or a pfet wherever poly crosses it, and every gate region is one device, so a finger is a device and nothing is merged. Nets are joined through licon, li, mcon and met1 to met4 with their vias, and a net takes the name of the labels on it (texts on the ``.label`` layers of li to met4). A net with no label has a name of the form ``$12``.
 
-The cell's parameter file says which mirrors the cell must hold. A ``mirror`` cell holds one, whose devices share the gate net ``G`` and the source net ``S``, one device an entry of ``ratio``. Its transistors with the gate on ``G`` are grouped by the terminal that is not on ``S``, and that terminal's net is the device's drain. The check fails, and prints no figure, when the mirror resolves into a different number of devices than the ratio lists, for example when the units of one device have private drains.
+The cell's parameter file says which mirrors the cell must hold. A ``mirror`` cell holds one, whose devices share the gate net ``G`` and the source net ``S``, one device an entry of ``ratio``. A ``unit_array`` cell holds one in the same way, one device a weight. The mirror's transistors with the gate on ``G`` are grouped by the terminal that is not on ``S``, and that terminal's net is the device's drain. The check fails, and prints no figure, when the mirror resolves into a different number of devices than the ratio lists, for example when the units of one device have private drains.
 
 A ``diffpair`` cell holds a group whose two devices have gates of their own. Its transistors with the gate on ``G1`` or ``G2`` are grouped by the terminal that is not on ``S`` and must give 2 devices. The check also fails when one device has gates on both nets, which means that the gates are crossed. With a tail the cell holds a second group, the transistors on ``TG`` grouped by the terminal that is not on ``TS``, which must give 1 device and so always has an offset of zero. The cell's offset is the larger of its groups'.
 
@@ -42,7 +42,7 @@ The centroid of a device is the centroid of the area of all its gate polygons, c
 End dummies
 -----------
 
-A row is one merged polygon of diffusion that holds gates. Its gates are ordered along x when all of them overlap in y, and along y when all of them overlap in x. A diffusion whose gates satisfy neither is not a row, and it counts as a row without end dummies. A dummy is a transistor whose gate is on the source net ``S``, or in a diffpair with a tail on ``S`` or ``TS``. A row counts when its first or its last gate is not a dummy.
+A row is one merged polygon of diffusion that holds gates. Its gates are ordered along x when all of them overlap in y, and along y when all of them overlap in x. A diffusion whose gates satisfy neither is not a row, and it counts as a row without end dummies. A dummy is a transistor whose gate is on the source net ``S``, or in a diffpair with a tail on ``S`` or ``TS``. A row counts when its first or its last gate is not a dummy. The dummy rows of a unit array hold dummies only, so they never count.
 
 Rings
 -----
@@ -74,4 +74,4 @@ Pieces of metal that carry the same label but do not touch are one net to the ch
 Tests
 -----
 
-``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. In ``hand_diffpair``, a pair on ``G1`` and ``G2`` over rows of two widths with a tail row, the centroids of ``D1`` and ``D2`` lie at (2416.7, 6166.7) and (2083.3, 6166.7) nm, an offset of 333.33 nm, which the check gives with the pair's group and with the tail's group listed in either order. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. ``shield_count`` holds quiet and digital wires on three metals, and the check finds the two runs that the file counts. A digital met1 wire 3.1 um from a quiet one is out of reach and one 2.9 um away is a run, which a grounded wire between them removes. A shield that is not tied to ``VSS``, or is not tagged, or is shorter than the run, does not shield, and a digital wire on the metal above counts while one two metals up does not. Taking the upper shield out of ``route_met2_dig`` gives one run. In ``rings`` a ptap ring is closed and tied, an ntap ring has a 5 nm gap in one side and a second ptap ring has no contact to its pad, and the checks count one open and one untied ring, as the file states. A slit of one grid step across a side of a drawn ring opens it, in either ring of a double ring, and taking the licons off a ring's tap unties it. The planted fault ``ring_gap`` leaves the right side of every ring without tap and rebuilds ``mirror_n1x4_l05``, and ``signoff run signoff/primitives.toml --only faults`` printed one open ring against it. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.
+``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. In ``hand_diffpair``, a pair on ``G1`` and ``G2`` over rows of two widths with a tail row, the centroids of ``D1`` and ``D2`` lie at (2416.7, 6166.7) and (2083.3, 6166.7) nm, an offset of 333.33 nm, which the check gives with the pair's group and with the tail's group listed in either order. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. ``shield_count`` holds quiet and digital wires on three metals, and the check finds the two runs that the file counts. A digital met1 wire 3.1 um from a quiet one is out of reach and one 2.9 um away is a run, which a grounded wire between them removes. A shield that is not tied to ``VSS``, or is not tagged, or is shorter than the run, does not shield, and a digital wire on the metal above counts while one two metals up does not. Taking the upper shield out of ``route_met2_dig`` gives one run. ``unit_private_drains`` is a unit array whose units of one weight have drains of their own, and it must fail with the count message (Unit array, Checks). In ``rings`` a ptap ring is closed and tied, an ntap ring has a 5 nm gap in one side and a second ptap ring has no contact to its pad, and the checks count one open and one untied ring, as the file states. A slit of one grid step across a side of a drawn ring opens it, in either ring of a double ring, and taking the licons off a ring's tap unties it. The planted fault ``ring_gap`` leaves the right side of every ring without tap and rebuilds ``mirror_n1x4_l05``, and ``signoff run signoff/primitives.toml --only faults`` printed one open ring against it. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.

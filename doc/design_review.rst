@@ -29,7 +29,7 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
      - The centroid check groups devices by drain net, and every DAC unit had a private drain behind its own cascode and steering pair. The check saw 62 one-unit devices, so the dac centroid row would fail or pass vacuously.
      - blocker
      - ``unit_array`` joins the drains of all units of one weight into one net, with one cascode and one steering pair per weight. The check fails when a mirror resolves into a different number of devices than its ratio lists.
-     - DAC and ``unit_array`` sweep points, and a must-fail case whose units have private drains (the check's own case ``private_drains`` in ``tests/cases/layouts`` is refused by ``tests/test_checks.py``; ``unit_array`` and its case are not built)
+     - DAC and ``unit_array`` sweep points, and a must-fail case whose units have private drains (the ``unit_array`` point ``unit_array_dac5`` with the DAC's weights resolves into 6 devices in ``signoff/primitives.toml``, and the case ``unit_private_drains`` in ``tests/cases/layouts`` fails with the count message in ``tests/test_checks.py``; the DAC with its cascode and steering pair per weight is not built)
      - open
    * - 4
      - At the end of the cathodic phase the dump pulls OUT and E1 to VSS while the load capacitor holds 2 V. If both electrode switches then open together, E2 falls about 1 V below VSS and forward-biases the junction of its return switch on every pulse.

@@ -18,7 +18,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Folder | Holds |
 |---|---|
-| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `diffpair.py`, `guard_ring.py`, `route.py`), the LEF writer |
+| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`), device geometry (`mos.py`), primitives (`mirror.py` for mirrors and unit arrays, `diffpair.py`, `guard_ring.py`, `route.py`), the LEF writer |
 | `gaumira/checks/` | the layout checks (centroid, end dummies, rings, shields), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
@@ -34,17 +34,17 @@ The netlist package never imports klayout and the layout package never imports h
 
 | Key | Meaning |
 |---|---|
-| `primitive` | `mirror`, `diffpair` or `shielded_route` |
+| `primitive` | `mirror`, `diffpair`, `unit_array` or `shielded_route` |
 | `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5` |
 | `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, on the 5 nm grid |
 | `fingers` | fingers of one unit, any count from 1 (odd runs get parting dummies, see `doc/mirror.rst`) |
-| `ratio` | units of each device, for example `[1, 20]` or `[4, 5, 1]`; a diffpair takes two equal counts, `[k, k]` |
+| `ratio` | units of each device, for example `[1, 20]` or `[4, 5, 1]`; a diffpair takes two equal counts, `[k, k]`, and a unit array its weights, such as `[1, 2, 4, 8, 16, 31]` |
 | `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit); a diffpair takes all but `interdigitated` |
 | `rows` | rows of a `centroid2d` grid (optional) |
 | `tail` | units of a diffpair's tail device, drawn in rows of their own below the pair (default 0, no tail) |
-| `dummies` | dummy fingers at each end of every row (default 1) |
+| `dummies` | dummy fingers at each end of every row (default 1); a unit array's end dummies are at least `fingers` wide |
 | `ring` | `ptap` around nfets, `ntap` around pfets, `double` (that ring with a ring of the other tap outside it, pin `GR`), or `none` |
 | `kit` | `sky130A` (default) |
 | `nets` | tags of the cell's nets, `quiet`, `digital` or `supply`, read by the shield check |
 
-`doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
+`doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, `doc/unit_array.rst` the unit array with its dummy border, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
