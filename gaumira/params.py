@@ -10,8 +10,9 @@ KITS = ("sky130A",)
 MOS_DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 MIM_DEVICE = "cap_mim_m3_1"
 DEVICES = MOS_DEVICES + (MIM_DEVICE,)
-PRIMITIVES = ("mirror", "diffpair", "mim_array", "shielded_route")
-PRIMITIVE_DEVICES = {"mirror": MOS_DEVICES, "diffpair": MOS_DEVICES, "mim_array": (MIM_DEVICE,)}
+PRIMITIVES = ("mirror", "diffpair", "unit_array", "mim_array", "shielded_route")
+PRIMITIVE_DEVICES = {"mirror": MOS_DEVICES, "diffpair": MOS_DEVICES, "unit_array": MOS_DEVICES,
+                     "mim_array": (MIM_DEVICE,)}
 PATTERNS = ("interdigitated", "abba", "centroid2d")
 PAIR_PATTERNS = ("abba", "centroid2d")
 RINGS = {"nfet_g5v0d10v5": ("none", "ptap", "double"), "pfet_g5v0d10v5": ("none", "ntap", "double"),

@@ -38,4 +38,7 @@ REFUSED = {
     "mim_pattern_mismatch": "holds units [1, 2], which do not match ratio [1, 4]; pattern = \"centroid2d\" builds",
     "mim_ratio_two_odd": "because 2 capacitors have an odd count of units; ratio = [2, 2] builds",
     "mim_rows_even": "ratio [1] has no point-symmetric grid in 2 rows; leave rows out",
+    "unit_array_odd_weights": "ratio [1, 2, 4, 8, 16, 31] has no point-symmetric grid with 1 fingers a unit; "
+                              "fingers = 2 builds",
+    "unit_array_with_tail": 'tail belongs to a diffpair; remove it or set primitive = "diffpair"',
 }

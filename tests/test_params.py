@@ -6,7 +6,7 @@ from gaumira.params import ParamError, check, load_cell
 from gaumira.plan import plan_cell
 from tests.refused import CASES, REFUSED
 
-PLANNERS = {"mirror": plan_cell, "diffpair": plan_cell, "mim_array": plan_mim}
+PLANNERS = {"mirror": plan_cell, "diffpair": plan_cell, "unit_array": plan_cell, "mim_array": plan_mim}
 
 
 def refusal(path):

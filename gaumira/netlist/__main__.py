@@ -8,7 +8,7 @@ from gaumira.netlist.route import route_module
 from gaumira.params import load_cell
 from gaumira.plan import plan_cell
 
-PLANNERS = {"mirror": plan_cell, "diffpair": plan_cell, "mim_array": plan_mim}
+PLANNERS = {"mirror": plan_cell, "diffpair": plan_cell, "unit_array": plan_cell, "mim_array": plan_mim}
 
 
 def cell_module(path):

@@ -18,7 +18,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Folder | Holds |
 |---|---|
-| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`, `mim_plan.py`), device geometry (`mos.py`), primitives (`mirror.py`, `diffpair.py`, `guard_ring.py`, `mim_array.py`, `route.py`), the LEF writer |
+| `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`, `mim_plan.py`), device geometry (`mos.py`), primitives (`mirror.py` for mirrors and unit arrays, `diffpair.py`, `guard_ring.py`, `mim_array.py`, `route.py`), the LEF writer |
 | `gaumira/checks/` | the layout checks (centroid, end dummies, rings, shields, MIM arrays), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
@@ -34,17 +34,17 @@ The netlist package never imports klayout and the layout package never imports h
 
 | Key | Meaning |
 |---|---|
-| `primitive` | `mirror`, `diffpair`, `mim_array` or `shielded_route` (whose own keys are in `doc/route.rst`) |
+| `primitive` | `mirror`, `diffpair`, `unit_array`, `mim_array` or `shielded_route` (whose own keys are in `doc/route.rst`) |
 | `device` | `nfet_g5v0d10v5` or `pfet_g5v0d10v5`, or `cap_mim_m3_1` for a MIM array |
 | `w`, `l` | width and length of one finger in um, at least 0.42 and 0.50, or of one MIM unit's capm plate, at least 1.0 each, on the 5 nm grid |
 | `fingers` | fingers of one unit, any count from 1 (odd runs get parting dummies, see `doc/mirror.rst`), transistors only |
-| `ratio` | units of each device or capacitor, for example `[1, 20]` or `[4, 5, 1]`; a diffpair takes two equal counts, `[k, k]`, and a MIM array at most one odd count, for example `[1]` or `[1, 4]` |
+| `ratio` | units of each device or capacitor, for example `[1, 20]` or `[4, 5, 1]`; a diffpair takes two equal counts, `[k, k]`, a unit array its weights, such as `[1, 2, 4, 8, 16, 31]`, and a MIM array at most one odd count, for example `[1]` or `[1, 4]` |
 | `pattern` | `interdigitated`, `abba`, `centroid2d`, or rows of device letters separated by `/` (`x` is a filler dummy unit); a diffpair takes all but `interdigitated`, and a MIM array `centroid2d` or rows |
 | `rows` | rows of a `centroid2d` grid (optional) |
 | `tail` | units of a diffpair's tail device, drawn in rows of their own below the pair (default 0, no tail) |
-| `dummies` | dummy fingers at each end of every row, or rings of dummy units round a MIM array (default 1) |
+| `dummies` | dummy fingers at each end of every row (a unit array's are at least `fingers` wide), or rings of dummy units round a MIM array (default 1) |
 | `ring` | `ptap` around nfets, `ntap` around pfets, `double` (that ring with a ring of the other tap outside it, pin `GR`), or `none`, which is the only value for a MIM array |
 | `kit` | `sky130A` (default) |
 | `nets` | tags of the cell's nets, `quiet`, `digital` or `supply`, read by the shield check |
 
-`doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, `doc/mim_array.rst` the MIM array, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
+`doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, `doc/unit_array.rst` the unit array with its dummy border, `doc/mim_array.rst` the MIM array, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
