@@ -1,6 +1,6 @@
 from gaumira.geometry import Canvas, via
 from gaumira.guard_ring import TAP, draw_guard
-from gaumira.mirror import CLEAR, TAP_CLEAR, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, _channel
+from gaumira.mirror import CLEAR, TAP_CLEAR, TRACK, TRUNK, TRUNK_PITCH, _channel, draw_implants, draw_tracks
 from gaumira.mos import HEAD_NPC, HEAD_REACH, STRAP_PITCH, draw_row, row_width
 from gaumira.plan import PAIR_GATES, SOURCE, TAIL_GATE, TAIL_SOURCE, plan_cell
 from gaumira.tech import rule
@@ -40,20 +40,7 @@ def draw_diffpair(params):
                          source=TAIL_SOURCE if tail else SOURCE)
         shapes.append(shape)
 
-        # tracks under the row, one a net
-        track_y = {net: base + CLEAR + TRACK // 2 + slot * TRACK_PITCH for slot, net in enumerate(nets)}
-        for strip, net in enumerate(row.strips):
-            x, top = shape.stripes[strip]
-            y = track_y[net]
-            canvas.box("met1", x - TRUNK // 2, y - TRACK // 2, x + TRUNK // 2, top)
-            via(canvas, x, y)
-        for net in nets:
-            xs = [shape.stripes[strip][0] for strip, name in enumerate(row.strips) if name == net]
-            if not xs:
-                continue
-            y = track_y[net]
-            canvas.box("met2", min(xs) - TRACK // 2, y - TRACK // 2, trunk_x[net] + TRACK // 2, y + TRACK // 2)
-            via(canvas, trunk_x[net], y)
+        for net, y in draw_tracks(canvas, row, shape, nets, base, trunk_x).items():
             reach.setdefault(net, []).append((y - TRACK // 2, y + TRACK // 2))
 
         # gate bars: G1 and TG run left, G2 runs right, so no bar crosses a trunk
@@ -74,17 +61,7 @@ def draw_diffpair(params):
         canvas.box("met1", x - TRUNK // 2, low, x + TRUNK // 2, high)
         canvas.label("met1", net, x - TRUNK // 2, low, x + TRUNK // 2, high)
 
-    # implants and markers over the rows
-    grow = rule("implant_diff_enclosure")
-    implant = "nsdm" if params.polarity == "n" else "psdm"
-    for shape in shapes:
-        x0, y0, x1, y1 = shape.diff
-        canvas.box(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-        if params.polarity == "n":
-            hvntm = rule("hvntm_diff_enclosure")
-            canvas.box("hvntm", x0 - hvntm, y0 - hvntm, x1 + hvntm, y1 + hvntm)
-
-    # rings, well and thick oxide
+    draw_implants(canvas, shapes, params.polarity)
     canvas.box("hvi", *draw_guard(canvas, params.ring, params.polarity, (0, 0, inner_x, inner_y), bars))
 
     canvas.to_origin()

@@ -1,6 +1,6 @@
 from gaumira.geometry import Canvas, via
 from gaumira.guard_ring import TAP, draw_guard
-from gaumira.mos import HEAD_NPC, HEAD_REACH, OUTER, draw_row, row_width
+from gaumira.mos import HEAD_NPC, HEAD_REACH, draw_row, row_width
 from gaumira.plan import plan_cell
 from gaumira.tech import rule
 
@@ -42,20 +42,7 @@ def draw_mirror(params):
         shape = draw_row(canvas, row, rows_x, diff_y, width, length)
         shapes.append(shape)
 
-        # tracks under the row, one a net
-        track_y = {net: base + CLEAR + TRACK // 2 + slot * TRACK_PITCH for slot, net in enumerate(nets)}
-        for strip, net in enumerate(row.strips):
-            x, top = shape.stripes[strip]
-            y = track_y[net]
-            canvas.box("met1", x - TRUNK // 2, y - TRACK // 2, x + TRUNK // 2, top)
-            via(canvas, x, y)
-        for net in nets:
-            xs = [shape.stripes[strip][0] for strip, name in enumerate(row.strips) if name == net]
-            if not xs:
-                continue
-            y = track_y[net]
-            canvas.box("met2", min(xs) - TRACK // 2, y - TRACK // 2, trunk_x[net] + TRACK // 2, y + TRACK // 2)
-            via(canvas, trunk_x[net], y)
+        for net, y in draw_tracks(canvas, row, shape, nets, base, trunk_x).items():
             vias[net].append(y)
 
         # gate bar to the gate trunk
@@ -78,18 +65,40 @@ def draw_mirror(params):
     canvas.box("met1", gate_x - TRUNK // 2, low, gate_x + TRUNK // 2, high)
     canvas.label("met1", "G", gate_x - TRUNK // 2, low, gate_x + TRUNK // 2, high)
 
-    # implants and markers over the rows
-    grow = rule("implant_diff_enclosure")
-    implant = "nsdm" if params.polarity == "n" else "psdm"
-    for shape in shapes:
-        x0, y0, x1, y1 = shape.diff
-        canvas.box(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-        if params.polarity == "n":
-            hvntm = rule("hvntm_diff_enclosure")
-            canvas.box("hvntm", x0 - hvntm, y0 - hvntm, x1 + hvntm, y1 + hvntm)
-
-    # rings, well and thick oxide
+    draw_implants(canvas, shapes, params.polarity)
     canvas.box("hvi", *draw_guard(canvas, params.ring, params.polarity, (0, 0, inner_x, inner_y), bars))
 
     canvas.to_origin()
     return canvas, plan
+
+
+def draw_tracks(canvas, row, shape, nets, base, trunk_x):
+    """Tracks under a row, one a net, from the strips' stripes to each net's trunk; returns each track's y."""
+    track_y = {net: base + CLEAR + TRACK // 2 + slot * TRACK_PITCH for slot, net in enumerate(nets)}
+    for strip, net in enumerate(row.strips):
+        x, top = shape.stripes[strip]
+        y = track_y[net]
+        canvas.box("met1", x - TRUNK // 2, y - TRACK // 2, x + TRUNK // 2, top)
+        via(canvas, x, y)
+    reached = {}
+    for net in nets:
+        xs = [shape.stripes[strip][0] for strip, name in enumerate(row.strips) if name == net]
+        if not xs:
+            continue
+        y = track_y[net]
+        canvas.box("met2", min(xs) - TRACK // 2, y - TRACK // 2, trunk_x[net] + TRACK // 2, y + TRACK // 2)
+        via(canvas, trunk_x[net], y)
+        reached[net] = y
+    return reached
+
+
+def draw_implants(canvas, shapes, polarity):
+    """Source and drain implant over every row, and hvntm over nfet diffusion."""
+    grow = rule("implant_diff_enclosure")
+    implant = "nsdm" if polarity == "n" else "psdm"
+    for shape in shapes:
+        x0, y0, x1, y1 = shape.diff
+        canvas.box(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        if polarity == "n":
+            hvntm = rule("hvntm_diff_enclosure")
+            canvas.box("hvntm", x0 - hvntm, y0 - hvntm, x1 + hvntm, y1 + hvntm)

@@ -103,24 +103,29 @@ def _diffpair(name, ratio, pattern):
                          f'"centroid2d" or rows of A and B such as "ABABBABA"')
 
 
+def _keys(name, table, known, required):
+    """Refuse unknown and missing keys and an unknown kit; returns the kit."""
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise ParamError(f"{name}: unknown parameter {', '.join(unknown)}")
+    for key in required:
+        if key not in table:
+            raise ParamError(f"{name}: {key} is missing")
+    kit = table.get("kit", "sky130A")
+    if kit not in KITS:
+        raise ParamError(f"{name}: unknown kit {kit!r} (known: {', '.join(KITS)})")
+    return kit
+
+
 def check(name, table):
     if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
         raise ParamError(f"{name}: a cell name takes letters, digits and underscores only")
     if table.get("primitive") == "shielded_route":
         return check_route(name, table)
-    unknown = sorted(set(table) - set(KEYS))
-    if unknown:
-        raise ParamError(f"{name}: unknown parameter {', '.join(unknown)}")
     required = ("primitive", "device", "w", "l", "ratio", "pattern")
     if table.get("primitive") != "mim_array":
         required += ("fingers",)
-    for key in required:
-        if key not in table:
-            raise ParamError(f"{name}: {key} is missing")
-
-    kit = table.get("kit", "sky130A")
-    if kit not in KITS:
-        raise ParamError(f"{name}: unknown kit {kit!r} (known: {', '.join(KITS)})")
+    kit = _keys(name, table, KEYS, required)
     primitive = table["primitive"]
     if primitive not in PRIMITIVES:
         raise ParamError(f"{name}: unknown primitive {primitive!r}")
@@ -208,15 +213,7 @@ class RouteParams:
 
 
 def check_route(name, table):
-    unknown = sorted(set(table) - set(ROUTE_KEYS))
-    if unknown:
-        raise ParamError(f"{name}: unknown parameter {', '.join(unknown)}")
-    for key in ("layer", "length", "w", "space", "nets"):
-        if key not in table:
-            raise ParamError(f"{name}: {key} is missing")
-    kit = table.get("kit", "sky130A")
-    if kit not in KITS:
-        raise ParamError(f"{name}: unknown kit {kit!r} (known: {', '.join(KITS)})")
+    kit = _keys(name, table, ROUTE_KEYS, ("layer", "length", "w", "space", "nets"))
     layer = table["layer"]
     if layer not in ROUTE_LAYERS:
         raise ParamError(f"{name}: layer {layer!r} is not one of {', '.join(ROUTE_LAYERS)}")

@@ -135,3 +135,11 @@ def case(name, path, cell=None, **changes):
         field, row = key[:-1], int(key[-1])
         description["row"][row][field] = value
     return draw(description, path)
+
+
+def listing(folder, names):
+    """A configuration that lists the cells by name, each with its GDS in the folder."""
+    listed = ", ".join(f'"{name}"' for name in names)
+    path = folder / "config.toml"
+    path.write_text(f'[library]\ncells = [{listed}]\nlayout = "{folder}/{{cell}}.gds"\n')
+    return path

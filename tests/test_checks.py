@@ -17,7 +17,7 @@ from gaumira.mirror import draw_mirror
 from gaumira.params import check, load_cell
 from gaumira.tech import LAYERS
 from tests.conftest import DEVICE_FILES, ROOT
-from tests.layouts import case
+from tests.layouts import case, listing
 
 PAIR = Mirror(gate="G", source="S", devices=2)
 DIFFPAIR = Mirror(gate=("G1", "G2"), source="S", devices=2)
@@ -353,10 +353,7 @@ def config(tmp_path, cells, text=CELL):
     for name, (layout, changes) in cells.items():
         (folder / f"{name}.toml").write_text(text)
         case(layout, tmp_path / f"{name}.gds", cell=name, **changes)
-    names = ", ".join(f'"{name}"' for name in cells)
-    path = tmp_path / "config.toml"
-    path.write_text(f'[library]\ncells = [{names}]\nlayout = "{tmp_path}/{{cell}}.gds"\n')
-    return path, folder
+    return listing(tmp_path, cells), folder
 
 
 def figures(output):
@@ -576,9 +573,6 @@ def test_ring_counts_add_up_over_cells_in_both_orders(order, tmp_path, capsys):
             canvas.cell.shapes(canvas.index["tap"]).clear()
             canvas.cell.shapes(canvas.index["tap"]).insert(tap)
         canvas.write(tmp_path / f"{name}.gds")
-    names = ", ".join(f'"{name}"' for name in order)
-    path = tmp_path / "config.toml"
-    path.write_text(f'[library]\ncells = [{names}]\nlayout = "{tmp_path}/{{cell}}.gds"\n')
-    assert main([str(path), "--folders", str(folder)]) == 0
+    assert main([str(listing(tmp_path, order)), "--folders", str(folder)]) == 0
     found = figures(capsys.readouterr().out)
     assert (found["ring_gaps"], found["rings_untied"]) == ("1", "0")

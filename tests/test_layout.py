@@ -7,7 +7,7 @@ from gaumira.mos import HEAD_POLY, STRAP_PITCH
 from gaumira.params import check, load_cell
 from gaumira.plan import PAIR_GATES, junctions
 from gaumira.tech import GRID, LAYERS
-from tests.conftest import DEVICE_FILES, loaded_packages
+from tests.conftest import CELL_FILES, DEVICE_FILES, loaded_packages
 
 PAIR_FILES = [path for path in DEVICE_FILES if load_cell(path).primitive == "diffpair"]
 UNIT_FILES = [path for path in DEVICE_FILES if load_cell(path).primitive == "unit_array"]
@@ -24,8 +24,10 @@ def region(canvas, layer):
     return canvas.region(layer).merged()
 
 
-def test_on_grid_at_origin(drawn):
-    _, _, canvas = drawn
+@pytest.mark.parametrize("path", CELL_FILES, ids=lambda path: path.stem)
+def test_on_grid_at_origin(path):
+    params = load_cell(path)
+    canvas, _ = DRAWERS[params.primitive](params)
     box = canvas.bbox()
     assert (box.left, box.bottom) == (0, 0)
     for layer in LAYERS:

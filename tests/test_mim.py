@@ -16,7 +16,7 @@ from gaumira.mirror import draw_mirror
 from gaumira.params import ParamError, check, load_cell
 from gaumira.tech import GRID, LAYERS, rule
 from tests.conftest import MIM_FILES, ROOT, loaded_packages
-from tests.layouts import case
+from tests.layouts import case, listing
 from tests.refused import CASES, REFUSED
 
 # refusals of a mim_array that name the change that builds
@@ -155,15 +155,6 @@ def drawn(request):
 
 def region(canvas, layer):
     return canvas.region(layer).merged()
-
-
-def test_on_grid_at_origin(drawn):
-    _, _, canvas = drawn
-    box = canvas.bbox()
-    assert (box.left, box.bottom) == (0, 0)
-    for layer in LAYERS:
-        for polygon in canvas.region(layer).each():
-            assert all(point.x % GRID == 0 and point.y % GRID == 0 for point in polygon.each_point_hull()), layer
 
 
 def test_every_unit_is_one_capm_plate_of_its_size(drawn):
@@ -342,10 +333,7 @@ def bench_config(tmp_path, names):
     (folder / "pair.toml").write_text(PAIR)
     written("mim_cc", tmp_path, lambda canvas: None)
     case("pair", tmp_path / "pair.gds", cell="pair", shift0=[0, 0, 20, 0])
-    config = tmp_path / "config.toml"
-    listed = ", ".join(f'"{name}"' for name in names)
-    config.write_text(f'[library]\ncells = [{listed}]\nlayout = "{tmp_path}/{{cell}}.gds"\n')
-    return config, folder
+    return listing(tmp_path, names), folder
 
 
 @pytest.mark.parametrize("names", [("mim_cc", "pair"), ("pair", "mim_cc")])

@@ -11,7 +11,7 @@ from gaumira.mirror import draw_mirror
 from gaumira.params import load_cell
 from gaumira.route import draw_route
 from tests.conftest import ROOT
-from tests.layouts import draw, load
+from tests.layouts import draw, listing, load
 
 PAIR = {"Q": "quiet", "DIG": "digital"}
 GROUNDED = PAIR | {"VSS": "supply"}
@@ -166,9 +166,6 @@ def test_runs_add_up_over_cells_in_both_orders(order, tmp_path, capsys):
             canvas.cell.shapes(layer).clear()
             canvas.cell.shapes(layer).insert(kept)
         canvas.write(tmp_path / f"{name}.gds")
-    names = ", ".join(f'"{name}"' for name in order)
-    config = tmp_path / "config.toml"
-    config.write_text(f'[library]\ncells = [{names}]\nlayout = "{tmp_path}/{{cell}}.gds"\n')
-    assert main([str(config), "--folders", str(folder)]) == 0
+    assert main([str(listing(tmp_path, order)), "--folders", str(folder)]) == 0
     found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert found["unshielded_quiet_digital_runs"] == "1"
