@@ -287,6 +287,6 @@ Hand calculation
 
 The threshold term of the mobility (Mirror, Ratio error, Hand calculation) adds 0.09 /V for the nfet and 0.25 /V for the pfet, against 0.28 /V for the mirror's unit. Beside a g_m / I_D of 12 to 16 /V it raises the offset by only 0.6 % and 2.1 %. With a body bias the field term holds ua + uc V_BS, which the script reads from the card's bin.
 
-The 300-sample figures lie 4.1 % (nfet) and 4.7 % (pfet) above the hand figures, about one standard error of a sigma over 300 samples (4.1 %), and the schematic's lie 2.5 % above. The 40-sample figures lie 0.3 % below and 13 % above, within 1.2 standard errors of a sigma over 40 samples (11 %). A probe of the 300 extracted decks that printed the V_T of every finger showed the offset following the difference of the two devices' mean thresholds with a correlation of 0.9995 in both pairs, and with slopes of 1.003 and 1.019, against 1.006 and 1.021 by hand. The threshold differences that these seeds drew have sigmas of 3.027 and 4.192 mV, 4.4 % and 4.8 % above the kit's 2.899 and 4.000 mV, so the difference between the bench and the hand figures lies in the draws. The probe reran each sample's deck with signoff's start-up file (``SPICE_USERINIT_DIR`` naming the run's ``spice`` folder), without which ngspice draws other values for the same seed. The probe was not kept.
+The 300-sample figures lie 4.1 % (nfet) and 4.7 % (pfet) above the hand figures, about one standard error of a sigma over 300 samples (4.1 %), and the schematic's lie 2.5 % above. The 40-sample figures lie 0.3 % below and 13 % above, within 1.2 standard errors of a sigma over 40 samples (11 %). A probe of the 300 extracted decks that printed the V_T of every finger showed the offset following the difference of the two devices' mean thresholds with a correlation of 0.9995 in both pairs, and with slopes of 1.003 and 1.019, against 1.006 and 1.021 from the hand calculation. The threshold differences that these seeds drew have sigmas of 3.027 and 4.192 mV, 4.4 % and 4.8 % above the kit's 2.899 and 4.000 mV, so the difference between the bench and the hand figures lies in the draws. The probe reran each sample's deck with signoff's start-up file (``SPICE_USERINIT_DIR`` naming the run's ``spice`` folder), without which ngspice draws other values for the same seed. The probe was not kept.
 
 Both rows miss. On the models that signoff loads the offset is the kit's pair figure for the area times 1.006 (nfet) and 1.021 (pfet), so neither limit holds on average, and a 40-sample sigma meets the nfet's only by chance. The limits stay as stated, and ``signoff/pending`` lists the rows with their best figures.

@@ -280,7 +280,7 @@ The row misses its limit by a third. The schematic and the extracted netlist lis
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-``benches/mirror_hand.py`` (run in ``.venv``, 4.5 s) reads the cell's parameters and the kit's model files, runs one tt operating point of a unit in ngspice, and prints the estimate. ``tests/test_mirror_bench.py`` checks it on points worked by hand and on missing and garbled kit files.
+``benches/mirror_hand.py`` (run in ``.venv``, 4.5 s) reads the cell's parameters and the kit's model files, runs one tt operating point of a unit in ngspice, and prints the estimate. ``tests/test_mirror_bench.py`` checks it on small points with closed-form answers and on missing and garbled kit files.
 
 signoff loads the kit's combined model set (``libs.tech/combined``). There the only mismatch of ``pfet_g5v0d10v5`` is an instance ``delvto`` of ``sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5`` (12 mV um, marked in the kit as estimated) divided by sqrt(l w mult). The oxide mismatch line of the same subcircuit is commented out, so sigma(beta)/beta is zero. Each finger is its own instance with its own draw, so a unit of two fingers has sigma(V_T) = 12 mV um / sqrt(2 x 10 um x 12 um) = 0.775 mV, which is the 1/sqrt(W L) law on the unit's whole gate area.
 

@@ -52,7 +52,7 @@ PAIR_N = hand.Pair(NFET, mirror_hand.Unit(w=4.0, l=1.0, fingers=2, ratio=(2, 2))
 PAIR_P = hand.Pair(PFET, mirror_hand.Unit(w=3.0, l=1.0, fingers=2, ratio=(3, 3)))
 
 
-# the estimate on points worked by hand
+# the estimate on points with closed-form answers
 
 def test_threshold_only_offset():
     # 8 mV um over 4 um2 is 4 mV a finger, 2 mV for 4 fingers, sqrt(2) for the pair

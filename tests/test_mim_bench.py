@@ -19,7 +19,7 @@ NGSPICE = ("sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice",
            "sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice",
            "sky130A/libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice")
 
-# worked by hand from the kit's figures of 2.0 fF/um2 and 0.19 fF/um, for the 6.9 by 6.9 um unit of mim_cc:
+# the hand calculation from the kit's figures of 2.0 fF/um2 and 0.19 fF/um, for the 6.9 by 6.9 um unit of mim_cc:
 # 2.0 x 47.61 um2 + 0.19 x 27.6 um
 HAND_FF = 95.22 + 5.244
 

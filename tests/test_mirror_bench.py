@@ -82,7 +82,7 @@ UNIT = hand.Unit(w=10.0, l=10.0, fingers=1, ratio=(1, 1))
 BIAS = hand.Bias(gm_over_id=5.0, overdrive=0.5, vth=1.0)
 
 
-# the estimate on points worked by hand
+# the estimate on points with closed-form answers
 
 def test_threshold_only_pair():
     # 10 mV um over 100 um2 is 1 mV a finger, 5 /V makes 0.5 % a device, sqrt(2) for the pair

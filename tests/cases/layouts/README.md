@@ -1,9 +1,9 @@
-Small layouts for the tests of the layout checks, drawn by `tests/layouts.py`. Gates sit at fixed places. With l = 500 nm, gate i of a row has its left edge 500 + 1000 i nm along the row from its origin, so each centroid can be worked by hand. Rows lie 8 um apart because each carries its own net buses. The layouts are not DRC clean and are never signed off.
+Small layouts for the tests of the layout checks, drawn by `tests/layouts.py`. Gates sit at fixed places. With l = 500 nm, gate i of a row has its left edge 500 + 1000 i nm along the row from its origin, so each centroid follows in closed form from the positions. Rows lie 8 um apart because each carries its own net buses. The layouts are not DRC clean and are never signed off.
 
 | Case | Holds |
 |---|---|
-| `hand_centroid` | a [1, 1] mirror over rows of two widths, one of them vertical, whose centroids are worked by hand in the file |
-| `hand_diffpair` | a [2, 2] differential pair with gates G1 and G2 over rows of two widths, and a tail row on TG and TS, whose centroids are worked by hand in the file |
+| `hand_centroid` | a [1, 1] mirror over rows of two widths, one of them vertical, whose centroids its comments work out from the gate positions |
+| `hand_diffpair` | a [2, 2] differential pair with gates G1 and G2 over rows of two widths, and a tail row on TG and TS, whose centroids its comments work out from the gate positions |
 | `pair` | a [1, 1] mirror in two horizontal rows, ABBA across the rows, with both centroids at one point |
 | `pair_vertical` | the same pair in two vertical rows |
 | `one_end_dummy` | a good row, then a row whose right end is a real gate |
