@@ -100,16 +100,11 @@ class Extracted:
 
 def extracted(path, cell, top, bottom="BOT"):
     """The units on a top plate net of one subcircuit and the wiring capacitance between its plates."""
-    units, wiring, inside, found = [], 0.0, False, False
-    for statement in statements(read_text(path)):
+    units, wiring = [], 0.0
+    for statement in subckt(read_text(path), cell, path):
         words = statement.split()
         head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found |= inside
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x") and DEVICE in words:
+        if head.startswith("x") and DEVICE in words:
             nets = words[1:words.index(DEVICE)]
             if len(nets) != 2:
                 raise KitDataError(f"{path}: cannot read {statement!r}")
@@ -118,10 +113,8 @@ def extracted(path, cell, top, bottom="BOT"):
                     raise KitDataError(f"{path}: {top} unit with its bottom plate on {nets[1]}")
                 sizes = dict(word.split("=", 1) for word in words if "=" in word)
                 units.append((number(sizes.get("w"), "w", path), number(sizes.get("l"), "l", path)))
-        elif inside and head.startswith("c") and {words[1], words[2]} == {top, bottom}:
+        elif head.startswith("c") and {words[1], words[2]} == {top, bottom}:
             wiring += number(words[3], words[0], path)
-    if not found:
-        raise KitDataError(f"{path}: no subcircuit {cell}")
     if not units:
         raise KitDataError(f"{path}: {cell} has no {DEVICE} on {top}")
     return Extracted(units=units, wiring=wiring)

@@ -410,6 +410,12 @@ def _advice(params):
 
 # rows
 
+def _dummy(params, strips, index, source):
+    """A dummy finger between strips index and index + 1, its gate tied to the source strip beside it."""
+    left, right = strips[index], strips[index + 1]
+    return Finger("dummy", left if left != source else right, source, source, BODY, params.w, params.l)
+
+
 def _row(params, slots, per_slot, partings):
     devices, _ = _expand(slots, per_slot, params.dummies, partings)
     strips, wanted, _ = _orient(devices)
@@ -418,9 +424,7 @@ def _row(params, slots, per_slot, partings):
     fingers = []
     for index, device in enumerate(devices):
         if device is None:
-            left, right = strips[index], strips[index + 1]
-            drain = left if left != SOURCE else right
-            fingers.append(Finger("dummy", drain, SOURCE, SOURCE, BODY, params.w, params.l))
+            fingers.append(_dummy(params, strips, index, SOURCE))
         else:
             fingers.append(Finger(f"M{device + 1}", _drain(device), GATE, SOURCE, BODY, params.w, params.l))
     return Row(slots, tuple(fingers), tuple(strips))
@@ -454,9 +458,7 @@ def _tail_row(params, fingers, length):
     row = []
     for index, device in enumerate(devices):
         if device is None:
-            left_strip, right_strip = strips[index], strips[index + 1]
-            drain = left_strip if left_strip != TAIL_SOURCE else right_strip
-            row.append(Finger("dummy", drain, TAIL_SOURCE, TAIL_SOURCE, BODY, params.w, params.l))
+            row.append(_dummy(params, strips, index, TAIL_SOURCE))
         else:
             row.append(Finger(TAIL, SOURCE, TAIL_GATE, TAIL_SOURCE, BODY, params.w, params.l))
     slots = "".join(FILLER if device is None else TAIL_SLOT for device in devices[params.dummies:-params.dummies])

@@ -135,7 +135,7 @@ def test_an_unknown_corner_is_refused(pdk_root):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".subckt mim_cc T1 BOT", ".subckt other T1 BOT", "no subcircuit mim_cc"),
+    (".subckt mim_cc T1 BOT", ".subckt other T1 BOT", "no complete subcircuit mim_cc"),
     ("X5 T1 BOT", "X5 T1 T2", "bottom plate on T2"),
     ("X5 T1 BOT", "X5 BOT BOT", "no sky130_fd_pr__cap_mim_m3_1 on T1"),
     ("X5 T1 BOT", "X5 T1", "cannot read"),
