@@ -250,7 +250,8 @@ def _fold(params, row, per_slot):
     facing dummies and the fewest rows, or the shortest rows where no fold reaches the limit.
     """
     limit = FOLD_ASPECT * _row_height_um(params)
-    if _row_length_um(params, per_slot, len(row)) <= limit:
+    # one slot cannot fold
+    if _row_length_um(params, per_slot, len(row)) <= limit or len(row) < 2:
         return [row]
     choices = []
     for rows in range(2, len(row) + 1):
