@@ -1,0 +1,6 @@
+[[point]]
+device = "nfet_g5v0d10v5"
+w = 0.42
+l = 0.5
+current = 1e-06
+vds = 1.0

@@ -1,0 +1,2 @@
+[[point]
+device = "nfet_g5v0d10v5"

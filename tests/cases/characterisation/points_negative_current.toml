@@ -1,0 +1,6 @@
+[[point]]
+device = "pfet_g5v0d10v5"
+w = 1.0
+l = 1.0
+current = -1e-06
+vds = 1.0

@@ -1,0 +1,5 @@
+[[point]]
+device = "nfet_g5v0d10v5"
+w = 1.0
+l = 1.0
+current = 1e-06
