@@ -9,7 +9,7 @@ NETLISTER := gaumira/params.py gaumira/plan.py gaumira/mim_plan.py gaumira/tech.
 LAYOUT_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv/bin/python
 HDL21_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv-hdl21/bin/python
 
-.PHONY: all envs netlists gds lef test unit clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all envs netlists gds lef test unit clean characterisation sizes $(addprefix signoff-,$(CONFIGS))
 
 all: envs netlists gds lef
 
@@ -17,12 +17,24 @@ include mk/env.mk
 
 envs: .venv/stamp .venv-hdl21/stamp
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/stimulator.spice
 gds: $(CELLS:%=build/gds/%.gds)
 lef: $(CELLS:%=build/lef/%.lef)
 
 build/netlist/%.spice: %.toml $(NETLISTER) .venv-hdl21/stamp
 	$(HDL21_PY) -m gaumira.netlist $< -o $@
+
+STIMULATOR_NETLISTER := blocks/stimulator/schematic.py blocks/stimulator/bridge.py blocks/stimulator/sizes.toml
+
+build/netlist/stimulator.spice: $(STIMULATOR_NETLISTER) $(NETLISTER) .venv-hdl21/stamp
+	$(HDL21_PY) blocks/stimulator/schematic.py blocks/stimulator/sizes.toml -o $@
+
+# run on demand; the table and the sizes are committed
+characterisation: .venv/stamp
+	$(LAYOUT_PY) blocks/stimulator/characterise.py
+
+sizes: .venv/stamp
+	$(LAYOUT_PY) blocks/stimulator/sizing.py
 
 build/gds/%.gds: %.toml $(LIBRARY) .venv/stamp
 	$(LAYOUT_PY) -m gaumira.build $< -o $@

@@ -1,0 +1,30 @@
+stimulator op bench, cathodic phase with E1 held at mid-swing
+
+* supply and references
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+iidac ref idac 10u
+iibias ref ibias 5u
+
+* cathodic state: OUT drives E1, E2 returns to VSS
+ven en 0 {vdd}
+vdrv1 drv1 0 {vdd}
+vdrv2 drv2 0 0
+vret1 ret1 0 0
+vret2 ret2 0 {vdd}
+vhold e1h 0 {{vdd} / 2}
+vsense e1 e1h 0
+
+xdut vdd 0 idac ibias e1 e2 en drv1 drv2 ret1 ret2 stimulator
+
+.control
+set num_threads=1
+op
+let istim = i(vsense)
+let error = 100 * (istim / (20 * 10u) - 1)
+let overhead = 1e6 * (-i(vdd) - istim)
+echo "error_pct = $&error"
+echo "overhead_ua = $&overhead"
+.endc
+
+.end

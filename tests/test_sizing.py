@@ -1,0 +1,158 @@
+import math
+import os
+
+import pytest
+
+from benches.mim_hand import combined
+from blocks.stimulator import sizing
+from blocks.stimulator.characterisation import TableError
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+class Scaled(sizing.Characterisation):
+    """The characterisation table with one figure multiplied, on every point or on one device."""
+
+    def __init__(self, base, figure, factor, device=None):
+        self.base, self.figure, self.factor, self.device = base, figure, factor, device
+
+    def at(self, unit, current, vds, corner="tt"):
+        figures = dict(self.base.at(unit, current, vds, corner))
+        if self.figure in figures and self.device in (None, unit):
+            figures[self.figure] *= self.factor
+        return figures
+
+
+@pytest.fixture(scope="module")
+def char():
+    return sizing.Characterisation()
+
+
+@pytest.fixture(scope="module")
+def coefficients():
+    return combined(PDK_ROOT)
+
+
+def evaluate(char, coefficients, tweak=None):
+    design = sizing.size(char, coefficients)
+    if tweak:
+        tweak(design)
+    return {budget.name: budget for budget in sizing.budgets(char, design)}
+
+
+# budgets that the design is expected to hold
+HOLDING = ("loop_gain", "transimpedance", "output_resistance", "substrate_share", "accuracy_3sigma",
+           "phase_start_charge", "unity_gain_low", "unity_gain_high", "ota_bias_tracking", "clamp_above_floor")
+
+
+@pytest.mark.parametrize("name", HOLDING)
+def test_budget_holds(char, coefficients, name):
+    budget = evaluate(char, coefficients)[name]
+    assert budget.holds, budget.line()
+
+
+@pytest.mark.xfail(reason="the clamp's V_SD term and the weak-inversion mismatch of M1 and M2 at code 1 "
+                          "exceed the accuracy limit; listed in signoff/pending", strict=True)
+def test_accuracy_low_codes(char, coefficients):
+    budget = evaluate(char, coefficients)["accuracy_low_codes"]
+    assert budget.holds, budget.line()
+
+
+def figure_scale(figure, device=None):
+    def perturb(char, coefficients, factor):
+        return evaluate(Scaled(char, figure, factor, device), coefficients)
+    return perturb
+
+
+def design_scale(key):
+    def perturb(char, coefficients, factor):
+        return evaluate(char, coefficients, lambda design: design.figures.__setitem__(
+            key, design.figures[key] * factor))
+    return perturb
+
+
+# each budget with an input that moves it monotonically across its limit
+PERTURBATIONS = {
+    "loop_gain": (figure_scale("gds"), 1.0, 1e3),
+    "transimpedance": (figure_scale("gds"), 1.0, 1e3),
+    "output_resistance": (figure_scale("gsub"), 1.0, 1e9),
+    "substrate_share": (figure_scale("gsub"), 1.0, 1e9),
+    "accuracy_3sigma": (figure_scale("sigma_pct"), 1.0, 100.0),
+    "phase_start_charge": (design_scale("cc"), 1.0, 1e3),
+    "unity_gain_low": (design_scale("cb"), 1.0, 1e4),
+    "unity_gain_high": (design_scale("cb"), 1.0, 1e-4),
+    "ota_bias_tracking": (design_scale("ota_floor_a"), 1.0, 1e3),
+    "clamp_above_floor": (figure_scale("vgs", sizing.Unit(sizing.NFET, 4.0, 1.0)), 1.0, 0.1),
+}
+
+
+def crossing(char, coefficients, name):
+    """The factor at which a budget changes from holding to failing, by bisection on a log scale."""
+    perturb, holding, failing = PERTURBATIONS[name]
+    assert perturb(char, coefficients, holding)[name].holds
+    assert not perturb(char, coefficients, failing)[name].holds
+    low, high = math.log(holding), math.log(failing)
+    for _ in range(40):
+        middle = (low + high) / 2
+        if perturb(char, coefficients, math.exp(middle))[name].holds:
+            low = middle
+        else:
+            high = middle
+    return perturb, math.exp(low), math.exp(high)
+
+
+@pytest.mark.parametrize("name", sorted(PERTURBATIONS))
+def test_budget_just_past_limit_fails(char, coefficients, name):
+    perturb, inside, outside = crossing(char, coefficients, name)
+    step = 1.0005 if outside > inside else 1 / 1.0005
+    limit = perturb(char, coefficients, inside)[name]
+    past = perturb(char, coefficients, outside * step)[name]
+    assert limit.holds, limit.line()
+    assert not past.holds, past.line()
+    assert abs(past.value - past.limit) <= 0.01 * abs(past.limit) + 1e-9
+
+
+def test_budget_sense():
+    assert sizing.Budget("x", 1.0, 1.0, "min", "").holds
+    assert not sizing.Budget("x", 0.999, 1.0, "min", "").holds
+    assert sizing.Budget("x", 1.0, 1.0, "max", "").holds
+    assert not sizing.Budget("x", 1.001, 1.0, "max", "").holds
+    assert not sizing.Budget("x", math.nan, 1.0, "max", "").holds
+
+
+def test_missing_point_fails(char, coefficients, monkeypatch):
+    monkeypatch.setattr(sizing, "M5", sizing.Unit(sizing.NFET, 15.0, 16.0))
+    with pytest.raises(TableError, match="no point"):
+        evaluate(char, coefficients)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text("[[point]\nname = ")
+    with pytest.raises(TableError):
+        sizing.Characterisation(path)
+
+
+def test_sizes_file_is_current(char, coefficients):
+    from blocks.stimulator.sizing import BRIDGE, SIZES, sizes_text
+
+    design = sizing.size(char, coefficients)
+    assert SIZES.read_text() == sizes_text(design, BRIDGE), "rerun make sizes"
+
+
+def test_ratios_follow_the_bias_share(char, coefficients):
+    cells = sizing.size(char, coefficients).cells
+    assert cells["m5"]["ratio"] == [4, 5, 1]
+    assert cells["m12"]["ratio"] == [1, 20]
+    assert cells["ibias"]["ratio"][0] == 10
+    # MCG at the replica's density at full scale: 4 um x 3 uA / 2.5 uA
+    assert cells["mcg"]["w"] == pytest.approx(4.8)
+
+
+def test_loop_gain_against_hand_figures(char, coefficients):
+    design = sizing.size(char, coefficients)
+    figures = sizing.loop(char, design)
+    mirror = char.at(sizing.MIRROR, 10e-6, 2.5)
+    assert figures["gm2"] == pytest.approx(20 * mirror["gm"])
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(figures["gm2"] * figures["zm"] / 20))
+    assert figures["ro2"] == pytest.approx(1 / (20 * mirror["gds"]))

@@ -1,7 +1,5 @@
 # Stimulator output stage
 
-The block is not built yet. No schematic, layout or testbench exists, and every figure on this page is a design target.
-
 The output stage sources a constant current into an electrode pair through an H-bridge. It sinks a reference current I_DAC at `IDAC` and delivers I_stim = n I_DAC with n = 20, so 10 uA in gives 200 uA out. The load is 10 kohm in series with 10 nF. A biphasic pulse drives E1 to E2 for 100 us, leaves the electrodes open for 100 us, then drives E2 to E1 for 100 us, with a period of 2 ms. The circuit is the two-loop source of *A Least-Voltage Drop High Output Resistance Current Source for Neural Stimulation*, Section IV, and its device names follow that paper.
 
 M1 carries one twentieth of M2's current, and an OTA holds M1's drain (D1) at OUT, so the ratio holds in saturation and in triode. M1's current passes through M3 into node A, where the M5 sink draws 1.25 I_DAC and MCG delivers I_b = 0.25 I_DAC from node B. Node B is high impedance and drives the gates of M1 and M2, which closes the global loop and sets I_stim/n = I_DAC at equilibrium.
@@ -57,3 +55,6 @@ Between phases the source output is steered into the dump, so both loops stay cl
 6. **Phase-start charge.** 20 (C_D1 dV_D1 + Cc dV_Cc) stays at or below 0.25 % of Q1, which is 50 pC. During the dump the OTA's reference input is switched to a fixed level near 0.4 V, so the OTA output does not rest at a rail.
 7. **Global loop with the real load.** With the 10 kohm load, D1 follows OUT, and charging C_D1 + Cc takes current from node A. This puts a right-half-plane zero in the global loop at 1/(2 pi n R (C_D1 + Cc)), and sizing keeps f_u below one third of it. With D1 moving 1.6 V at a phase start, rule 6 allows 1.6 pF, which puts the zero at 0.51 MHz, so f_u of 2 MHz needs C_D1 + Cc of 0.13 pF or less, or else a lower f_u with CB at node B. The loop bench feeds OUT from its bias source through 10 kohm, because a source holding OUT hides the zero.
 8. **Inner loop at low codes.** M3 carries I_DAC, so its gm falls more than tenfold from code 31 to code 1, and with a fixed OTA bias a 60 degree margin at full scale falls to about -50 degrees. The OTA's bias therefore follows I_DAC above a small floor from IBIAS, so that its gm scales with M3's. The loop bench runs at the I_DAC of codes 1, 8 and 31 (0.32, 2.6 and 10 uA) and at OUT of 0.4 V, mid-swing and 4.55 V, and reports the worst margin. `lsb_error_pct` of the codestep bench is held by a row of the project's own.
+9. **Reference clamp.** The OTA's reference follows max(OUT, V_clamp), with V_clamp above the floor of D1 at every corner and code, in a phase and in the dump alike. A clamp pair compares D1 with V_clamp and takes G3 over from the OTA when D1 falls to V_clamp, so the inner loop keeps its gain while OUT sits below the floor and the global loop does not ring there (design review R4).
+10. **Low codes.** Below code 6 OUT never leaves the floor in the anodic phase, and the clamp keeps G3 off its rail for the whole phase (R5). M1 and M2 then differ in V_SD by up to V_clamp, and the sizing code counts that error in the accuracy budget at codes 1 to 31.
+11. **All-open phase start.** Both phases start from the all-open state. Before a cathodic phase RET1 and RET2 open, exactly as they are open before the anodic phase, so a controller's skew between a drive pin and its return pin costs both phases the same charge and cancels in the imbalance (R6).
