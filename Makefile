@@ -42,9 +42,12 @@ build/gds/%.gds: %.toml $(LIBRARY) .venv/stamp
 build/lef/%.lef: build/gds/%.gds gaumira/lef.py .venv/stamp
 	$(LAYOUT_PY) -m gaumira.lef $< -o $@
 
+# tests that import hdl21 run in its own environment
+HDL21_TESTS := tests/test_netlist.py tests/test_bridge.py tests/test_schematic.py
+
 unit: envs
-	$(LAYOUT_PY) -m pytest -q -p no:cacheprovider tests --ignore=tests/test_netlist.py
-	$(HDL21_PY) -m pytest -q -p no:cacheprovider tests/test_netlist.py
+	$(LAYOUT_PY) -m pytest -q -p no:cacheprovider tests $(HDL21_TESTS:%=--ignore=%)
+	$(HDL21_PY) -m pytest -q -p no:cacheprovider $(HDL21_TESTS)
 
 # every configuration runs whole, and the pending list is printed even when one fails
 test: all unit

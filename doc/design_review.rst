@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the findings of the design review of the plan (rows 1 to 12) and three later cases from a second review of the plan (rows R1 to R3). Each row gives its fix and the test or run that will cover it. Figures in rows 1 to 12 are those of the short runs in the design review of the plan. Rows R1 to R3 are worked from the plan's own numbers. A row stays open until its covering test or run exists.
+This table lists the findings of the design review of the plan (rows 1 to 12) and three later cases from a second review of the plan (rows R1 to R3) and three from a review of the revised loops (rows R4 to R6). Each row gives its fix and the test or run that will cover it. Figures in rows 1 to 12 are those of the short runs in the design review of the plan. Rows R1 to R3 are worked from the plan's own numbers, and rows R4 to R6 carry the figures of that review's runs on a skeleton with a behavioural OTA. A row stays open until its covering test or run exists.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
      - In the dump D1 cannot follow OUT below node A, so at a phase start the charge on D1 and Cc is drawn through M1 and repeated 20 times by M2. The imbalance reached 4.9 % with 5 pF on D1, and a Cc that must slew from the rail adds more.
      - major
      - The sizing code holds 20 (C_D1 dV_D1 + Cc dV_Cc) at or below 0.25 % of Q1 (50 pC). During the dump the OTA's reference input is switched to a fixed level near 0.4 V, or OUT is dumped into a clamp at that level.
-     - the pulse bench at every corner (``imbalance_pct`` and ``va_peak_v``), and a test of the sizing code that asserts the budget
+     - the pulse bench at every corner (``imbalance_pct`` and ``va_peak_v``), not built yet, and ``tests/test_sizing.py``, which holds 20 (C_D1 + Cc) dV at 0.084 % of Q1 and fails just past 0.25 %. The clamp of row R4 keeps D1 at V_clamp in the dump, so D1 moves by 2.0 V less V_clamp at a phase start
      - open
    * - 6
      - At code 0 the M5 sink and I_b both vanish, so MCG cuts off, node B floats at its last value and the next phase still delivers nearly full current. A step below 0.8 times the old code cuts MCG off in the same way until node B recharges.
@@ -59,37 +59,37 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
      - The compliance routine was to be compared with the V_SD at which a single device leaves saturation, which is a different quantity. A pfet_g5v0d10v5 of 800/4 at 200 uA has lost 1 % of its current at 1.93 V while its V_DSsat is 0.21 V.
      - major
      - The routine is compared with the 1 % point of the same device from a second, fine DC sweep, and with an ideal source in series with a resistor, whose 1 % point is known in closed form.
-     - a unit test of the compliance routine on both circuits
-     - open
+     - ``tests/test_dc_figures.py``: the routine on a 50 mV sweep of a pfet_g5v0d10v5 of 800/4 um at 200 uA gives 1.925 V, 0.12 mV from a 1 mV sweep read with ngspice's own measure (V_DSsat 0.208 V), and 0.99 V for a 200 uA source behind 5 kohm, as in closed form
+     - closed
    * - 9
      - M1 also supplies M3's substrate current, which leaves D1 without reaching node A and grows with V(OUT), so its slope reaches the output multiplied by n. A single M3 gave about 18 Mohm at ss_cold, below the 20 Mohm limit, and added 3 to 4 % to I_stim at OUT of 4.7 V.
      - major
      - M3 is a stack of two nfets so that each sees about half of V(D1) - V(A), and the sizing code counts n dI_sub/dV_OUT of M3 and MCG in the output resistance. The dc bench prints ``rout_mohm`` as a magnitude and ``gout_ns`` signed.
-     - the dc bench at every corner, and a sizing test that the substrate term stays below a tenth of the output conductance limit
-     - open
+     - the dc bench at every corner on the schematic (``rout_mohm`` from 98 Mohm at ff_cold to 1106 Mohm), and ``tests/test_sizing.py``, which holds n dI_sub/dV_OUT of the upper M3 below a tenth of 1/(20 Mohm). The characterisation table gives 2.3 to 5 times less substrate current than the plan's figures for the 10/1 nfet (pending row ``gaumira:stimulator:isub_plan``)
+     - closed
    * - 10
      - Sizing for 60 dB of loop gain with Z_m of 10 Mohm put M1 in moderate inversion, where M1:M2 alone had a sigma of 0.83 % and the node A branch added 1.5 %. The 40-sample mismatch row then passed only about 40 % of the time.
      - major
      - M1 and M2 units sit near 20/12 um in strong inversion, M5 units are at least 16/16 um, MCG and its replica count in the budget, and the cascoded M4 gives Z_m of at least 40 Mohm (about 61 dB). The 3 sigma budget is then about 1.2 %.
-     - the op bench with 40 samples at tt, tt_cold and tt_hot, and a 200-sample run outside CI for the datasheet
-     - open
+     - the op bench with 40 samples at tt, tt_cold and tt_hot (worst 1.09 % of 120 samples, at tt_cold), and ``tests/test_sizing.py``, which holds the 3 sigma budget at 1.03 % with units of 20/16 um for M1 and M2 and 96/16 um for M5. The 200-sample run outside CI is not made yet
+     - closed
    * - 11
      - A dc deck that sweeps OUT costs 11 to 36 s a run, so the 120 mismatch runs alone took 11 to 36 min on 2 cores. The time table also left out the peers' DRC, LVS and extraction.
      - major
      - The op deck prints the figures of the mismatch rows at about 4 s a run, and the dc sweep runs at the 11 corners only. The budget is kept from the time of every part measured by the first CI run.
-     - the time of every part recorded by each CI run
+     - the time of every part recorded by each CI run (the closing note of each issue gives each bench's time a run)
      - open
    * - 12
      - A global f_u of 300 kHz needed about 39 pF of CB at node B, some 30,000 um2 of MIM array with its dummy ring against the 40,000 um2 area row.
      - major, stretch row
      - With Cc around M3 the global loop keeps 90 degrees or more at f_u of about 2 MHz without CB, so CB is dropped and kept only as a fallback that the sizing code sizes.
-     - the area row and the loop bench
+     - the area row and the loop bench, both waiting for the layout and the next issue. The sizing code puts f_u at a quarter of the load zero, which the gates of M1 and M2 already reach, so CB is one 0.1 pF unit
      - open
    * - R1
      - With the 10 kohm load, OUT moves by n i_M1 R and D1 follows, so charging C = C_D1 + Cc draws current from node A (i_A = i_M1 (1 - s n R C)). The resulting right-half-plane zero at 1/(2 pi n R C) is hidden in the loop bench, which holds OUT with a source. This holds for the plan, whose charge budget (row 5) allows C up to 50 pC / (20 x 1.6 V) = 1.6 pF and so puts the zero at 0.51 MHz, a quarter of the planned f_u of 2 MHz.
      - major
      - The loop bench feeds OUT from its bias source through 10 kohm, and sizing keeps f_u below one third of 1/(2 pi n R (C_D1 + Cc)). Even 0.5 pF of Cc alone puts the zero at 1.6 MHz, so f_u of 2 MHz needs C_D1 + Cc of 0.13 pF or less, or else f_u comes down (about 170 kHz at 1.6 pF) and the CB fallback of row 12 returns.
-     - the loop bench with the resistive load, at every corner and the three output voltages
+     - the loop bench with the resistive load, at every corner and the three output voltages (next issue), and ``tests/test_sizing.py``, which holds f_u of 301 kHz below a third of the 1.30 MHz zero and fails just past it
      - open
    * - R2
      - If the controller closes RET1 about 1 us after DRV2, the dump has already opened and M2's 200 uA has no return path. OUT and E2 reach VDD in about 0.1 us, E1 rides 2 V higher on the load capacitor and forward-biases the junction of its drive switch, and the load can see up to (5 + 2) V / 10 kohm = 0.7 mA when RET1 closes. This holds for the plan, whose dump logic looks at the drive pins only while the anodic phase starts from the interphase with both return switches open.
@@ -101,5 +101,23 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
      - M3 carries I_DAC, so from code 31 (10 uA) to code 1 (0.32 uA) its gm falls more than tenfold, and the output pole gm3/C_D1 and the right-half-plane zero gm3/Cc fall with it while gm_OTA/Cc, fixed by IBIAS, stays put. This holds for the plan. A 60 degree margin at full scale places the pole and the zero near 3.7 times the inner unity-gain frequency, and a tenfold fall moves them to 0.37 times, which leaves 90 - 2 x 70 = about -50 degrees at code 1.
      - major
      - The OTA's bias follows I_DAC above a small floor from IBIAS, so that its gm scales with M3's. The loop bench runs at the I_DAC of codes 1, 8 and 31 and reports the worst margin.
-     - the loop bench at codes 1, 8 and 31, and ``lsb_error_pct`` of the codestep bench, held by a row of the project's own
+     - the loop bench at codes 1, 8 and 31, and ``lsb_error_pct`` of the codestep bench, held by a row of the project's own (both next issue). The OTA's tails are a sixteenth of I_DAC above a floor of 0.05 uA, and ``tests/test_sizing.py`` holds the tail at code 31 at least five times that at code 1
+     - open
+   * - R4
+     - With OUT fed through 10 kohm between 0.40 and 0.45 V the M3 stack enters triode, the inner loop's gain collapses, and the path from OUT through the OTA into node A is no longer cancelled. The global loop kept 27 to 44 degrees at code 31 and -24 degrees at code 8 near 0.32 V.
+     - major
+     - The OTA's reference follows max(OUT, V_clamp) with V_clamp above the floor of D1 at every corner and code. A clamp pair compares D1 with V_clamp and takes G3 over when D1 falls to it.
+     - the loop bench's sweep of OUT from 0.3 to 0.6 V at three codes (next issue), and ``tests/test_sizing.py``, which holds V_clamp at least 50 mV above the floor of D1 at tt, ss_cold and ff_hot and codes 1 to 31 (91 mV at the worst point)
+     - open
+   * - R5
+     - Below code 6 OUT never leaves the floor in the anodic phase, so G3 rests at its rail and the charge of Cc times 20 lands on one phase only (1.5 to 2.8 % imbalance at codes 3 to 5).
+     - major
+     - The clamp of row R4 keeps G3 off its rail. The V_SD difference of M1 and M2 below the clamp is counted in the sizing code's accuracy budget at codes 1 to 31.
+     - the pulse bench at codes 1, 3, 5 and 31 (next issue), and ``tests/test_sizing.py``, whose budget at codes 1 to 31 misses 2 % (11.5 % at code 1, 1.75 % at code 31) and stands as a known miss and the pending row ``gaumira:stimulator:accuracy_low_codes``
+     - open
+   * - R6
+     - Idle has RET2 closed, so only the anodic start sees a gap between a drive pin and its return pin, and a 1 us gap gave 0.98 % imbalance at code 31.
+     - minor
+     - Both phases start from the all-open state (rule 11 of the stimulator's README).
+     - the pulse bench's gap run (next issue)
      - open

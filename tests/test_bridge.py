@@ -9,7 +9,7 @@ import pytest
 from blocks.stimulator import bridge
 from blocks.stimulator.benches import run_bridge as bench
 
-RUNS = Path("/tmp/h3")
+RUNS = Path(tempfile.mkdtemp(prefix="bridge_"))
 HIGH, LOW = 4.5, 0.5
 STATE_NS = 60
 EDGE_NS = 1
@@ -360,29 +360,6 @@ def test_hand_calculation_by_numbers():
 
 
 # runner
-
-def test_header_rescap_by_corner(tmp_path):
-    root = os.environ["PDK_ROOT"]
-    assert "res_high__cap_high.spice" in bench.header("ss", -20, root)
-    assert "parameters_res_high" in bench.header("ss", 85, root)
-    assert "res_low__cap_low__lin.spice" in bench.header("ff", 85, root)
-    for process in ("tt", "sf", "fs"):
-        text = bench.header(process, 27, root)
-        assert "res_typical__cap_typical.spice" in text and "parameters_cap_nom" in text
-        assert f"corners/{process}.spice" in text and f"parameters_fet_{process}.spice" in text
-    assert ".temp -20" in bench.header("tt", -20, root)
-    assert len(bench.CORNERS) == 11
-
-
-def test_header_fails_on_a_missing_model_file(tmp_path):
-    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
-    combined.mkdir(parents=True)
-    (combined / "sky130.lib.spice").write_text("* empty\n")
-    with pytest.raises(bench.BenchError, match="missing"):
-        bench.header("tt", 27, tmp_path)
-    with pytest.raises(bench.BenchError, match="no combined model set"):
-        bench.header("tt", 27, tmp_path / "elsewhere")
-
 
 def printed(**changes):
     values = dict.fromkeys(bench.FIGURES, 1.0)

@@ -354,3 +354,12 @@ def test_dac_weights_fill_a_point_symmetric_grid():
 
 def test_a_mirror_has_no_dummy_rows():
     assert plan_cell(params()).border_rows == 0
+
+
+def test_one_slot_row_longer_than_its_fold_limit_stays_one_row():
+    # 0.5 um wide and 16 um long: far past ten row heights, with nothing to fold
+    params = check("long_single", {"primitive": "mirror", "device": "nfet_g5v0d10v5", "w": 0.5, "l": 16.0,
+                                   "fingers": 2, "ratio": [1], "pattern": "interdigitated"})
+    plan = plan_cell(params)
+    assert len(plan.rows) == 1
+    assert [finger.device for finger in plan.rows[0].fingers] == ["dummy", "M1", "M1", "dummy"]

@@ -80,7 +80,7 @@ PERTURBATIONS = {
     "accuracy_3sigma": (figure_scale("sigma_pct"), 1.0, 100.0),
     "phase_start_charge": (design_scale("cc"), 1.0, 1e3),
     "unity_gain_low": (design_scale("cb"), 1.0, 1e4),
-    "unity_gain_high": (design_scale("cb"), 1.0, 1e-4),
+    "unity_gain_high": (design_scale("gates"), 1.0, 1e-3),
     "ota_bias_tracking": (design_scale("ota_floor_a"), 1.0, 1e3),
     "clamp_above_floor": (figure_scale("vgs", sizing.Unit(sizing.NFET, 4.0, 1.0)), 1.0, 0.1),
 }

@@ -86,11 +86,11 @@ class Unit:
 
 
 # unit devices: the choices that the budgets below hold
-MIRROR = Unit(PFET, 10.0, 12.0)
+MIRROR = Unit(PFET, 10.0, 16.0)
 M3 = Unit(NFET, 10.0, 2.0)
-M5 = Unit(NFET, 16.0, 16.0, 4)
+M5 = Unit(NFET, 24.0, 16.0, 4)
 REPLICA = Unit(NFET, 4.0, 2.0)
-M4 = Unit(PFET, 8.0, 16.0)
+M4 = Unit(PFET, 8.0, 20.0)
 CASCODE = Unit(PFET, 4.0, 2.0)
 IBIAS_UNIT = Unit(NFET, 4.0, 16.0)
 PFET_BIAS = Unit(PFET, 2.0, 8.0)

@@ -1,4 +1,4 @@
-stimulator dc bench, E1 swept from VSS to VDD in the cathodic phase
+stimulator dc bench, E1 swept from below mid-swing to VDD in the cathodic phase
 
 .options reltol=1e-6 abstol=1e-15
 
@@ -14,14 +14,16 @@ vdrv1 drv1 0 {vdd}
 vdrv2 drv2 0 0
 vret1 ret1 0 0
 vret2 ret2 0 {vdd}
-vhold e1h 0 0
+vhold e1h 0 2.3
 vsense e1 e1h 0
 
 xdut vdd 0 idac ibias e1 e2 en drv1 drv2 ret1 ret2 stimulator
 
 .control
 set num_threads=1
-dc vhold 0 {vdd} 20m
+op
+let supply = v(vdd)
+dc vhold 2.3 $&supply 50m
 let istim = i(vsense)
 wrdata dc.data istim
 .endc

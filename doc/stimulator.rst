@@ -1,0 +1,588 @@
+Stimulator output stage
+=======================
+
+The output stage sources I_stim = 20 I_DAC into the electrodes E1 and E2 through an H-bridge. It is the two-loop source of *A Least-Voltage Drop High Output Resistance Current Source for Neural Stimulation* (Sections III and IV), built at schematic level from Gaumira's primitives and the 5 V devices of the kit. ``blocks/stimulator/README.md`` gives the pins, the switching sequence and the design rules. This page gives the circuit as built, its sizing and the bench figures.
+
+Circuit
+-------
+
+M1 and M2 are one pfet ``mirror`` [1, 20] whose gate is node B. An OTA with complementary input pairs drives G3, the gate of the lower device of the M3 stack, so that D1 follows OUT. M3 takes M1's current into node A, where the M5 sink draws 1.25 I_DAC and MCG returns I_b = 0.25 I_DAC plus I_0 from node B. The cascoded M4 sources I_b plus I_0 into node B, and an IBIAS copy sinks I_0 at node A. The upper M3 device and both M4 cascodes take their gate from VC4, about 3.3 V.
+
+Every copy of I_DAC is taken at matched drains. The replica of MCG in the input branch has four units of MCG's width (4 um), MCG is 1.2 times as wide so that both run at one current density at full scale, and the bias branch is cascoded by a copy of MCG. V_CG comes from an IBIAS copy through a diode-connected nfet above a long nfet in triode, which puts node A between 0.24 and 0.43 V over the corners and codes.
+
+The OTA's tails are copies of I_DAC from the gate of M5, a sixteenth of I_DAC each, and the nfet tail has a floor of 0.05 uA from IBIAS. Its two pairs sum through simple mirrors into G3, and Cc (0.52 pF) runs from G3 to D1. A clamp pair compares D1 with V_clamp, the gate voltage of an nfet diode at 0.5 uA (0.58 to 0.90 V over the corners), and its mirror pulls G3 down once D1 reaches V_clamp. Its tail is twice the OTA's pfet tail, so it overrides the OTA when OUT sits below V_clamp, and it is off a few hundred mV above. D1 then follows max(OUT, V_clamp). MEN pulls node B to VDD while EN is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Primitive
+     - Unit (um)
+     - Ratio
+     - Role
+   * - ``m12``
+     - pfet ``mirror``, centroid2d in 7 rows, ntap ring
+     - 2 x 10/16
+     - [1, 20]
+     - M1 and M2
+   * - ``m3_upper``, ``m3_lower``
+     - nfet ``mirror``
+     - 2 x 10/2
+     - [1] each
+     - M3 stack
+   * - ``m5``
+     - nfet ``mirror``, ptap ring
+     - 4 x 24/16
+     - [4, 5, 1]
+     - input branch, sink at node A, bias branch
+   * - ``mcg``, ``mcg_replica``, ``mcg_bias``
+     - nfet ``mirror``
+     - 2 x 4.8/2, 2 x 4/2, 2 x 4.8/2
+     - [1], [4], [1]
+     - MCG, its replica, the bias branch cascode
+   * - ``m4``, ``m4_cascode_diode``, ``m4_cascode``
+     - pfet ``mirror``
+     - 2 x 8/20, 2 x 4/2
+     - [1, 1], [1], [1]
+     - M4 with its diode and cascodes
+   * - ``ibias``, ``p0``
+     - nfet and pfet ``mirror``
+     - 2 x 4/16, 2 x 2/8
+     - [10, 1, 1, 1, 1], [1, 1, 1]
+     - IBIAS diode, I_0 at node A and in the bias branch, the pfet line, the VC4 stack
+   * - ``ota_n``, ``ota_p``
+     - ``diffpair`` abba
+     - 2 x 2/2
+     - [1, 1]
+     - complementary input pairs
+   * - ``ota_tail``, ``ota_ref``, ``ota_floor``, ``ota_ptail``
+     - ``mirror``
+     - 2 x 12/16, 0.8/16, 2 x 1/8
+     - [1], [1], [1], [1, 1, 2]
+     - tails following I_DAC, and the floor
+   * - ``ota_up``, ``ota_down``, ``ota_fold1``, ``ota_fold2``, ``ota_sink``
+     - ``mirror``
+     - 2 x 1/1
+     - [1, 1]
+     - summing mirrors into G3
+   * - ``clamp``, ``clamp_sink``, ``vcl_diode``
+     - ``diffpair``, ``mirror``
+     - 2 x 2/2, 2 x 1/1, 2 x 4/1
+     - [1, 1], [1, 1], [1]
+     - reference clamp
+   * - ``cc``, ``cb``
+     - ``mim_array``
+     - 15.905 x 15.905, 6.925 x 6.925
+     - [1], [1]
+     - Cc from G3 to D1, CB from node B to VDD
+   * - ``men``
+     - pfet ``mirror``
+     - 2 x 2/0.5
+     - [1]
+     - enable
+
+``blocks/stimulator/schematic.py`` builds the Hdl21 module from these instances and the H-bridge, and ``make`` writes ``build/netlist/stimulator.spice``. The nets B, G3, A, D1 and OUT keep their names at the top level.
+
+Sizing
+------
+
+``blocks/stimulator/sizing.py`` takes the unit devices as its choices, derives the rest from the sizing equations and the characterisation table (see ``doc/characterisation.rst``), writes ``blocks/stimulator/sizes.toml`` and prints every budget. ``make sizes`` reruns it, and ``make characterisation`` reruns the table, which takes about 14 minutes on two cores. The budgets below are from ``.venv/bin/python blocks/stimulator/sizing.py`` on the committed table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Equation
+     - Figure
+     - Limit
+   * - loop gain
+     - G_m2 Z_m / n at tt
+     - 62.2 dB
+     - at least 60 dB
+   * - transimpedance
+     - r_o of the cascoded M4 in parallel with MCG's output resistance and its substrate conductance
+     - 41.2 Mohm (ff_hot)
+     - at least 40 Mohm
+   * - output resistance
+     - 1 / (1 / (r_o2 (1 + LG)) + n dI_sub/dV_OUT)
+     - 682 Mohm (ff_hot)
+     - at least 100 Mohm
+   * - substrate share
+     - n dI_sub/dV_OUT of the upper M3 times 20 Mohm
+     - 3e-8
+     - at most 0.1
+   * - accuracy, 3 sigma
+     - M1:M2, M5, M4's copy, I_0, MCG against its replica, at code 31
+     - 1.03 %
+     - at most 1.2 %
+   * - phase-start charge
+     - 20 (C_D1 + Cc) (2.0 V - V_clamp)
+     - 0.084 % of Q1
+     - at most 0.25 %
+   * - global unity gain
+     - G_m1 / (2 pi (C_gates + CB))
+     - 301 kHz
+     - 50 kHz to 432 kHz, a third of the load zero at 1.30 MHz
+   * - OTA bias tracking
+     - tail at code 31 over tail at code 1
+     - 9.6
+     - at least 5
+   * - clamp above the floor of D1
+     - V_clamp - (V_A + 2 / (g_m/I_D) + 50 mV), worst of tt, ss_cold, ff_hot and codes 1 to 31
+     - 91 mV
+     - at least 50 mV
+   * - accuracy at codes 1 to 31
+     - the clamp's V_SD term plus 3 sigma, at each code
+     - 11.5 % at code 1, 1.75 % at code 31
+     - at most 2 %, missed
+
+The last budget misses below code 31. At code 1 I_0 is 1.5 times I_DAC, so the mismatch of the two I_0 copies and of M4's copy dominates, and M1 and M2 differ in V_SD by up to V_clamp while OUT sits at VSS. It stands as a known miss in ``tests/test_sizing.py`` and as the pending row ``gaumira:stimulator:accuracy_low_codes``. The locked accuracy rows are taken at code 31 and mid-swing, where they hold.
+
+Testbenches
+-----------
+
+Each bench is a plain ngspice deck in ``blocks/stimulator/benches/`` and a ``[[bench]]`` of ``signoff/stimulator.toml``. The block is in its cathodic state (EN, DRV1 and RET2 high), E1 is held by a voltage source through a 0 V sense source, and I_DAC of 10 uA and IBIAS of 5 uA come from ideal sources on a quiet supply of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Prints
+     - Time a run
+   * - ``op``
+     - operating point with E1 at 2.5 V
+     - ``error_pct``, ``overhead_ua``
+     - 4.5 s
+   * - ``dc``
+     - E1 from 2.3 V to VDD in 50 mV steps, then ``dc_figures.py``
+     - ``compliance_v``, ``rout_mohm``, ``gout_ns``
+     - 54 s
+   * - ``ripple``
+     - transient, 100 mV peak to peak at 10 kHz on VDD, E1 at 2.5 V
+     - ``gm_ua_per_v``
+     - 6.2 s
+
+The times are the mean of one ``make signoff-stimulator`` on the 8 cores of this machine, with its runs in parallel. The dc deck is the slow one because signoff's ngspice runs in HSPICE compatibility, where every point of a DC sweep of this block starts with gmin stepping (about 0.5 s a point, against 0.03 s without it).
+
+The figures below are those of that run, on the schematic, at the eleven corners, and for ``accuracy_mismatch`` over 40 samples at tt, tt_cold and tt_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Corner
+     - Range
+     - Limit
+   * - accuracy
+     - -0.273 %
+     - ff_cold
+     - -0.273 to -0.016 %
+     - within 2 %
+   * - accuracy_mismatch
+     - 1.086 %
+     - tt_cold, sample 10
+     - -1.017 to 1.086 %
+     - within 2 %
+   * - compliance
+     - 0.379 V
+     - sf_hot
+     - 0.129 to 0.379 V
+     - at most 0.5 V
+   * - output_resistance
+     - 98.2 Mohm
+     - ff_cold
+     - 98.2 to 1106 Mohm
+     - at least 20 Mohm
+   * - supply_transconductance
+     - 0.333 uA/V
+     - fs_hot
+     - 0.282 to 0.333 uA/V
+     - at most 20 uA/V
+   * - quiescent_overhead (stretch)
+     - 25.8 uA
+     - sf_cold
+     - 24.7 to 25.8 uA
+     - at most 40 uA
+
+Two figures fall short of the plan's own targets while the rows hold. The output resistance at ff_cold is below the sizing target of 100 Mohm, and the sizing table has no ff_cold corner to show it. The compliance is above the plan's target of 0.25 V at the hot corners. Both stand as pending rows (``gaumira:stimulator:rout_target``, ``gaumira:stimulator:compliance_target``).
+
+The planted fault ``m1_width_doubled`` gives M1 two units of the mirror, and ``spec:accuracy/schematic`` catches it at -49.99 %.
+
+Cross-checks
+~~~~~~~~~~~~
+
+* ``tests/test_stimulator_benches.py`` runs the dc deck at tt on the schematic and compares ``rout_mohm`` (893 Mohm) with the sizing code's r_o2 (1 + LG) with the substrate term (824 Mohm), within 25 %.
+* The same file compares ``gm_ua_per_v`` of the ripple transient at tt (0.307 uA/V) with a hand calculation, G_m2 (V_DD - V_B) + g_ds2 V_DD + j w C_OUT V_DD at 10 kHz (0.297 uA/V), within 10 %. G_m2 (0.522 mS), g_ds2 (1.57 uS) and M2's drain junction capacitance (61 fF) are read from the operating point, and node B's tracking of VDD, with the loop closed, from a small-signal run (V_DD - V_B is 3.4e-3 of V_DD). The two large terms nearly cancel, since the loop turns M2's output conductance into a gate drive of opposite sign, and what is left is the loop's error at 10 kHz.
+* The compliance routine is compared with a single device and a closed-form circuit, below.
+
+DC figures
+~~~~~~~~~~
+
+The dc deck sweeps E1, and with it V_OUT, from 2.3 V to the supply in steps of 50 mV and writes I_stim, the current out of the block, with ``wrdata dc.data istim``. The bench's post command ``blocks/stimulator/benches/dc_figures.py`` reads that file from the run folder and prints the three figures below, each taken against the voltage across the source, V_DD - V_OUT. Mid-swing is 2.5 V across the source unless ``--mid`` moves it, and I_stim at mid-swing is interpolated linearly between sweep points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Definition
+   * - ``compliance_v``
+     - V
+     - The voltage across the source at which I_stim first differs by 1 % from its mid-swing value, searched from mid-swing towards the supply and interpolated linearly between sweep points
+   * - ``rout_mohm``
+     - Mohm
+     - The magnitude of dV/dI at mid-swing, from a least-squares slope over the sweep points within 0.1 V of mid-swing
+   * - ``gout_ns``
+     - nS
+     - dI_stim / d(V_DD - V_OUT) from the same slope, signed, and positive for a source whose current grows with the voltage across it
+
+The specification defines compliance by a fall of 1 %. The routine takes a deviation of 1 % in either direction, which can only raise the figure, so it is never more lenient than the specification. A window in which the current is exactly flat has no finite resistance, and ``rout_mohm`` is then printed as ``inf``, which signoff's parser does not take as a number. A flat window from a real circuit means that the sweep did not resolve the slope.
+
+The output resistance is resolved from very small changes of current. At 200 uA and 100 Mohm, I_stim changes by 2 nA over the 0.2 V window, a relative change of 1e-5. The routine reads the file as ngspice writes it, with nine significant digits, which resolves 1 pA at 200 uA.
+
+The routine prints no figure and exits with a non-zero status and a message when any of the following holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Note
+   * - no supply is given
+     - neither ``--vdd`` nor ``SIGNOFF_VDD``
+   * - the file is missing or holds no sweep point
+     - blank lines and lines starting with ``#`` are skipped
+   * - a line does not parse
+     - every line holds scale and value pairs that repeat one scale, as ``wrdata`` writes one or more vectors, and I_stim is the first value
+   * - the sweep has fewer than 5 points, or V_OUT is not strictly monotonic
+     - either direction of sweep is accepted
+   * - mid-swing lies outside the sweep
+     -
+   * - I_stim is zero or negative at mid-swing
+     - the current out of the block is positive
+   * - I_stim is zero or negative at a point from the 1 % point to the far end of the sweep
+     - below the 1 % point the current may reach zero
+   * - fewer than 3 sweep points lie within 0.1 V of mid-swing
+     - the window is widened by 1 uV so that points placed exactly 0.1 V away are kept despite rounding
+   * - I_stim stays within 1 % of its mid-swing value down to the end of the sweep
+     -
+
+H-bridge
+--------
+
+The H-bridge connects the current source's output ``OUT`` to the electrodes. S1 and S2 are transmission gates from ``OUT`` to ``E1`` and ``E2``, S3 and S4 are nfets from ``E1`` and ``E2`` to ``VSS``, and S5 is the dump, an nfet from ``OUT`` to ``VSS``. The Hdl21 module ``stimulator_bridge`` holds the five switches and the gates that drive them. Every device is one finger of ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` with l = 0.5 um, every nfet body is on ``VSS`` and every pfet body is on ``VDD``. The module has 268 devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - OUT
+     - analog
+     - output of the current source
+   * - E1, E2
+     - analog
+     - electrodes
+   * - EN
+     - digital in
+     - low: dump closed
+   * - DRV1, DRV2
+     - digital in
+     - high: S1 (or S2) closed
+   * - RET1, RET2
+     - digital in
+     - high: S3 (or S4) closed
+   * - DUMPB
+     - digital out
+     - high while the dump is open
+   * - VDD
+     - supply
+     - 5.0 V
+   * - VSS
+     - supply
+     - 0 V, the only substrate tie
+
+Switches
+~~~~~~~~
+
+Each switch carries 200 uA with less than 25 mV across it (125 ohm) at every corner, with ``OUT`` anywhere from 0.02 V to 4.6 V for S1 and S2. The switches are sized for about 100 ohm at the worst corner, which leaves a fifth of the limit for the wiring and contacts of the layout, and no wider, because their junctions load ``OUT``, ``E1`` and ``E2``. The drop of a transmission gate peaks where its nfet cuts off, near ``OUT`` = 3.6 V at most corners and near 1.4 V at tt, ff and fs hot. The pfets therefore carry most of the width. Note that the drop at 0.02, 2.5 and 4.6 V alone stays below 16 mV and misses the peak, so the testbench sweeps ``OUT`` in 20 mV steps. ``switch_fingers`` returns the finger count that keeps a given on-resistance a finger within this margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Devices
+     - Closed while
+     - Worst drop at 200 uA (mV)
+   * - S1
+     - 2 nfets of 15 um and 5 pfets of 18 um, ``OUT`` to ``E1``
+     - DRV1 or its delayed copy is high
+     - 18.8 (ss hot, ``OUT`` = 3.64 V)
+   * - S2
+     - as S1, ``OUT`` to ``E2``
+     - DRV2 or its delayed copy is high
+     - 18.8 (ss hot, ``OUT`` = 3.64 V)
+   * - S3
+     - 2 nfets of 12 um, ``E1`` to ``VSS``
+     - RET1 is high
+     - 17.4 (ss hot)
+   * - S4
+     - 2 nfets of 12 um, ``E2`` to ``VSS``
+     - RET2 is high
+     - 17.4 (ss hot)
+   * - S5
+     - 2 nfets of 12 um, ``OUT`` to ``VSS``
+     - the dump is not open (below)
+     - 17.4 (ss hot, ``OUT`` near 17 mV)
+
+Logic
+~~~~~
+
+The logic is built from inverters and two- and three-input NAND and NOR gates. The return switches follow RET1 and RET2 through two inverters. Each drive pin also feeds a chain of ``delay_stages`` inverters, whose output is the pin's delayed copy. A drive switch is closed while its pin or the delayed copy is high, so it closes one NOR and one driver after the pin rises and opens only after the chain's delay when the pin falls.
+
+The dump is open while EN is high, exactly one drive pin is high, and that pin, its delayed copy and the gate of the opposite return switch are all high (DRV1 with S4, DRV2 with S3). At a phase start the dump therefore opens a chain delay after the drive switch has closed, and never before the opposite return switch's gate has risen, even when the controller raises RET after DRV. At a phase end it closes as soon as the drive pin falls, ahead of the drive switch. DUMPB is an inverter on the dump's gate.
+
+With EN low the dump is closed whatever the other pins are, and the drive and return switches still follow their pins. With DRV1 and DRV2 both high, which the controller must never set, both drive switches close and the dump stays closed. ``OUT``, ``E1`` and ``E2`` are then tied together and held at ``VSS`` through the dump, so no current reaches the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - EN
+     - DRV1
+     - DRV2
+     - RET1
+     - RET2
+     - Closed
+     - DUMPB
+   * - off
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - S3, S4, S5
+     - 0
+   * - idle
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - S3, S4, S5
+     - 0
+   * - cathodic
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - S1, S4
+     - 1
+   * - interphase
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - S5
+     - 0
+   * - anodic
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - S2, S3
+     - 1
+   * - EN low
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - S1, S4, S5
+     - 0
+   * - drive before return
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - S1, S5
+     - 0
+   * - both drives
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - S1, S2, S4, S5
+     - 0
+
+An inverter of this length without wiring switches in about 50 ps, so the 48 stages delay the dump's opening by 2.4 to 3.2 ns over the corners. A delay of tens of ns would take several hundred stages at l = 0.5 um. The order holds at every corner because both paths are made of the same gates, and the layout's wiring will slow both of them.
+
+Bridge sizes
+~~~~~~~~~~~~
+
+``bridge_module`` takes the ``[bridge]`` table of the stimulator's sizes file and refuses unknown and missing keys. Widths are in um a finger and must lie from 0.42 to 20 um, lengths are at least 0.5 um, counts are whole numbers of at least 1, and ``delay_stages`` must be even. ``BRIDGE_SIZES`` holds the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Devices
+   * - ``switch_l``
+     - 0.5
+     - every switch finger
+   * - ``tg_n_w``, ``tg_n_fingers``
+     - 15.0, 2
+     - nfets of S1 and S2
+   * - ``tg_p_w``, ``tg_p_fingers``
+     - 18.0, 5
+     - pfets of S1 and S2
+   * - ``return_w``, ``return_fingers``
+     - 12.0, 2
+     - S3 and S4
+   * - ``dump_w``, ``dump_fingers``
+     - 12.0, 2
+     - S5
+   * - ``logic_l``
+     - 0.5
+     - every gate
+   * - ``logic_n_w``, ``logic_p_w``
+     - 1.0, 2.0
+     - inverters, NAND and NOR gates
+   * - ``driver_n_w``, ``driver_p_w``
+     - 4.0, 8.0
+     - the inverters on the switch gates
+   * - ``delay_stages``
+     - 48
+     - inverters in each delay chain
+
+Bridge testbench
+~~~~~~~~~~~~~~~~
+
+The testbench ``blocks/stimulator/benches/bridge.sp`` includes the module's netlist and a corner header from the combined model set, and ``run_bridge.py`` writes both and runs it with ngspice, two corners at a time. Each switch's drop is taken with 200 uA through it, S1 and S2 with ``OUT`` held and swept from 0.02 V to 4.6 V, and S3, S4 and S5 in the idle state. A transient on the 10 kohm and 10 nF load runs a cathodic phase, an anodic phase with RET1 rising with DRV2, and an anodic phase with RET1 raised 50 ns after DRV2. A switch is taken as closed or open when its gate crosses 2.5 V. For the start, the later of a transmission gate's two gates counts, and for the end the earlier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - ``switch_drop_mv``
+     - the greatest drop over S1 to S5
+     - below 25
+   * - ``start_order_ns``
+     - the least, over the three starts, of the time from the later of the drive and opposite return switches closing to the dump opening
+     - above 0
+   * - ``start_drive_ns``, ``start_return_ns``
+     - the same for the starts where the drive switch or the return switch closes last
+     -
+   * - ``end_order_ns``
+     - the least, over the three ends, of the time from the dump closing to the drive switch opening
+     - above 0
+   * - ``dump_en_low_mv``
+     - ``OUT`` with 200 uA into it, EN low and DRV1 and RET2 high
+     - below 25
+   * - ``dump_closed_min_v``
+     - the lowest dump gate between the phases and over the 50 ns from DRV2 to RET1
+     - above 4.5
+
+The figures of every corner are below. The ss corners take the high resistor and capacitor sets and the ff corners the low ones. Cold is -20 C and hot is 85 C, at 5.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``switch_drop_mv``
+     - ``start_drive_ns``
+     - ``start_return_ns``
+     - ``end_order_ns``
+     - ``dump_en_low_mv``
+     - ``dump_closed_min_v``
+   * - tt, 27 C
+     - 15.44
+     - 2.29
+     - 0.49
+     - 2.17
+     - 14.40
+     - 4.99
+   * - tt cold
+     - 13.63
+     - 2.08
+     - 0.44
+     - 1.99
+     - 12.59
+     - 4.99
+   * - tt hot
+     - 17.52
+     - 2.55
+     - 0.55
+     - 2.41
+     - 16.87
+     - 4.99
+   * - ss cold
+     - 14.67
+     - 2.22
+     - 0.47
+     - 2.11
+     - 12.91
+     - 4.99
+   * - ss hot
+     - 18.80
+     - 2.74
+     - 0.59
+     - 2.57
+     - 17.41
+     - 4.99
+   * - ff cold
+     - 12.68
+     - 2.03
+     - 0.42
+     - 1.94
+     - 12.28
+     - 4.99
+   * - ff hot
+     - 16.54
+     - 2.45
+     - 0.53
+     - 2.32
+     - 16.35
+     - 4.99
+   * - sf cold
+     - 13.74
+     - 2.07
+     - 0.43
+     - 1.98
+     - 12.29
+     - 4.99
+   * - sf hot
+     - 17.62
+     - 2.54
+     - 0.54
+     - 2.39
+     - 16.42
+     - 4.99
+   * - fs cold
+     - 13.52
+     - 2.09
+     - 0.44
+     - 2.00
+     - 12.92
+     - 4.99
+   * - fs hot
+     - 17.86
+     - 2.57
+     - 0.56
+     - 2.43
+     - 17.35
+     - 4.99
+
+``start_order_ns`` equals ``start_return_ns`` at every corner. When RET rises last, the dump opens five gates after the return switch's gate crosses 2.5 V, which is about 0.5 ns. One corner takes about 52 s of one thread, and the eleven corners take 5 min 21 s.
+
+The tests run the module at tt through the states above and check every switch's gate and DUMPB. They compare ``start_drive_ns`` and ``end_order_ns`` with a second transient. They also compare the drop of S3 with a hand calculation from the finger's own operating point and model card (k' W/L (V_GS - V_T) at small V_DS in series with the model's R_DS and the diffusion), which reads 13.99 mV against 14.40 mV simulated.

@@ -1,0 +1,104 @@
+import cmath
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+from benches.mim_hand import combined
+from blocks.stimulator import sizing
+from blocks.stimulator.benches import dc_figures
+from blocks.stimulator.benches.corners import header
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "blocks" / "stimulator" / "benches"
+NETLIST = ROOT / "build" / "netlist" / "stimulator.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+VDD = 5.0
+FREQUENCY = 10e3
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def run(deck_text, name):
+    """One ngspice run at tt in a folder of its own, with the deck's {vdd} written out as signoff does."""
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make first")
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}_"))
+    text = deck_text.replace("{vdd}", repr(VDD))
+    title, body = text.split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{header('tt', 27, PDK_ROOT)}.include {NETLIST}\n{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode or "rror" in result.stdout + result.stderr:
+        pytest.fail(f"ngspice failed in {folder}: {(result.stderr or result.stdout)[-800:]}")
+    return folder, result.stdout
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+@pytest.fixture(scope="module")
+def design():
+    char = sizing.Characterisation()
+    return char, sizing.size(char, combined(PDK_ROOT))
+
+
+def test_rout_against_sizing(design):
+    """The dc bench's output resistance at tt against the sizing code's r_o2 (1 + LG) with the substrate term."""
+    char, built = design
+    folder, _ = run((BENCHES / "dc.sp").read_text(), "dc")
+    sweep = dc_figures.read_sweep(folder / "dc.data")
+    measured = dc_figures.figures(sweep, VDD)["rout_mohm"] * 1e6
+    predicted = sizing.loop(char, built)["rout"]
+    assert measured == pytest.approx(predicted, rel=0.25)
+
+
+def finger_vectors(netlist, cell, device):
+    """The op-point vector names of every finger of one device of a primitive instance."""
+    text = netlist.read_text()
+    body = re.search(rf"^\.SUBCKT stimulator_{cell}\n(.*?)^\.ENDS", text, re.M | re.S)[1]
+    names = re.findall(rf"^x({device}_\d+)$", body, re.M)
+    return [f"@m.xdut.x{cell}.x{name}.msky130_fd_pr__pfet_g5v0d10v5" for name in names]
+
+
+def test_ripple_against_hand_calculation():
+    """gm_ua_per_v from the transient against G_m2 (V_DD - V_B) + g_ds2 V_DD + j w C_OUT V_DD.
+
+    G_m2, g_ds2 and the drain junction capacitance of M2 are read from the operating point, and node B's
+    tracking of VDD comes from a small-signal run at 10 kHz with the loop closed.
+    """
+    _, printed = run((BENCHES / "ripple.sp").read_text(), "ripple")
+    transient = figures(printed)["gm_ua_per_v"]
+
+    fingers = finger_vectors(NETLIST, "m12", "M2")
+    assert len(fingers) == 40
+    sums = "\n".join(f"let {name} = " + " + ".join(f"{finger}[{name}]" for finger in fingers)
+                     for name in ("gm", "gds", "capbd"))
+    deck = (BENCHES / "ripple.sp").read_text().split(".control")[0].replace(
+        "vdd vdd 0 dc {vdd} sin({vdd} 50m 10k)", "vdd vdd 0 dc {vdd} ac 1")
+    deck += f""".control
+set num_threads=1
+op
+{sums}
+echo "gm2 = $&gm"
+echo "gds2 = $&gds"
+echo "cout = $&capbd"
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let tracking = v(vdd) - v(xdut.b)
+print real(tracking) imag(tracking) real(i(vsense)) imag(i(vsense))
+.endc
+.end
+"""
+    _, printed = run(deck, "ripple_ac")
+    values = {name: float(value) for name, value in re.findall(r"^(\w+\(\S+\)|\w+) = (\S+)$", printed, re.M)}
+    gate = complex(values["real(tracking)"], values["imag(tracking)"])
+    hand = (values["gm2"] * gate + values["gds2"] + 2j * math.pi * FREQUENCY * values["cout"]) * 1e6
+    small_signal = abs(complex(values["real(i(vsense))"], values["imag(i(vsense))"])) * 1e6
+    assert abs(hand) == pytest.approx(transient, rel=0.1)
+    assert small_signal == pytest.approx(transient, rel=0.1)
+    # the two halves nearly cancel, so neither alone stands for the figure
+    assert abs(values["gm2"] * gate) * 1e6 > 2 * transient
+    assert cmath.phase(gate) != 0

@@ -6,9 +6,11 @@ Gaumira is a Python library of layout primitives for the SKY130 5 V devices (`nf
 
 | Command | Does |
 |---|---|
-| `make` | creates `.venv` and `.venv-hdl21` from `requirements/`, then writes `build/netlist/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every point in `cells/` and every case in `tests/cases/placements/` |
+| `make` | creates `.venv` and `.venv-hdl21` from `requirements/`, then writes `build/netlist/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every point in `cells/` and every case in `tests/cases/placements/`, and the stimulator's schematic `build/netlist/stimulator.spice` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make signoff-NAME` | one configuration while working (`primitives`, `stimulator`, `dac`) |
+| `make sizes` | reruns the stimulator's sizing code, which rewrites the committed `blocks/stimulator/sizes.toml` and prints its budgets |
+| `make characterisation` | reruns the characterisation of the stimulator's unit devices, which rewrites the committed `blocks/stimulator/characterisation.toml` (about 14 minutes on two cores) |
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs.
 
@@ -22,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | `gaumira/checks/` | the layout checks (centroid, end dummies, rings, shields, MIM arrays), read from the GDS and its labels |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
-| `blocks/` | the stimulator and the DAC |
+| `blocks/` | the stimulator (characterisation, sizing, schematic, H-bridge, testbenches) and the DAC |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `benches/` | testbenches of the sign-off configurations and the hand calculations that check them |
 | `doc/` | reference pages and the design review table |
@@ -47,4 +49,4 @@ The netlist package never imports klayout and the layout package never imports h
 | `kit` | `sky130A` (default) |
 | `nets` | tags of the cell's nets, `quiet`, `digital` or `supply`, read by the shield check |
 
-`doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, `doc/unit_array.rst` the unit array with its dummy border, `doc/mim_array.rst` the MIM array, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench.
+`doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, `doc/unit_array.rst` the unit array with its dummy border, `doc/mim_array.rst` the MIM array, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench. `doc/stimulator.rst` describes the output stage as built, its sizing and its bench figures, `doc/characterisation.rst` the characterisation of its devices, and `doc/design_review.rst` the findings of the design review with the tests that cover them.

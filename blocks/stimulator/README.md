@@ -21,7 +21,7 @@ M1 carries one twentieth of M2's current, and an OTA holds M1's drain (D1) at OU
 
 | Device | Type | Role |
 |---|---|---|
-| M1, M2 | pfet `mirror`, ratio [1, 20], units near 20/12 um | M2 drives OUT and M1 carries I_stim/n, in common centroid with end dummies |
+| M1, M2 | pfet `mirror`, ratio [1, 20], units of 20/16 um | M2 drives OUT and M1 carries I_stim/n, in common centroid with end dummies |
 | M3 | two stacked nfets | takes M1's current from D1 into node A, lower gate (G3) driven by the OTA |
 | OTA | complementary input pairs | holds D1 equal to OUT over 0 to 5 V |
 | Cc | `mim_array` | Miller compensation of the inner loop, from G3 to D1 |
