@@ -1,13 +1,13 @@
 Characterisation
 ================
 
-The stimulator's sizing code reads the small-signal figures of its unit devices from a table, ``blocks/stimulator/characterisation.toml``, instead of running ngspice itself. Each point of the table is one ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` finger (nf = 1) of a given ``w`` and ``l``, carrying a given drain current at a given |V_DS|. The points are listed by hand in ``blocks/stimulator/char_points.toml``, and the table is written from them by
+The stimulator's sizing code reads the small-signal figures of its unit devices from a table, ``blocks/stimulator/characterisation.toml``, instead of running ngspice itself. Each point of the table is one ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` finger (nf = 1) of a given ``w`` and ``l``, carrying a given drain current at a given |V_DS|. The points are listed in ``blocks/stimulator/char_points.toml``, and the table is written from them by ``make characterisation``, which runs
 
 .. code-block:: sh
 
    .venv/bin/python blocks/stimulator/characterise.py [--points FILE] [-o FILE]
 
-The table is committed and is not rebuilt by ``make``. It must be regenerated whenever a point is added or the kit changes. A full generation of the 29 points took 121 s and 168 s in two runs, with two ngspice runs at a time on a machine shared with other work.
+The table is committed and is not rebuilt by ``make``. It must be regenerated whenever a point is added or the kit changes. A full generation of the 65 points took 14 min 22 s, with its two ngspice runs at a time held to two cores. The first 29 points took 121 s and 168 s in two runs. The time grows faster than the count because every point adds 40 pairs to one circuit a corner, and ss_cold converges slowest.
 
 Measurement
 -----------
@@ -145,7 +145,7 @@ Tests
      - 1 %
    * - ``gm_over_id``
      - all three
-     - ``gm`` over the current, by hand
+     - ``gm`` over the current, computed in the test
      - 1e-6
    * - ``isub``
      - nfet 10/1 at 10 uA, 4.3 V

@@ -427,7 +427,7 @@ An inverter of this length without wiring switches in about 50 ps, so the 48 sta
 Bridge sizes
 ~~~~~~~~~~~~
 
-``bridge_module`` takes the ``[bridge]`` table of the stimulator's sizes file and refuses unknown and missing keys. Widths are in um a finger and must lie from 0.42 to 20 um, lengths are at least 0.5 um, counts are whole numbers of at least 1, and ``delay_stages`` must be even. ``BRIDGE_SIZES`` holds the values below.
+``bridge_module`` takes the ``[bridge]`` table of ``blocks/stimulator/sizes.toml``, which ``sizing.py`` writes, and refuses unknown and missing keys. Widths are in um a finger and must lie from 0.42 to 20 um, lengths are at least 0.5 um, counts are whole numbers of at least 1, and ``delay_stages`` must be even. The table holds the values below.
 
 .. list-table::
    :header-rows: 1

@@ -10,6 +10,7 @@ from blocks.stimulator import bridge
 from blocks.stimulator.benches import run_bridge as bench
 
 RUNS = Path(tempfile.mkdtemp(prefix="bridge_"))
+SIZES = bench.committed_sizes()
 HIGH, LOW = 4.5, 0.5
 STATE_NS = 60
 EDGE_NS = 1
@@ -44,7 +45,7 @@ CARD_VALUES += tuple(f"{prefix}{name}" for name in BINNED for prefix in "lwp")
 
 
 def sizes(**changes):
-    result = dict(bridge.BRIDGE_SIZES)
+    result = dict(SIZES)
     result.update(changes)
     return result
 
@@ -113,7 +114,7 @@ def run_ngspice(deck, name):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
     (folder / "header.spice").write_text(bench.header("tt", 27, pdk_root))
-    (folder / "bridge.spice").write_text(bench.netlist(bridge.BRIDGE_SIZES))
+    (folder / "bridge.spice").write_text(bench.netlist(SIZES))
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=folder, timeout=600)
     assert result.returncode == 0, result.stderr[-600:]
@@ -152,7 +153,7 @@ def states():
 def tt_bench():
     RUNS.mkdir(parents=True, exist_ok=True)
     folder = tempfile.mkdtemp(prefix="bench_tt_", dir=RUNS)
-    return bench.run_corner("tt", bridge.BRIDGE_SIZES, os.environ["PDK_ROOT"], folder)[0]
+    return bench.run_corner("tt", SIZES, os.environ["PDK_ROOT"], folder)[0]
 
 
 # module and sizes
@@ -341,8 +342,8 @@ def test_return_drop_against_hand_calculation(states, tt_bench):
     values, card = states
     op = {name: values[f"op_{name}"] for name in OP_VALUES}
     assert op["vgs"] > 4.9 and 0 < op["vds"] < 0.05
-    assert op["id"] == pytest.approx(CURRENT / bridge.BRIDGE_SIZES["return_fingers"], rel=1e-3)
-    hand_mv = 1e3 * CURRENT * hand_on_resistance(card, op) / bridge.BRIDGE_SIZES["return_fingers"]
+    assert op["id"] == pytest.approx(CURRENT / SIZES["return_fingers"], rel=1e-3)
+    hand_mv = 1e3 * CURRENT * hand_on_resistance(card, op) / SIZES["return_fingers"]
     assert values["e1h_v"] * 1e3 == pytest.approx(tt_bench["s3_drop_mv"], rel=1e-3)
     assert tt_bench["s3_drop_mv"] == pytest.approx(hand_mv, rel=0.05)
 
@@ -495,3 +496,16 @@ def test_worst_drop_picks_the_greatest_in_both_orders(drops, worst):
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=folder, timeout=60)
     assert figures(result.stdout)["switch_drop_mv"] == worst
+
+
+def test_committed_sizes_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.committed_sizes(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[bridge\nswitch_l = ")
+    with pytest.raises(bench.BenchError):
+        bench.committed_sizes(garbled)
+    other = tmp_path / "other.toml"
+    other.write_text("[cell.m12]\nw = 1.0\n")
+    with pytest.raises(bench.BenchError, match="no \\[bridge\\] table"):
+        bench.committed_sizes(other)

@@ -8,24 +8,6 @@ from gaumira.plan import Finger, Row, junctions
 
 PORTS = ("OUT", "E1", "E2", "EN", "DRV1", "DRV2", "RET1", "RET2", "DUMPB", "VDD", "VSS")
 
-BRIDGE_SIZES = {
-    "switch_l": 0.5,
-    "tg_n_w": 15.0,
-    "tg_n_fingers": 2,
-    "tg_p_w": 18.0,
-    "tg_p_fingers": 5,
-    "return_w": 12.0,
-    "return_fingers": 2,
-    "dump_w": 12.0,
-    "dump_fingers": 2,
-    "logic_l": 0.5,
-    "logic_n_w": 1.0,
-    "logic_p_w": 2.0,
-    "driver_n_w": 4.0,
-    "driver_p_w": 8.0,
-    "delay_stages": 48,
-}
-
 WIDTHS = ("tg_n_w", "tg_p_w", "return_w", "dump_w", "logic_n_w", "logic_p_w", "driver_n_w", "driver_p_w")
 LENGTHS = ("switch_l", "logic_l")
 COUNTS = ("tg_n_fingers", "tg_p_fingers", "return_fingers", "dump_fingers", "delay_stages")

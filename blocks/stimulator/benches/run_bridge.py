@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from blocks.stimulator.benches.corners import CORNERS, CornerError, header  # noqa: E402
-from blocks.stimulator.bridge import BRIDGE_SIZES, bridge_module  # noqa: E402
+from blocks.stimulator.bridge import bridge_module  # noqa: E402
 
 DECK = Path(__file__).with_name("bridge.sp")
 RUNS = Path(os.environ.get("TMPDIR", "/tmp")) / "bridge"
@@ -46,6 +47,17 @@ FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 class BenchError(Exception):
     pass
+
+
+def committed_sizes(path=ROOT / "blocks" / "stimulator" / "sizes.toml"):
+    """The [bridge] table of the stimulator's sizes file."""
+    try:
+        table = tomllib.loads(Path(path).read_text()).get("bridge")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not isinstance(table, dict):
+        raise BenchError(f"{path}: no [bridge] table")
+    return table
 
 
 def netlist(sizes):
@@ -143,7 +155,7 @@ def main(argv=None):
         raise BenchError("PDK_ROOT is not set")
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = {name: pool.submit(run_corner, name, BRIDGE_SIZES, pdk_root, args.runs) for name in args.corners}
+        jobs = {name: pool.submit(run_corner, name, committed_sizes(), pdk_root, args.runs) for name in args.corners}
         results = {name: job.result() for name, job in jobs.items()}
 
     print(table(results))
