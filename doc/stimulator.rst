@@ -157,15 +157,15 @@ Each bench is a plain ngspice deck in ``blocks/stimulator/benches/`` and a ``[[b
    * - ``dc``
      - E1 from 2.3 V to VDD in 50 mV steps, then ``dc_figures.py``
      - ``compliance_v``, ``rout_mohm``, ``gout_ns``
-     - 54 s
+     - 59 s
    * - ``ripple``
      - transient, 100 mV peak to peak at 10 kHz on VDD, E1 at 2.5 V
      - ``gm_ua_per_v``
-     - 6.2 s
+     - 6.6 s
 
-The times are the mean of one ``make signoff-stimulator`` on the 8 cores of this machine, with its runs in parallel. The dc deck is the slow one because signoff's ngspice runs in HSPICE compatibility, where every point of a DC sweep of this block starts with gmin stepping (about 0.5 s a point, against 0.03 s without it).
+The times are the mean over the runs of ``.ci/run`` on a clean clone of commit f2bcfbb, held to 2 cores, where the whole stimulator configuration took 701 s (131 op runs, 11 dc runs, 11 ripple runs and the planted fault). The dc deck is the slow one because signoff's ngspice runs in HSPICE compatibility, where every point of a DC sweep of this block starts with gmin stepping (about 0.5 s a point, against 0.03 s without it).
 
-The figures below are those of that run, on the schematic, at the eleven corners, and for ``accuracy_mismatch`` over 40 samples at tt, tt_cold and tt_hot.
+The figures below are those of the same run, on the schematic, at the eleven corners, and for ``accuracy_mismatch`` over 40 samples at tt, tt_cold and tt_hot.
 
 .. list-table::
    :header-rows: 1
