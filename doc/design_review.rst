@@ -71,8 +71,8 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
      - Sizing for 60 dB of loop gain with Z_m of 10 Mohm put M1 in moderate inversion, where M1:M2 alone had a sigma of 0.83 % and the node A branch added 1.5 %. The 40-sample mismatch row then passed only about 40 % of the time.
      - major
      - M1 and M2 units sit near 20/12 um in strong inversion, M5 units are at least 16/16 um, MCG and its replica count in the budget, and the cascoded M4 gives Z_m of at least 40 Mohm (about 61 dB). The 3 sigma budget is then about 1.2 %.
-     - the op bench with 40 samples at tt, tt_cold and tt_hot (worst 1.09 % of 120 samples, at tt_cold), and ``tests/test_sizing.py``, which holds the 3 sigma budget at 1.03 % with units of 20/16 um for M1 and M2 and 96/16 um for M5. The 200-sample run outside CI is not made yet
-     - closed
+     - the op bench with 40 samples at tt, tt_cold and tt_hot (worst 1.09 % of 120 samples, at tt_cold), and ``tests/test_sizing.py``, which holds the 3 sigma budget at 1.03 % with units of 20/16 um for M1 and M2 and 96/16 um for M5. The 200-sample run outside CI is not made yet, so the row stays open
+     - open
    * - 11
      - A dc deck that sweeps OUT costs 11 to 36 s a run, so the 120 mismatch runs alone took 11 to 36 min on 2 cores. The time table also left out the peers' DRC, LVS and extraction.
      - major

@@ -509,3 +509,8 @@ def test_committed_sizes_missing_or_garbled_fail(tmp_path):
     other.write_text("[cell.m12]\nw = 1.0\n")
     with pytest.raises(bench.BenchError, match="no \\[bridge\\] table"):
         bench.committed_sizes(other)
+
+
+def test_run_corner_without_models_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no combined model set"):
+        bench.run_corner("tt", SIZES, tmp_path / "nowhere", tmp_path)

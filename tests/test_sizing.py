@@ -64,6 +64,15 @@ def figure_scale(figure, device=None):
     return perturb
 
 
+def figures_scale(*figures):
+    def perturb(char, coefficients, factor):
+        scaled = char
+        for figure in figures:
+            scaled = Scaled(scaled, figure, factor)
+        return evaluate(scaled, coefficients)
+    return perturb
+
+
 def design_scale(key):
     def perturb(char, coefficients, factor):
         return evaluate(char, coefficients, lambda design: design.figures.__setitem__(
@@ -83,13 +92,15 @@ PERTURBATIONS = {
     "unity_gain_high": (design_scale("gates"), 1.0, 1e-3),
     "ota_bias_tracking": (design_scale("ota_floor_a"), 1.0, 1e3),
     "clamp_above_floor": (figure_scale("vgs", sizing.Unit(sizing.NFET, 4.0, 1.0)), 1.0, 0.1),
+    # the design misses this budget, so its edge is found below the design's mismatch and output conductance
+    "accuracy_low_codes": (figures_scale("sigma_pct", "gds"), 0.01, 1.0),
 }
 
 
 def crossing(char, coefficients, name):
     """The factor at which a budget changes from holding to failing, by bisection on a log scale."""
     perturb, holding, failing = PERTURBATIONS[name]
-    assert perturb(char, coefficients, holding)[name].holds
+    assert perturb(char, coefficients, holding)[name].holds, perturb(char, coefficients, holding)[name].line()
     assert not perturb(char, coefficients, failing)[name].holds
     low, high = math.log(holding), math.log(failing)
     for _ in range(40):

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +23,6 @@ from blocks.stimulator.benches.corners import CORNERS, CornerError, header  # no
 from blocks.stimulator.bridge import bridge_module  # noqa: E402
 
 DECK = Path(__file__).with_name("bridge.sp")
-RUNS = Path(os.environ.get("TMPDIR", "/tmp")) / "bridge"
 TIMEOUT = 600
 PARALLEL = 2
 
@@ -130,7 +130,11 @@ def run_deck(folder, deck_text, netlist_text, header_text, timeout=TIMEOUT):
 
 def run_corner(name, sizes, pdk_root, runs):
     process, temperature = CORNERS[name]
-    return run_deck(Path(runs) / name, DECK.read_text(), netlist(sizes), header(process, temperature, pdk_root))
+    try:
+        models = header(process, temperature, pdk_root)
+    except CornerError as error:
+        raise BenchError(str(error)) from None
+    return run_deck(Path(runs) / name, DECK.read_text(), netlist(sizes), models)
 
 
 def table(results):
@@ -145,7 +149,7 @@ def table(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=list(CORNERS), help="corner names (default: all)")
-    parser.add_argument("--runs", default=str(RUNS), help="folder for the runs, one folder a corner")
+    parser.add_argument("--runs", help="folder for the runs, one folder a corner (default: a new temporary folder)")
     args = parser.parse_args(argv)
     unknown = [name for name in args.corners if name not in CORNERS]
     if unknown:
@@ -154,8 +158,9 @@ def main(argv=None):
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
 
+    runs = args.runs or tempfile.mkdtemp(prefix="bridge_")
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = {name: pool.submit(run_corner, name, committed_sizes(), pdk_root, args.runs) for name in args.corners}
+        jobs = {name: pool.submit(run_corner, name, committed_sizes(), pdk_root, runs) for name in args.corners}
         results = {name: job.result() for name, job in jobs.items()}
 
     print(table(results))
