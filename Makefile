@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(CELL_FILES)))
 vpath %.toml cells tests/cases/placements
 CONFIGS := primitives stimulator dac
 LIBRARY := $(wildcard gaumira/*.py)
-NETLISTER := gaumira/params.py gaumira/plan.py gaumira/mim_plan.py gaumira/tech.py $(wildcard gaumira/netlist/*.py)
+NETLISTER := gaumira/params.py gaumira/plan.py gaumira/mim_plan.py gaumira/row_heights.py gaumira/tech.py $(wildcard gaumira/netlist/*.py)
 
 LAYOUT_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv/bin/python
 HDL21_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv-hdl21/bin/python
@@ -30,8 +30,9 @@ build/netlist/stimulator.spice: $(STIMULATOR_NETLISTER) $(NETLISTER) .venv-hdl21
 	$(HDL21_PY) blocks/stimulator/schematic.py blocks/stimulator/sizes.toml -o $@
 
 # run on demand; the table and the sizes are committed
+CHAR_JOBS ?= 2
 characterisation: .venv/stamp
-	$(LAYOUT_PY) blocks/stimulator/characterise.py
+	$(LAYOUT_PY) blocks/stimulator/characterise.py --jobs $(CHAR_JOBS)
 
 sizes: .venv/stamp
 	$(LAYOUT_PY) blocks/stimulator/sizing.py

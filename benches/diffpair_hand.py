@@ -11,8 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.mirror_hand import (Bias, KitDataError, Unit, check_current, combined_card, combined_mismatch,
-                                 parse_op, read_text, sensitivities)
+from benches.mirror_hand import Bias, Unit, check_current, parse_op, sensitivities
+from gaumira.kit_models import KitDataError, combined_card, combined_mismatch, read_text
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 SIDE_CURRENT = 10e-6

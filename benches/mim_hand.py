@@ -10,84 +10,10 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.mirror_hand import KitDataError, number, parameters, read_text, statements, subckt
+from gaumira.kit_models import (CAP_FILES, MIM_DEVICE, KitDataError, combined, ngspice_set, number, read_text,
+                                statements, subckt)
 
-DEVICE = "sky130_fd_pr__cap_mim_m3_1"
-# signoff swaps the nominal capacitor file for the high one at ss and the low one at ff
-CAP_FILES = {"tt": "nom", "ss": "high", "ff": "low"}
 AC_FREQUENCY = 1e6
-
-
-@dataclass(frozen=True)
-class Coefficients:
-    """C = area (w + bias)(l + bias) + perimeter 2 (w + l + 2 bias), in F/um2, F/um and um."""
-    area: float
-    perimeter: float
-    bias: float
-
-    def farads(self, w, l):
-        if w <= 0 or l <= 0:
-            raise ValueError(f"a unit of {w} by {l} um has no area")
-        width, length = w + self.bias, l + self.bias
-        return self.area * width * length + self.perimeter * 2 * (width + length)
-
-
-def _forms(body, expected, where):
-    """The model's parameter lines, which must compute the capacitance in the form that is read here."""
-    text = " ".join(re.sub(r"\s+", "", statement) for statement in body)
-    for form in expected:
-        if form not in text:
-            raise KitDataError(f"{where}: {DEVICE} no longer has {form}")
-
-
-def _corner_value(value, name, where):
-    """The number of a {nominal+corner_factor*shift} parameter, with corner_factor 1 as every lib sets it."""
-    if value is None:
-        raise KitDataError(f"{where}: no parameter {name}")
-    match = re.fullmatch(r"\{\s*([^{}+]+?(?:[eE][-+]?\d+)?)\s*\+\s*corner_factor\s*\*\s*([^{}]+)\}", value)
-    if not match:
-        raise KitDataError(f"{where}: {name} = {value!r} is not nominal + corner_factor * shift")
-    return number(match[1], name, where) + number(match[2], name, where)
-
-
-def combined(pdk_root, corner="tt"):
-    """The cap_mim_m3_1 of the combined model set, which signoff simulates."""
-    if corner not in CAP_FILES:
-        raise KitDataError(f"no capacitor corner {corner!r} (known: {', '.join(CAP_FILES)})")
-    folder = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    models = folder / "models_capacitors.spice"
-    _forms(subckt(read_text(models), DEVICE, models),
-           ("wc={w+sw_cap_mim_dw*1e6}", "lc={l+sw_cap_mim_dw*1e6}", "carea={sw_cap_mim_ca*wc*lc*", "c={carea}"),
-           models)
-    values = folder / f"parameters_cap_{CAP_FILES[corner]}.spice"
-    found = parameters(read_text(values))
-    area = _corner_value(found.get("sw_cap_mim_ca"), "sw_cap_mim_ca", values)
-    bias = _corner_value(found.get("sw_cap_mim_dw"), "sw_cap_mim_dw", values) * 1e6
-    return Coefficients(area=area, perimeter=0.0, bias=bias)
-
-
-def ngspice_set(pdk_root):
-    """The cap_mim_m3_1 of the ngspice model set, with its area and perimeter coefficients at tt."""
-    root = Path(pdk_root) / "sky130A"
-    model = root / "libs.ref" / "sky130_fd_pr" / "spice" / f"{DEVICE}.model.spice"
-    _forms(subckt(read_text(model), DEVICE, model),
-           ("wc='w+m3_dw*1e6+tol_m3*1e6'", "lc='l+m3_dw*1e6+tol_m3*1e6'", "carea='camimc*(wc)*(lc)'",
-            "cperim='cpmimc*((wc)+(lc))*2'", "czero='carea+cperim"), model)
-    folder = root / "libs.tech" / "ngspice"
-    found = {}
-    files = ("r+c/res_typical__cap_typical__lin.spice", "r+c/res_typical__cap_typical.spice",
-             "sky130_fd_pr__model__r+c.model.spice")
-    for path in (folder / name for name in files):
-        found.update(parameters(read_text(path)))
-    values = {}
-    for name in ("camimc", "cpmimc", "m3_dw", "tol_m3"):
-        if name not in found:
-            raise KitDataError(f"{folder}: no parameter {name}")
-        text = found[name]
-        scale = 1e-6 if text.endswith("u") else 1.0
-        values[name] = number(text.removesuffix("u"), name, folder) * scale
-    bias = (values["m3_dw"] + values["tol_m3"]) * 1e6
-    return Coefficients(area=values["camimc"], perimeter=values["cpmimc"], bias=bias)
 
 
 # magic's extraction
@@ -104,8 +30,8 @@ def extracted(path, cell, top, bottom="BOT"):
     for statement in subckt(read_text(path), cell, path):
         words = statement.split()
         head = words[0].lower()
-        if head.startswith("x") and DEVICE in words:
-            nets = words[1:words.index(DEVICE)]
+        if head.startswith("x") and MIM_DEVICE in words:
+            nets = words[1:words.index(MIM_DEVICE)]
             if len(nets) != 2:
                 raise KitDataError(f"{path}: cannot read {statement!r}")
             if nets[0] == top:
@@ -116,7 +42,7 @@ def extracted(path, cell, top, bottom="BOT"):
         elif head.startswith("c") and {words[1], words[2]} == {top, bottom}:
             wiring += number(words[3], words[0], path)
     if not units:
-        raise KitDataError(f"{path}: {cell} has no {DEVICE} on {top}")
+        raise KitDataError(f"{path}: {cell} has no {MIM_DEVICE} on {top}")
     return Extracted(units=units, wiring=wiring)
 
 

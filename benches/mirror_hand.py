@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -12,16 +11,16 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from gaumira.kit_models import (KitDataError, Source, binned, combined_card, combined_mismatch, included,
+                                model_bins, nominal, number, parameters, pick_bin, read_text, slope_of,
+                                statements)
+
 DEVICE = "sky130_fd_pr__pfet_g5v0d10v5"
 THERMAL_VOLTAGE = 0.025865
 INTRINSIC_DENSITY = 1.45e10
 STRONG_INVERSION_GM_OVER_ID = 7.0
 CURRENT_TOLERANCE = 0.01
 REFERENCE_CURRENT = 10e-6
-
-
-class KitDataError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -40,14 +39,6 @@ class Bias:
     vbs: float = 0.0
 
 
-@dataclass(frozen=True)
-class Source:
-    """One Gaussian draw of one finger at one sigma: its |V_T| shift in V and its relative toxe shift."""
-    name: str
-    vt: float
-    oxide: float
-
-
 def read_unit(path):
     try:
         cell = tomllib.loads(Path(path).read_text())
@@ -59,115 +50,6 @@ def read_unit(path):
     if len(ratio) != 2:
         raise KitDataError(f"{path}: ratio {list(ratio)} does not name two devices")
     return Unit(w=float(cell["w"]), l=float(cell["l"]), fingers=int(cell["fingers"]), ratio=ratio)
-
-
-# spice text
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise KitDataError(f"cannot read {path}: {error.strerror}") from error
-
-
-def statements(text):
-    """Statements with their continuation lines joined, comment lines and ';' tails dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        stripped = line.lstrip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
-
-
-def assignments(statement):
-    return {name.lower(): value
-            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}']+)", statement)}
-
-
-def number(value, name, where):
-    try:
-        result = float(value)
-    except (TypeError, ValueError):
-        raise KitDataError(f"{where}: {name} = {value!r} is not a number") from None
-    if not math.isfinite(result):
-        raise KitDataError(f"{where}: {name} = {value!r} is not finite")
-    return result
-
-
-def nominal(value, name, where):
-    """The plain number, or the leading number of a {nominal + MC_MM_SWITCH * ...} expression."""
-    if value is not None and value.startswith("{"):
-        value = re.split(r"\+\s*MC_MM_SWITCH", value.strip("{}"), flags=re.IGNORECASE)[0].strip()
-    return number(value, name, where)
-
-
-def parameters(text):
-    found = {}
-    for statement in statements(text):
-        if statement.lower().startswith(".param"):
-            found.update(assignments(statement[len(".param"):]))
-    return found
-
-
-def subckt(text, name, where):
-    body, inside = [], False
-    for statement in statements(text):
-        words = statement.lower().split()
-        if words[:2] == [".subckt", name.lower()]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return body
-        elif inside:
-            body.append(statement)
-    raise KitDataError(f"{where}: no complete subcircuit {name}")
-
-
-def included(text, name, base, where):
-    for statement in statements(text):
-        words = statement.split(None, 1)
-        if words[0].lower() == ".include" and len(words) == 2:
-            path = words[1].strip().strip("\"'")
-            if Path(path).name == name:
-                return (Path(base) / path).resolve()
-    raise KitDataError(f"{where}: no .include of {name}")
-
-
-def model_bins(lines, prefix, where):
-    bins = []
-    for statement in lines:
-        words = statement.split()
-        if words[0].lower() == ".model" and len(words) > 2 and words[1].lower().startswith(prefix.lower()):
-            bins.append((words[1], assignments(statement)))
-    if not bins:
-        raise KitDataError(f"{where}: no model bins named {prefix}*")
-    return bins
-
-
-def pick_bin(bins, unit, where):
-    """BSIM binning takes lmin <= L < lmax and wmin <= W < wmax, in metres here."""
-    length, width = round(unit.l * 1e-6, 15), round(unit.w * 1e-6, 15)
-    for name, card in bins:
-        edges = [number(card.get(key), key, f"{where} {name}") for key in ("lmin", "lmax", "wmin", "wmax")]
-        if edges[0] <= length < edges[1] and edges[2] <= width < edges[3]:
-            return name, card
-    raise KitDataError(f"{where}: no bin holds w = {unit.w} um, l = {unit.l} um")
-
-
-def binned(card, key, unit, where):
-    """P + lP / L + wP / W + pP / (L W), with binunit 1 in um and otherwise in metres."""
-    scale = 1.0 if number(card.get("binunit", "0"), "binunit", where) == 1 else 1e-6
-    length, width = unit.l * scale, unit.w * scale
-    total = nominal(card.get(key), key, where)
-    for prefix, divisor in (("l", length), ("w", width), ("p", length * width)):
-        if prefix + key in card:
-            total += number(card[prefix + key], prefix + key, where) / divisor
-    return total
 
 
 # threshold and oxide sensitivities of the drain current
@@ -200,65 +82,7 @@ def sensitivities(card, bias, unit, where):
     return bias.gm_over_id + 2 * per_volt, per_volt * (bias.overdrive + 2 * bias.vth) - 1
 
 
-# the model set that signoff loads
-
-def combined_files(pdk_root):
-    folder = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    return folder / "models_global.spice", folder / "models_fet.spice"
-
-
-def combined_mismatch(pdk_root, unit, device=DEVICE):
-    global_file, fet_file = combined_files(pdk_root)
-    constants = parameters(read_text(global_file))
-
-    sources = []
-    for statement in subckt(read_text(fet_file), device, fet_file):
-        for name, value in assignments(statement).items():
-            if "mc_mm_switch" not in value.lower():
-                continue
-            if name != "delvto":
-                raise KitDataError(f"{fet_file}: mismatch on {name} is not part of the hand calculation")
-            term = re.search(r"(sw_mm_\w+)\s*\*\s*mismatch_factor\s*\*\s*MC_MM_SWITCH\s*\*\s*AGAUSS\(0,\s*1(?:\.0)?,\s*1\)"
-                             r"\s*/\s*sqrt\(l\*w\*mult\)", value, re.IGNORECASE)
-            if not term:
-                raise KitDataError(f"{fet_file}: delvto mismatch is not A / sqrt(l w mult): {value}")
-            constant = term.group(1).lower()
-            if constant not in constants:
-                raise KitDataError(f"{global_file}: no {constant}")
-            matching = number(constants[constant], constant, global_file)
-            sources.append(Source("delvto", matching / math.sqrt(unit.w * unit.l), 0.0))
-    if not sources:
-        raise KitDataError(f"{fet_file}: {device} has no mismatch term")
-    return sources
-
-
-def model_name(body, device, where):
-    """The model that the subcircuit's own M line names, such as phv_model."""
-    for statement in body:
-        words = statement.split()
-        if words[0].lower() == "m" + device.lower() and len(words) > 5:
-            return words[5]
-    raise KitDataError(f"{where}: {device} has no M line naming its model")
-
-
-def combined_card(pdk_root, unit, device=DEVICE):
-    _, fet_file = combined_files(pdk_root)
-    body = subckt(read_text(fet_file), device, fet_file)
-    name, card = pick_bin(model_bins(body, model_name(body, device, fet_file), fet_file), unit, fet_file)
-    return card, f"{fet_file} {name}"
-
-
 # the model set in libs.tech/ngspice
-
-def slope_of(card, key, where):
-    value = card.get(key)
-    if value is None:
-        raise KitDataError(f"{where}: no {key}")
-    found = re.search(rf"({DEVICE}__\w+_slope\d*)\s*/\s*sqrt\(l\*w\*mult\)", value, re.IGNORECASE)
-    if not found:
-        raise KitDataError(f"{where}: {key} has no slope / sqrt(l w mult) term: {value}")
-    return found.group(1).lower()
-
 
 def surface_potential(ndep):
     return 0.4 + THERMAL_VOLTAGE * math.log(ndep / INTRINSIC_DENSITY)
@@ -278,7 +102,7 @@ def ngspice_set(pdk_root, unit):
     where = f"{model_file} {name}"
 
     def slope(key):
-        parameter = slope_of(card, key, where)
+        parameter = slope_of(card, key, DEVICE, where)
         if parameter not in slopes:
             raise KitDataError(f"{mismatch_file}: no {parameter}")
         return number(slopes[parameter], parameter, mismatch_file) / math.sqrt(unit.w * unit.l)
@@ -395,8 +219,8 @@ def main(argv=None):
     bias = bias_from(point, unit)
     figures = {"vsg_v": point["vsg"], "vth_v": bias.vth, "gm_over_id_per_v": bias.gm_over_id}
 
-    card, where = combined_card(args.pdk_root, unit)
-    figures.update(report("", combined_mismatch(args.pdk_root, unit), card, where, bias, unit))
+    card, where = combined_card(args.pdk_root, unit, DEVICE)
+    figures.update(report("", combined_mismatch(args.pdk_root, unit, DEVICE), card, where, bias, unit))
     sources, card, where = ngspice_set(args.pdk_root, unit)
     figures.update(report("ngspice_", sources, card, where, bias, unit))
 

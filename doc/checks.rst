@@ -19,7 +19,7 @@ The layout checks read a cell's GDS and its labels, never the plan that drew it,
      - guard rings whose tap does not close around every gate of the cell, summed over every cell
      - 0
    * - ``rings_untied``
-     - guard rings whose tap does not reach its pin, and only it, through contacts and metal
+     - guard rings whose tap does not reach its pin, and only it, through contacts and metal, and tap strips of a ringless cell that do not reach ``B`` alone
      - 0
    * - ``unshielded_quiet_digital_runs``
      - pairs of a quiet and a digital wire closer than 3 um on one or adjacent metals with no grounded wire between them
@@ -51,6 +51,8 @@ The cell's parameters give the rings that it must have. ``ptap`` and ``ntap`` ar
 
 Each ring is first matched to a piece of tap of its kind whose only net is the ring's pin. A ring that has no such piece is untied, and it is matched to a piece of its kind that no other ring has taken, the one that closes first and then the largest. A ring is open when it has no piece at all or when the holes of its piece do not hold every gate of the cell. A tap bar between two rows splits the ring's inside into several holes, and a cut bar joins two of them, so a cut bar leaves the ring closed.
 
+A cell drawn with ``ring = "none"`` promises no ring but tap strips of its body kind, so its strips are never matched to a ring and add nothing to ``ring_gaps``. Every piece of that tap must instead reach ``B`` alone, and each piece that does not, or a cell with no such piece, adds one to ``rings_untied``. A strip is a piece of tap without a hole, which holds no gate, and a strip matched to a promised ring therefore leaves the ring open. The GDS of ``ringless_n7x8``, judged as if it promised a ptap ring, counts one open ring and no untied one.
+
 Shields
 -------
 
@@ -76,7 +78,9 @@ Limits of the checks
 
 Pieces of metal that carry the same label but do not touch are one net to the checks, because nets are matched by name. Such an open is an LVS fault. A dummy whose gate is tied to any net other than ``S`` (or ``TS`` in a diffpair with a tail) counts as a real finger. A dummy of a diffpair's tail row tied to ``S`` instead of ``TS`` still counts as a dummy, because both nets are dummy nets of that cell, although it would be a fault in LVS. Where a mirror's drain is also its gate (a diode-connected device drawn in the cell), the device still groups by its drain, because only the terminal on ``S`` is set aside.
 
+The strips' distance to the diffusion is left to Magic's latch-up rules in drc. A strip cut from ``B`` is seen by LVS only when every strip is cut. In ``signoff run --only drc,lvs`` on copies of ``ringless_n7x8``, LVS failed when every mcon of the strips was taken out, because the port ``B`` then lacked the bodies. With only the li sides taken out, which leaves the four tap bars between the rows without a path to ``B``, drc and lvs passed, because the extraction joins the bars to ``B`` through the substrate under the two strips that are still tied, and Magic counts their contacts as taps. The strip check counts those four bars as untied.
+
 Tests
 -----
 
-``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. In ``hand_diffpair``, a pair on ``G1`` and ``G2`` over rows of two widths with a tail row, the centroids of ``D1`` and ``D2`` lie at (2416.7, 6166.7) and (2083.3, 6166.7) nm, an offset of 333.33 nm, which the check gives with the pair's group and with the tail's group listed in either order. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. ``shield_count`` holds quiet and digital wires on three metals, and the check finds the two runs that the file counts. A digital met1 wire 3.1 um from a quiet one is out of reach and one 2.9 um away is a run, which a grounded wire between them removes. A shield that is not tied to ``VSS``, or is not tagged, or is shorter than the run, does not shield, and a digital wire on the metal above counts while one two metals up does not. Taking the upper shield out of ``route_met2_dig`` gives one run. ``unit_private_drains`` is a unit array whose units of one weight have drains of their own, and it must fail with the count message (Unit array, Checks). In ``rings`` a ptap ring is closed and tied, an ntap ring has a 5 nm gap in one side and a second ptap ring has no contact to its pad, and the checks count one open and one untied ring, as the file states. A slit of one grid step across a side of a drawn ring opens it, in either ring of a double ring, and taking the licons off a ring's tap unties it. The planted fault ``ring_gap`` leaves the right side of every ring without tap and rebuilds ``mirror_n1x4_l05``, and ``signoff run signoff/primitives.toml --only faults`` printed one open ring against it. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.
+``tests/test_checks.py`` draws small layouts from ``tests/cases/layouts``, whose gates sit at known places, and the built cells of the sweep. In the hand-worked case ``hand_centroid`` the two device centroids lie at (4937.5, 5062.5) and (2083.3, 6166.7) nm, an offset of 2854.17 nm, and the check gives exactly that. In ``hand_diffpair``, a pair on ``G1`` and ``G2`` over rows of two widths with a tail row, the centroids of ``D1`` and ``D2`` lie at (2416.7, 6166.7) and (2083.3, 6166.7) nm, an offset of 333.33 nm, which the check gives with the pair's group and with the tail's group listed in either order. Moving one of two gates of a device by 10 nm gives 5 nm, which holds, and by 20 nm gives 10 nm, which fails, along x in horizontal rows and along y in vertical ones. ``shield_count`` holds quiet and digital wires on three metals, and the check finds the two runs that the file counts. A digital met1 wire 3.1 um from a quiet one is out of reach and one 2.9 um away is a run, which a grounded wire between them removes. A shield that is not tied to ``VSS``, or is not tagged, or is shorter than the run, does not shield, and a digital wire on the metal above counts while one two metals up does not. Taking the upper shield out of ``route_met2_dig`` gives one run. ``unit_private_drains`` is a unit array whose units of one weight have drains of their own, and it must fail with the count message (Unit array, Checks). In ``rings`` a ptap ring is closed and tied, an ntap ring has a 5 nm gap in one side and a second ptap ring has no contact to its pad, and the checks count one open and one untied ring, as the file states. A slit of one grid step across a side of a drawn ring opens it, in either ring of a double ring, and taking the licons off a ring's tap unties it. Every cell drawn with ``ring = "none"`` counts no open and no untied ring, and each of its strips reaches ``B`` alone. Judged as if they promised their body ring, ``ringless_n7x8``, ``ringless_p6x6x3`` and ``diffpair_n2x2_none`` count one open ring each. Cutting the strips of ``ringless_n7x8`` from ``B`` at every mcon counts six untied strips, cutting the li sides only counts the four bars between the rows, and a copy with no tap at all counts one. The planted fault ``ring_gap`` leaves the right side of every ring without tap and rebuilds ``mirror_n1x4_l05``, and ``signoff run signoff/primitives.toml --only faults`` printed one open ring against it. The planted fault ``mirror_off_centroid`` moves the single unit of ``D1`` in ``mirror_p1x20`` one unit pitch to the right, and ``signoff run signoff/primitives.toml --only faults`` printed an offset of 25.788 um against it.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the findings of the design review of the plan (rows 1 to 12) and three later cases from a second review of the plan (rows R1 to R3) and three from a review of the revised loops (rows R4 to R6). Each row gives its fix and the test or run that will cover it. Figures in rows 1 to 12 are those of the short runs in the design review of the plan. Rows R1 to R3 are worked from the plan's own numbers, and rows R4 to R6 carry the figures of that review's runs on a skeleton with a behavioural OTA. A row stays open until its covering test or run exists.
+This table lists the findings of the design review of the plan (rows 1 to 12) and three later cases from a second review of the plan (rows R1 to R3), three from a review of the revised loops (rows R4 to R6), one from a probe of the schematic at the corners (row R9) and two from a review of the library's landings (rows L1 and L2). Each row gives its fix and the test or run that will cover it. Figures in rows 1 to 12 are those of the short runs in the design review of the plan. Rows R1 to R3 are worked from the plan's own numbers, and rows R4 to R6 carry the figures of that review's runs on a skeleton with a behavioural OTA. A row stays open until its covering test or run exists.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +121,21 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
      - Both phases start from the all-open state (rule 11 of the stimulator's README).
      - the pulse bench's gap run (next issue)
      - open
+   * - R9
+     - At code 31 and mid-swing the global DC loop gain was 44.7 dB at ff_cold and 45.9 dB at ff_hot against 63.8 dB at tt, and R_out was 98 Mohm at ff_cold against the sizing target of 100 Mohm. The sizing code held the node voltages at their tt values and its table had only tt, ss_cold and ff_hot.
+     - major
+     - The table holds every corner of the specification, and the sizing code solves the node voltages and each device's region at each of them. With VC4 at 3.2 to 3.4 V, M4 sat in triode at every corner (Z4O at 4.56 to 4.68 V), and at the ff corners the impact-ionisation current of the M4 cascode left node B for its well on VDD. Both M4 cascodes now have their bodies on their sources, and the VC4 foot is one finger of 0.5/8 um, which puts VC4 at 3.22 to 3.40 V. The sizing code gives a loop gain of 64.2 dB or more at every corner. Its budget ``saturation_margin`` asks 50 mV of V_DS - V_DSsat of every device at codes 1 and 31 and gets 47 mV (pending row ``gaumira:stimulator:saturation_margin``).
+     - ``tests/test_sizing.py`` (``test_m4_leaves_saturation_with_the_old_bias`` finds M4 in triode and the loop gain 45.3 dB at ff_cold with the old bias), the sizing budgets at the eleven corners, and the dc bench, which gave R_out of 308 to 1463 Mohm over the eleven corners on the mended schematic (``signoff sim signoff/stimulator.toml dc --schematic`` at each corner)
+     - closed
+   * - L1
+     - A cell drawn with ``ring = "none"`` could not be signed off. The five built points of a random draw of 52 failed Magic's latch-up rules LU.2 (nfet) or LU.3 and nwell.4 (pfet), and LVS and extraction refused them because the port B had no label on a drawn shape. The cases are ``ringless_n7x6``, ``ringless_p6x6x3``, ``ringless_n2x8_w20``, ``ringless_n7x8`` and ``ringless_n8x8``.
+     - major
+     - A ringless cell draws tap strips of its body kind under, between and over its rows, joined by li and met1 round the cell to the label B, inside the nwell of a pfet. A finger wider than the taps' latch-up reach allows is refused with advice. The layout checks count a strip that does not reach B as untied.
+     - the five cases in ``tests/cases/placements`` and the sweep points ``mirror_n1x4_none``, ``mirror_p1x4_none``, ``diffpair_n2x2_none`` and ``unit_array_p1x1x2_none``, clean in drc, lvs, pex and lef in ``signoff run signoff/primitives.toml``, the reach test of ``tests/test_layout.py``, and the strip tests of ``tests/test_checks.py``
+     - closed
+   * - L2
+     - A refusal such as ``ratio [3, 3] has no one-row common-centroid order with 3 fingers a unit; fingers = 6 builds`` advised a change that doubles the device's width.
+     - minor
+     - A change of fingers comes with the w that keeps w times fingers, exactly where one builds and otherwise the w nearest on the 5 nm grid, with the new total stated.
+     - ``tests/test_plan.py``, which applies every advised change of every refused case, plans it and checks that it builds and keeps the device's total width
+     - closed

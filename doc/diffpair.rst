@@ -22,7 +22,7 @@ Ports
    * - TS
      - source of the tail, and gate and source of every dummy in the tail's rows (only with a tail)
    * - B
-     - body, the guard ring's tap (``ptap`` for nfets, ``ntap`` in nwell for pfets)
+     - body, the tap of the guard ring, or of the tap strips with ``ring = "none"`` (``ptap`` for nfets, ``ntap`` in nwell for pfets)
    * - GR
      - the outer ring of a ``double`` ring, only with ``ring = "double"``
 
@@ -35,16 +35,16 @@ The pair is planned as a ``[k, k]`` mirror with the same pattern, fingers and du
 
 The tail is one device, so its fingers need no centroid among themselves. Its ``tail`` times ``fingers`` fingers are shared as evenly as possible over as many rows as they fill, every tail row holding as many fingers as a row of the pair, so the gates of the whole array line up in columns. Within its row the tail is one run, centred, and the positions left over are dummies tied to TS. A run of an odd finger count ends on its drain S, which then faces a dummy whose other side is a TS strip. The tail rows are placed below the pair's rows. A tail of 3 units of 2 fingers under a ``"ABBA/BAAB"`` pair of 2 fingers a unit is drawn as two rows ``.TTT..`` (``.`` a dummy).
 
-The parameters are refused, with the change that builds, when the ratio does not list two equal counts, when ``tail`` is not a whole number of 0 or more, when a mirror is given a tail other than 0, and when the ring does not suit the device. A placement that the planner cannot draw is refused as for the mirror, and the advice names only patterns that a diffpair takes. ``tests/cases/bad_params`` holds one case of each.
+The parameters are refused, with the change that builds, when the ratio does not list two equal counts, when ``tail`` is not a whole number of 0 or more, when a mirror is given a tail other than 0, and when the ring does not suit the device. A placement that the planner cannot draw is refused as for the mirror, with a change of ``fingers`` that keeps ``w`` times ``fingers`` (Mirror, Placement), and the advice names only patterns that a diffpair takes. ``tests/cases/bad_params`` holds one case of each.
 
 Layout
 ------
 
-Rows, strips, tracks, trunks, tap bars, ring, well and markers are drawn as for the mirror (Mirror, Layout). The difference is in the gates. Each pair row has two gate straps above its diffusion. The poly heads of D1's fingers stop at the first strap, which lies where the mirror's single strap does, and the heads of D2's fingers reach a second strap 0.43 um higher (one met1 bar of 0.29 um and the met1 space of 0.14 um). G1's li strap passes over D2's heads without a contact, and one npc shape covers both straps, because two shapes would lie closer than the npc spacing rule. G1's met1 bar runs left to the G1 trunk at the left of the array, and G2's bar runs right to the G2 trunk, which stands between the rows and the strip trunks. No gate bar crosses a trunk, so the gates need no metal above met1, and the met2 tracks of S, D1 and D2 pass under the G2 trunk.
+Rows, strips, tracks, trunks, tap bars, ring, well and markers are drawn as for the mirror (Mirror, Layout). With ``ring = "none"`` the pair and tail rows are tied by tap strips below, between and above them, as a mirror without a ring is. The difference is in the gates. Each pair row has two gate straps above its diffusion. The poly heads of D1's fingers stop at the first strap, which lies where the mirror's single strap does, and the heads of D2's fingers reach a second strap 0.43 um higher (one met1 bar of 0.29 um and the met1 space of 0.14 um). G1's li strap passes over D2's heads without a contact, and one npc shape covers both straps, because two shapes would lie closer than the npc spacing rule. G1's met1 bar runs left to the G1 trunk at the left of the array, and G2's bar runs right to the G2 trunk, which stands between the rows and the strip trunks. No gate bar crosses a trunk, so the gates need no metal above met1, and the met2 tracks of S, D1 and D2 pass under the G2 trunk.
 
 Both straps sit above the row because the space below it is taken. Below each row lie the dummy heads with their li ties to the source strips and the met1 stripes that run down to the net tracks. A G2 strap there would have to cross every stripe, and the dummy heads would have to move. The two straps above cost 0.43 um of row height and 0.43 um more poly on each D2 head. That poly lies off the diffusion, so the gate areas that set the matching, and that the centroid check reads, are the same for both devices.
 
-A tail row has a single strap on TG, whose bar runs left to the TG trunk in the same column as the G1 trunk and below it. Each tail row has tracks for S and TS, and the TS trunk stands right of the D2 trunk. The dummies of a tail row are tied to its TS strips, never to S. The pins are the trunks G1, G2, S, D1, D2, TG and TS, and the ring's top side B, all labelled on met1.
+A tail row has a single strap on TG, whose bar runs left to the TG trunk in the same column as the G1 trunk and below it. Each tail row has tracks for S and TS, and the TS trunk stands right of the D2 trunk. The dummies of a tail row are tied to its TS strips, never to S. The pins are the trunks G1, G2, S, D1, D2, TG and TS, and the top side B of the ring, all labelled on met1.
 
 The wiring is not mirrored between the two halves. The pex run given under Sweep extracted the following wiring capacitance, summed over every coupling of the net.
 
@@ -87,7 +87,7 @@ The layout bench reads a diffpair cell as one matched group and, where there is 
 Sweep
 -----
 
-The points in ``cells/`` draw both devices with ``abba``, ``centroid2d`` and an explicit pattern, with and without a tail, with 1, 2 and 3 fingers a unit, l from 1 to 4 um and w from 2 to 5 um, the sizes of an OTA's input pair. ``tests/test_sweep.py`` asserts that the points still cover these cases, that one of them has parting dummies, and that one has an odd finger count.
+The points in ``cells/`` draw both devices with ``abba``, ``centroid2d`` and an explicit pattern, with and without a tail, with 1, 2 and 3 fingers a unit, l from 1 to 4 um and w from 2 to 5 um, the sizes of an OTA's input pair. ``diffpair_n2x2_none`` is drawn with ``ring = "none"``. ``tests/test_sweep.py`` asserts that the points still cover these cases, that one of them has parting dummies, and that one has an odd finger count.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,16 @@ The points in ``cells/`` draw both devices with ``abba``, ``centroid2d`` and an 
      - 1
      - ``ABBA`` in a double ring
      - 341.60
+   * - ``diffpair_n2x2_none``
+     - nfet
+     - [2, 2]
+     - 2
+     - 4 / 1
+     - 2
+     - abba
+     - 1
+     - ``ABBA`` over one tail row of 4 fingers, no ring
+     - 295.68
    * - ``diffpair_n2x2_rows``
      - nfet
      - [2, 2]
@@ -173,7 +183,7 @@ The points in ``cells/`` draw both devices with ``abba``, ``centroid2d`` and an 
      - ``AABBAB/BABBAA``, units split in 2, two parting dummies a row, 2 tail rows of 6 fingers
      - 570.76
 
-The areas are those printed by ``taskset -c 0,1 signoff run signoff/primitives.toml --only drc,lvs,pex,lef,spec`` on the commit that added the primitive. In that run every point passed drc, lvs, pex and lef, and the ``layout`` bench found every pair centroid offset zero and every row, tail rows included, ending in dummies at both sides. The ring rows of the bench were open at that commit because the ring checks did not exist yet. The point ``diffpair_n2x2_double`` was added with the double ring (Mirror, Layout), which gives a diffpair the pin ``GR``. ``signoff run signoff/primitives.toml`` on the commit that added it passed drc, lvs, pex and lef on it, and its ``layout`` bench held every row, the ring rows included, on every mirror and diffpair point. The run took 26 to 34 s of wall time over three runs on 2 cores for the 6 diffpair points, the 13 mirror points and the 14 placement cases, against 24 s for the mirror points and cases alone in one run on the commit before. The 6 diffpair points alone took 6 to 8 s in a separate configuration, whose ``layout`` bench also matched the transistors of ``diffpair_p2x2_tail`` from Magic's extraction with those of the GDS. The whole configuration, ``taskset -c 0,1 signoff run signoff/primitives.toml`` with the lock and the planted fault ``mirror_off_centroid``, took 42 s on 2 cores and ended ``SIGNOFF OPEN`` with only the ring and shield rows open.
+The areas are those printed by ``taskset -c 0,1 signoff run signoff/primitives.toml --only drc,lvs,pex,lef,spec`` on the commit that added the primitive. In that run every point passed drc, lvs, pex and lef, and the ``layout`` bench found every pair centroid offset zero and every row, tail rows included, ending in dummies at both sides. The ring rows of the bench were open at that commit because the ring checks did not exist yet. The point ``diffpair_n2x2_double`` was added with the double ring (Mirror, Layout), which gives a diffpair the pin ``GR``. ``signoff run signoff/primitives.toml`` on the commit that added it passed drc, lvs, pex and lef on it, and its ``layout`` bench held every row, the ring rows included, on every mirror and diffpair point. The run took 26 to 34 s of wall time over three runs on 2 cores for the 6 diffpair points, the 13 mirror points and the 14 placement cases, against 24 s for the mirror points and cases alone in one run on the commit before. The 6 diffpair points alone took 6 to 8 s in a separate configuration, whose ``layout`` bench also matched the transistors of ``diffpair_p2x2_tail`` from Magic's extraction with those of the GDS. The whole configuration, ``taskset -c 0,1 signoff run signoff/primitives.toml`` with the lock and the planted fault ``mirror_off_centroid``, took 42 s on 2 cores and ended ``SIGNOFF OPEN`` with only the ring and shield rows open. The area of ``diffpair_n2x2_none`` is the one printed by ``signoff run signoff/primitives.toml -j 4`` on the change that added the cells without a ring (Mirror, Sweep).
 
 Offset
 ------
@@ -252,7 +262,7 @@ The whole configuration, ``taskset -c 0,1 signoff run signoff/primitives.toml``,
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-``benches/diffpair_hand.py`` (run as ``.venv/bin/python -m benches.diffpair_hand`` from the project's root, 11 s) reads both cells and the kit's combined model set, runs one tt operating point of one side of each pair biased as in the bench (gate and drain at 2.5 V, 10 uA from the source, body at its rail), and prints the estimate. It reuses the kit readers and the BSIM4 sensitivities of the mirror's hand calculation (Mirror, Ratio error, Hand calculation), which also take the device and V_BS. Each finger draws its own ``delvto`` of A_VT / sqrt(l w mult), so a device of N fingers has sigma(V_T) = A_VT / sqrt(N w l), and the offset sigma is sqrt(2) sigma(V_T) times (d ln I_D / d V_T) / (g_m / I_D).
+``benches/diffpair_hand.py`` (run as ``.venv/bin/python -m benches.diffpair_hand`` from the project's root, 11 s) reads both cells and the kit's combined model set, runs one tt operating point of one side of each pair biased as in the bench (gate and drain at 2.5 V, 10 uA from the source, body at its rail), and prints the estimate. It reads the kit with the library's kit readers (``gaumira/kit_models.py``) and reuses the BSIM4 sensitivities of the mirror's hand calculation (Mirror, Ratio error, Hand calculation). The readers take the device, and the sensitivities also take V_BS. Each finger draws its own ``delvto`` of A_VT / sqrt(l w mult), so a device of N fingers has sigma(V_T) = A_VT / sqrt(N w l), and the offset sigma is sqrt(2) sigma(V_T) times (d ln I_D / d V_T) / (g_m / I_D).
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ Placement
 
 ``centroid2d`` takes the point-symmetric grids of the mirror's ``centroid2d`` (``gaumira/plan.py``), whose slots pair off under a half turn about the grid's centre, so every capacitor has the centre as its centroid. A unit cannot be split, so at most one capacitor may have an odd count of units, and that capacitor takes the centre. The grid is chosen as for a mirror: the fewest dummy units among the grids within a factor of 2 of square, or the squarest grid where none is, with each unit counted as ``w`` plus 1.68 um by ``l`` plus 1.68 um. ``rows`` fixes the number of rows. A ``[1, 4]`` array becomes ``Bxx/BAB/xxB`` inside its ring, written top first.
 
-An explicit pattern gives the rows top first, separated by ``/``, with ``x`` for a dummy unit. Its letters must count exactly the ratio, and every capacitor must have the grid's centre as its centroid. ``interdigitated`` and ``abba`` describe rows of fingers and are refused. Each refusal names the change that builds, for example ``pattern = "centroid2d"``, ``ratio = [2, 2]`` or leaving ``rows`` out, and ``tests/cases/bad_params`` holds one case of each.
+An explicit pattern gives the rows top first, separated by ``/``, with ``x`` for a dummy unit. Its letters must count exactly the ratio, and every capacitor must have the grid's centre as its centroid. ``interdigitated`` and ``abba`` describe rows of fingers and are refused. Each refusal names the change that builds, for example ``pattern = "centroid2d"`` or leaving ``rows`` out, and ``tests/cases/bad_params`` holds one case of each. A ratio with two odd counts is told to double every count with half the plate a unit, which keeps each capacitor's plate area, for example ``ratio = [2, 2] with w = 1.0`` for a ``[1, 1]`` array of 2 by 2 um. The longer side is halved where it stays on the grid and at least 1.0 um, and the message gives how much plate edge, and so fringe capacitance, the capacitor gains. Where neither side can be halved, the refusal says so and names no ratio.
 
 Layout
 ------
@@ -86,7 +86,7 @@ The ``layout`` bench reads every MIM array of the configuration from its GDS (``
 Capacitance
 -----------
 
-signoff simulates the kit's combined model set, whose ``cap_mim_m3_1`` is an area coefficient times ``(w + dw) (l + dw)``. The bias dw stands for the plate's edge and gives 0.15 fF per um of perimeter at tt. The kit's ngspice model set writes the same capacitor with an area coefficient of 2.00 fF/um2, a perimeter coefficient of 0.19 fF/um and w and l 0.025 um short. ``benches/mim_hand.py`` reads both from the kit's files, and it fails when a file is missing or its formula is not the one it reads.
+signoff simulates the kit's combined model set, whose ``cap_mim_m3_1`` is an area coefficient times ``(w + dw) (l + dw)``. The bias dw stands for the plate's edge and gives 0.15 fF per um of perimeter at tt. The kit's ngspice model set writes the same capacitor with an area coefficient of 2.00 fF/um2, a perimeter coefficient of 0.19 fF/um and w and l 0.025 um short. Both are read from the kit's files by ``combined`` (at tt, ss or ff) and ``ngspice_set`` in ``gaumira/kit_models.py``, which fail when a file is missing or its formula is not the one they read. The stimulator's sizing takes its MIM unit capacitance from ``combined``, and ``benches/mim_hand.py`` prints both and compares them with Magic's extraction.
 
 The figures below are those of the 6.9 by 6.9 um unit of ``mim_cc``. They were printed by ``python -m benches.mim_hand 6.9 6.9 --extracted build/extracted/mim_cc.spice --simulate`` in ``.venv`` (5 s) after ``signoff extract signoff/primitives.toml mim_cc``, and ``tests/test_mim_bench.py`` holds the model, the extraction (from the fixture of its device lines) and the hand figure within 5 % of one another.
 

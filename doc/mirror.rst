@@ -18,7 +18,7 @@ Ports
    * - S
      - shared source, and gate, drain and source of every dummy
    * - B
-     - body, the guard ring's tap (``ptap`` for nfets, ``ntap`` in nwell for pfets)
+     - body, the tap of the guard ring, or of the tap strips with ``ring = "none"`` (``ptap`` for nfets, ``ntap`` in nwell for pfets)
    * - GR
      - the outer ring of a ``double`` ring (``ntap`` in nwell around nfets, ``ptap`` around pfets), only with ``ring = "double"``
 
@@ -43,16 +43,18 @@ A one-row pattern is folded into rows when its row would be more than ten times 
 
 A ``centroid2d`` grid takes ``rows`` when it is given. Otherwise the planner looks at every row count and takes the grid with the fewest added dummy fingers (fillers and parting dummies) among those within a factor of 2 of square, or the squarest grid where none is. Where a unit has an odd finger count, units may also be placed in pairs of one device, which needs fewer parting dummies.
 
-A placement that has no common-centroid order is refused, and the message names each change of ``fingers`` or ``pattern`` that would build, found by planning it. ``tests/cases/placements`` holds placements that must build, and ``tests/cases/bad_params`` those that must be refused.
+A placement that has no common-centroid order is refused, and the message names each change of ``fingers`` or ``pattern`` that would build, found by planning it. A change of ``fingers`` keeps the device, so it comes with the ``w`` that keeps ``w`` times ``fingers``, on the 5 nm grid and at least 0.42 um. The nearest finger count that builds is named, or both where one below and one above are equally near, so a ``[1, 1]`` mirror of 3 fingers of 1 um is told ``fingers = 2 with w = 1.5 or fingers = 4 with w = 0.75 builds``. Where no such ``w`` keeps the total exactly, the nearest count whose ``w`` keeps it within 5 nm is named with the total it gives. Where none does, the message says that no finger count keeps the width, and only patterns are offered. ``tests/cases/placements`` holds placements that must build, and ``tests/cases/bad_params`` those that must be refused.
 
 Layout
 ------
 
-Each row is a horizontal strip of diffusion crossed by vertical gates. Real gates are contacted on a poly head above the diffusion and strapped in li, and a met1 bar carries the strap to the gate trunk on the left of the array. Dummy gates are contacted on a head below the diffusion and tied in li to the source strips beside them, never to a drain strip. Every source and drain strip has a column of contacts and a met1 stripe that runs down to the met2 track of its net under the row, and each track runs right to a met1 trunk, one trunk a net. The pins are the trunks and the ring's top side, labelled on met1.
+Each row is a horizontal strip of diffusion crossed by vertical gates. Real gates are contacted on a poly head above the diffusion and strapped in li, and a met1 bar carries the strap to the gate trunk on the left of the array. Dummy gates are contacted on a head below the diffusion and tied in li to the source strips beside them, never to a drain strip. Every source and drain strip has a column of contacts and a met1 stripe that runs down to the met2 track of its net under the row, and each track runs right to a met1 trunk, one trunk a net. The pins are the trunks and the top side of the ring, labelled on met1.
 
 A ``double`` ring adds a ring of the other tap outside the body ring, 0.76 um away from it, which is the kit's least spacing of a 5 V diffusion in nwell to a ptap. For a pfet mirror the body ring lies in the nwell of the devices and a ptap ring surrounds the well, as the plan defines the double ring. For an nfet mirror the order is the other way round, the ptap body ring inside an ntap ring in an nwell of its own, so that the body tie stays next to the devices and the tap bars can join it. The outer ring carries the pin ``GR``, and the schematic has the port with nothing on it, because the kit's extraction draws no well diode.
 
 A tap bar lies between neighbouring rows and joins the ring on both sides, so every diffusion lies within the kit's 15 um latch-up reach of a contacted tap. The ring carries li and met1 all round. A pfet mirror sits in one nwell that encloses the ring by 0.33 um, and ``hvi`` covers the well, or the ring of an nfet mirror by the same margin. Implants enclose diffusion and tap by 0.125 um, and ``hvntm`` encloses nfet diffusion by 0.185 um. The rules and their sources in the kit's DRC decks are listed in ``gaumira/tech.py``.
+
+With ``ring = "none"`` the sides of the ring are left out and its tap is drawn as strips: one under the first row, one between neighbouring rows in place of each tap bar, and one over the last row, each as long as the rows. The li and met1 of the ring are still drawn round the four sides, which joins every strip to the pin ``B`` on the top side, and the ntap strips of a pfet mirror lie in its nwell. No strip closes round a row, but every row keeps a contacted tap below and above it as in the ringed cell, and the cell has the same size. Magic grows the latch-up reach as a square from the centre of each tap contact, so every point of a row must lie within 15 um of the centre line of the strip below or above it. With the strip over the 20 um row of ``ringless_n2x8_w20`` moved up, ``signoff run --only drc`` reported LU.2 where the middle of the row lay 15.005 um from both strips and no violation at 14.995 um.
 
 Netlist
 -------
@@ -62,7 +64,7 @@ Every finger is one kit device (nf = 1) whose drain and source junctions are tak
 Sweep
 -----
 
-The points in ``cells/`` reach the extremes of every parameter: both devices, the ratios [1, 1], [1, 4], [1, 20] and [4, 5, 1], 2 and 4 fingers a unit, w from 0.42 to 20 um, l from 0.5 to 16 um, the three named patterns, and 1 and 2 dummies. Each of these values is drawn in more than one point, and every ratio is drawn with both devices and both finger counts. A width of 20 um is not combined with a length of 16 um, which keeps every point below 10,000 um2. Units of 1 and 3 fingers are drawn by the placement cases below rather than by the sweep. ``tests/test_sweep.py`` asserts that the points still reach these values.
+The points in ``cells/`` reach the extremes of every parameter: both devices, the ratios [1, 1], [1, 4], [1, 20] and [4, 5, 1], 2 and 4 fingers a unit, w from 0.42 to 20 um, l from 0.5 to 16 um, the three named patterns, and 1 and 2 dummies. Each of these values is drawn in more than one point, and every ratio is drawn with both devices and both finger counts. A width of 20 um is not combined with a length of 16 um, which keeps every point below 10,000 um2. Units of 1 and 3 fingers are drawn by the placement cases below rather than by the sweep. The points ``mirror_n1x4_none`` and ``mirror_p1x4_none`` repeat ``mirror_n1x4_l05`` and ``mirror_p1x4_d2`` with ``ring = "none"``. ``tests/test_sweep.py`` asserts that the points still reach these values.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +109,14 @@ The points in ``cells/`` reach the extremes of every parameter: both devices, th
      - centroid2d
      - 2
      - 5 rows of one unit, ``B/B/A/B/B``
+   * - ``mirror_n1x4_none``
+     - nfet
+     - [1, 4]
+     - 2 / 0.5
+     - 2
+     - interdigitated
+     - 1
+     - ``BBABB``, no ring
    * - ``mirror_n4x5x1``
      - nfet
      - [4, 5, 1]
@@ -171,6 +181,14 @@ The points in ``cells/`` reach the extremes of every parameter: both devices, th
      - abba
      - 2
      - ``BBABB``
+   * - ``mirror_p1x4_none``
+     - pfet
+     - [1, 4]
+     - 1 / 1
+     - 2
+     - interdigitated
+     - 2
+     - ``BBABB``, no ring
    * - ``mirror_p4x5x1_w20``
      - pfet
      - [4, 5, 1]
@@ -226,8 +244,25 @@ The placement cases in ``tests/cases/placements`` are built and signed off with 
    * - ``fold_1x20``
      - [1, 20] interdigitated, 2 fingers, 0.42 / 0.5
      - folded into 3 rows of 7
+   * - ``ringless_n7x6``
+     - nfet [7, 6], 7 fingers, 0.42 / 4, centroid2d, 2 dummies, no ring
+     - 13 rows of one unit, ``A/A/B/B/A/B/A/B/A/B/B/A/A``, units in pairs, each drain facing an end dummy
+   * - ``ringless_p6x6x3``
+     - pfet [6, 6, 3], 1 finger, 0.75 / 1, abba, 3 dummies, no ring
+     - ``AAABBBCCCBBBAAA``, a parting dummy between every two runs
+   * - ``ringless_n2x8_w20``
+     - nfet [2, 8], 7 fingers, 20 / 0.6, abba, 2 dummies, no ring
+     - ``BBBBAABBBB``, sources only
+   * - ``ringless_n7x8``
+     - nfet [7, 8], 3 fingers, 0.5 / 0.5, centroid2d, 2 dummies, no ring
+     - ``BBA/ABB/AAA/BBA/ABB``, units in pairs, each row's odd run facing an end dummy
+   * - ``ringless_n8x8``
+     - nfet [8, 8], 5 fingers, 1.5 / 0.6, centroid2d, 2 dummies, no ring
+     - ``AABB/AABB/BBAA/BBAA``, units in pairs, sources only
 
-Every sweep point and placement case passed drc, lvs, pex and lef in ``signoff run signoff/primitives.toml`` on the commit that widened the sweep to 13 points. The same run's ``layout`` bench reads every one of them back from its GDS and finds every centroid offset zero and every row ending in dummies at both sides (``doc/checks.rst``).
+Every sweep point and placement case passed drc, lvs, pex and lef in ``signoff run signoff/primitives.toml`` on the commit that widened the sweep to 13 points. The same run's ``layout`` bench reads every one of them back from its GDS and finds every centroid offset zero and every row ending in dummies at both sides (Layout checks).
+
+The points and cases drawn with ``ring = "none"`` were added together. ``signoff run signoff/primitives.toml -j 4`` with them passed drc, lvs, pex and lef on every one, and its ``layout`` bench found on each a centroid offset of zero, every row ending in dummies and no open or untied ring. It took 43, 50 and 45 s of wall time in three runs on 4 cores that other jobs were also using, against 36 and 39 s for the configuration without them, and ended ``SIGNOFF OPEN`` with only the lvs items of the two shielded routes open.
 
 Ratio error
 -----------
@@ -280,7 +315,7 @@ The row misses its limit by a third. The schematic and the extracted netlist lis
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-``benches/mirror_hand.py`` (run in ``.venv``, 4.5 s) reads the cell's parameters and the kit's model files, runs one tt operating point of a unit in ngspice, and prints the estimate. ``tests/test_mirror_bench.py`` checks it on small points with closed-form answers and on missing and garbled kit files.
+``benches/mirror_hand.py`` (run as ``.venv/bin/python -m benches.mirror_hand`` from the project's root, 4.5 s) reads the cell's parameters and the kit's model files, runs one tt operating point of a unit in ngspice, and prints the estimate. The model files are read by the library's kit readers in ``gaumira/kit_models.py``, and the script keeps only the hand calculation. ``tests/test_mirror_bench.py`` checks the estimate on small points with closed-form answers, and it and ``tests/test_kit_models.py`` check the readers on missing and garbled kit files.
 
 signoff loads the kit's combined model set (``libs.tech/combined``). There the only mismatch of ``pfet_g5v0d10v5`` is an instance ``delvto`` of ``sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5`` (12 mV um, marked in the kit as estimated) divided by sqrt(l w mult). The oxide mismatch line of the same subcircuit is commented out, so sigma(beta)/beta is zero. Each finger is its own instance with its own draw, so a unit of two fingers has sigma(V_T) = 12 mV um / sqrt(2 x 10 um x 12 um) = 0.775 mV, which is the 1/sqrt(W L) law on the unit's whole gate area.
 

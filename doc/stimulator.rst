@@ -10,7 +10,7 @@ M1 and M2 are one pfet ``mirror`` [1, 20] whose gate is node B. An OTA with comp
 
 Every copy of I_DAC is taken at matched drains. The replica of MCG in the input branch has four units of MCG's width (4 um), MCG is 1.2 times as wide so that both run at one current density at full scale, and the bias branch is cascoded by a copy of MCG. V_CG comes from an IBIAS copy through a diode-connected nfet above a long nfet in triode, which puts node A between 0.24 and 0.43 V over the corners and codes.
 
-The OTA's tails are copies of I_DAC from the gate of M5, a sixteenth of I_DAC each, and the nfet tail has a floor of 0.05 uA from IBIAS. Its two pairs sum through simple mirrors into G3, and Cc (0.52 pF) runs from G3 to D1. A clamp pair compares D1 with V_clamp, the gate voltage of an nfet diode at 0.5 uA (0.58 to 0.90 V over the corners), and its mirror pulls G3 down once D1 reaches V_clamp. Its tail is twice the OTA's pfet tail, so it overrides the OTA when OUT sits below V_clamp, and it is off a few hundred mV above. D1 then follows max(OUT, V_clamp). MEN pulls node B to VDD while EN is low.
+The OTA's tails are copies of I_DAC from the gate of M5, a sixteenth of I_DAC each, and the nfet tail has a floor of 0.05 uA from IBIAS. Its two pairs sum through simple mirrors into G3, and Cc (0.50 pF) runs from G3 to D1. A clamp pair compares D1 with V_clamp, the gate voltage of an nfet diode at 0.5 uA (0.58 to 0.90 V over the corners), and its mirror pulls G3 down once D1 reaches V_clamp. Its tail is twice the OTA's pfet tail, so it overrides the OTA when OUT sits below V_clamp, and it is off a few hundred mV above. D1 then follows max(OUT, V_clamp). MEN pulls node B to VDD while EN is low.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ The OTA's tails are copies of I_DAC from the gate of M5, a sixteenth of I_DAC ea
      - pfet ``mirror``
      - 2 x 8/20, 2 x 4/2
      - [1, 1], [1], [1]
-     - M4 with its diode and cascodes
+     - M4 with its diode and cascodes, the cascodes' bodies on their sources
    * - ``ibias``, ``p0``
      - nfet and pfet ``mirror``
      - 2 x 4/16, 2 x 2/8
@@ -72,7 +72,7 @@ The OTA's tails are copies of I_DAC from the gate of M5, a sixteenth of I_DAC ea
      - reference clamp
    * - ``cc``, ``cb``
      - ``mim_array``
-     - 15.905 x 15.905, 6.925 x 6.925
+     - 15.66 x 15.66, 6.925 x 6.925
      - [1], [1]
      - Cc from G3 to D1, CB from node B to VDD
    * - ``men``
@@ -86,57 +86,111 @@ The OTA's tails are copies of I_DAC from the gate of M5, a sixteenth of I_DAC ea
 Sizing
 ------
 
-``blocks/stimulator/sizing.py`` takes the unit devices as its choices, derives the rest from the sizing equations and the characterisation table (see ``doc/characterisation.rst``), writes ``blocks/stimulator/sizes.toml`` and prints every budget. ``make sizes`` reruns it, and ``make characterisation`` reruns the table, which takes about 14 minutes on two cores. The budgets below are from ``.venv/bin/python blocks/stimulator/sizing.py`` on the committed table.
+``blocks/stimulator/sizing.py`` takes the unit devices as its choices, derives the rest from the sizing equations and the characterisation table (see ``doc/characterisation.rst``), writes ``blocks/stimulator/sizes.toml`` and prints every budget. ``make sizes`` reruns it, and ``make characterisation`` reruns the table. The budgets below are from ``.venv/bin/python blocks/stimulator/sizing.py`` on the committed table, which holds the eleven corners of the specification.
+
+Node voltages are solved at every corner from the table's V_GS at each device's own V_DS and V_SB, at full scale with D1 and OUT at mid-swing, and again at code 1. The VC4 and V_CG stacks are solved as a diode over a triode foot that shares its gate, with the diode's body on the rail. Node B follows from M1's V_SG, node A from MCG's V_GS under V_CG, the M3 stack from VC4, and Z4, Y4 and Z4O from M4 and its cascodes. Each device's V_DS - V_DSsat is then read at its own bias, and the loop gain, Z_m and R_out take their g_m and g_ds at the same biases. A bias outside every sweep of the table stops the run with the device and its bias named. A cascode driven deeper into triode than its sweep reaches is held at the sweep's first V_DS (20 mV), so its margin is then an upper bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Full scale, mid-swing, over the eleven corners (V)
+   * - A
+     - 0.25 to 0.33
+   * - B
+     - 3.17 to 3.39
+   * - VC4
+     - 3.22 to 3.40
+   * - Z4O
+     - 4.41 to 4.59
+   * - M3M
+     - 1.75 to 1.99
+   * - G3
+     - 1.25 to 1.36
 
 .. list-table::
    :header-rows: 1
 
    * - Budget
      - Equation
-     - Figure
+     - Worst figure (corner)
+     - Range over the corners
      - Limit
    * - loop gain
-     - G_m2 Z_m / n at tt
-     - 62.2 dB
+     - G_m2 Z_m / n
+     - 64.15 dB (fs_cold)
+     - 64.15 to 68.06
      - at least 60 dB
    * - transimpedance
      - r_o of the cascoded M4 in parallel with MCG's output resistance and its substrate conductance
-     - 41.2 Mohm (ff_hot)
+     - 54.67 Mohm (fs_cold)
+     - 54.67 to 109.4
      - at least 40 Mohm
    * - output resistance
      - 1 / (1 / (r_o2 (1 + LG)) + n dI_sub/dV_OUT)
-     - 682 Mohm (ff_hot)
+     - 913.2 Mohm (fs_cold)
+     - 913.2 to 1812
      - at least 100 Mohm
    * - substrate share
      - n dI_sub/dV_OUT of the upper M3 times 20 Mohm
-     - 3e-8
+     - 0 at every corner
+     - 0
      - at most 0.1
+   * - saturation margin
+     - V_DS - V_DSsat of every device of the stage, codes 1 and 31
+     - 0.0473 V (ff_cold)
+     - 0.0473 to 0.134
+     - at least 0.05 V, missed
+   * - compliance
+     - the larger of node B's headroom and the V_SD where the OTA offset lifts I_stim by 1 %
+     - 0.3457 V (sf_hot)
+     - 0.1956 to 0.3457
+     - at most 0.25 V, missed
    * - accuracy, 3 sigma
      - M1:M2, M5, M4's copy, I_0, MCG against its replica, at code 31
-     - 1.03 %
+     - 1.18 % (fs_cold)
+     - 0.8974 to 1.18
      - at most 1.2 %
    * - phase-start charge
-     - 20 (C_D1 + Cc) (2.0 V - V_clamp)
-     - 0.084 % of Q1
-     - at most 0.25 %
-   * - global unity gain
+     - 20 (C_D1 + Cc) (2.0 V - V_clamp), lowest V_clamp of the corners
+     - 0.0847 % Q1
+     - one figure
+     - at most 0.25 % Q1
+   * - global unity gain, low
      - G_m1 / (2 pi (C_gates + CB))
-     - 301 kHz
-     - 50 kHz to 432 kHz, a third of the load zero at 1.30 MHz
+     - 266.6 kHz (sf_hot)
+     - 266.6 to 339.9
+     - at least 50 kHz
+   * - global unity gain, high
+     - the same, against a third of the load zero
+     - 339.9 kHz (fs_cold)
+     - 266.6 to 339.9
+     - at most 443.8 kHz
    * - OTA bias tracking
      - tail at code 31 over tail at code 1
-     - 9.6
+     - 9.64
+     - one figure
      - at least 5
    * - clamp above the floor of D1
-     - V_clamp - (V_A + 2 / (g_m/I_D) + 50 mV), worst of tt, ss_cold, ff_hot and codes 1 to 31
-     - 91 mV
-     - at least 50 mV
+     - V_clamp - (V_A + V_DSsat of the lower M3 + 50 mV), codes 1 to 31
+     - 0.07259 V (sf_hot)
+     - 0.07259 to 0.4875
+     - at least 0.05 V
    * - accuracy at codes 1 to 31
      - the clamp's V_SD term plus 3 sigma, at each code
-     - 11.5 % at code 1, 1.75 % at code 31
+     - 12.79 % (fs_cold)
+     - 9.136 to 12.79
      - at most 2 %, missed
 
-The last budget misses below code 31. At code 1 I_0 is 1.5 times I_DAC, so the mismatch of the two I_0 copies and of M4's copy dominates, and M1 and M2 differ in V_SD by up to V_clamp while OUT sits at VSS. It stands as a known miss in ``tests/test_sizing.py`` and as the pending row ``gaumira:stimulator:accuracy_low_codes``. The locked accuracy rows are taken at code 31 and mid-swing, where they hold.
+A run of ``tests/test_stimulator_benches.py`` compares the solved node voltages at tt with an operating point of the schematic within 30 mV, and the operating points of this session's own scratch runs at ff_cold, tt and fs_hot agreed with the sizing code's margins (M4 at 62 mV in simulation against 47 mV at ff_cold, the cascodes at code 1 with 121 to 391 mV).
+
+The margin of the stage is set by VC4, which is fixed while node B moves by about 0.6 V between code 31 and code 1. VC4 must be low enough for M4 to stay saturated at full scale and high enough for the M4 cascodes to stay saturated at code 1, where node B rises towards Z4O. A foot of one finger of 0.5/20 um put the cascodes 0.20 V into triode at code 1 (ss_hot), 0.5/12 um left them 45 mV into triode at fs_hot, 0.5/10 um gave a margin of 39 mV at fs_hot, and 0.5/8 um, the foot that is built, leaves 47 mV at ff_cold, where M4 itself is worst at full scale. The budget of 50 mV is missed by 3 mV, and the miss stands as the pending row ``gaumira:stimulator:saturation_margin``. A VC4 that follows I_DAC would widen the window.
+
+The cascodes of M4 have their bodies on their sources (Z4O and Z4), so each needs an nwell of its own. With the bodies on VDD the impact-ionisation current of the cascode left node B for the well at the ff corners, and with the earlier foot of two 0.5/16 um fingers M4 sat in triode at every corner (design review R9). On that old bias the sizing code gives a loop gain of 45.3 dB at ff_cold and 46.5 dB at ff_hot, against the 44.7 and 45.9 dB that the probe of R9 measured, and ``tests/test_sizing.py`` holds it there.
+
+The compliance budget misses at the hot corners. Its offset term reads the OTA's systematic offset near VDD, where only the nfet pair conducts, from the copy errors of the 1/1 um summing mirrors (3.2 mV at tt and 4.6 mV at sf_hot, against 3.45 mV and 5.0 mV from operating points of the schematic), and finds the V_SD of M2 at which that offset lifts I_stim by 1 %. It stands as a known miss in ``tests/test_sizing.py`` and as the pending row ``gaumira:stimulator:compliance_target``. The accuracy at codes 1 to 31 misses below code 31 for the reasons given in the pending row ``gaumira:stimulator:accuracy_low_codes``. At code 1 I_0 is 1.5 times I_DAC, so the mismatch of the two I_0 copies and of M4's copy dominates, and M1 and M2 differ in V_SD by up to V_clamp while OUT sits at VSS. The locked accuracy rows are taken at code 31 and mid-swing, where they hold.
+
+The clamp budget reads node A at each code from the MCG sweep, whose currents are I_b at codes 1, 3, 5, 8 and 31. Mismatch is read from the table's points, which sit at node A of 0.29 V and V_DS of 0.4 V for M4 and 3.09 V for MCG, because the sweeps carry no mismatch pairs.
 
 Testbenches
 -----------

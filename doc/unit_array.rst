@@ -20,7 +20,7 @@ Ports
    * - S
      - shared source, and gate, drain and source of every dummy, the border included
    * - B
-     - body, the guard ring's tap (``ptap`` for nfets, ``ntap`` in nwell for pfets)
+     - body, the tap of the guard ring, or of the tap strips with ``ring = "none"`` (``ptap`` for nfets, ``ntap`` in nwell for pfets)
    * - GR
      - the outer ring of a ``double`` ring, only with ``ring = "double"``
 
@@ -37,12 +37,12 @@ A row of dummies, as long as the rows of units, is added below and above the arr
 
 The planner counts the widened end dummies when it folds a row or picks a grid, so a unit array can take a different grid from a mirror of the same ratio. The DAC's weights hold two odd counts, 1 and 31, and a half-turn symmetric grid can hold only one, so each unit is split into two slots. With 2 fingers a unit, ``unit_array_dac5`` is planned as 14 rows of 9 slots of one finger, with a parting dummy after the first and after the eighth slot of every row.
 
-The parameters are refused as those of a mirror are. A tail is refused, and so is a placement that has no common-centroid order, with the changes of ``fingers`` or ``pattern`` that would build. The DAC's weights with 1 finger a unit have no such order, and the refusal names ``fingers = 2``. ``tests/cases/bad_params`` holds both cases (``unit_array_with_tail``, ``unit_array_odd_weights``).
+The parameters are refused as those of a mirror are. A tail is refused, and so is a placement that has no common-centroid order, with the changes of ``fingers`` or ``pattern`` that would build. The DAC's weights with 1 finger a unit of 2 um have no such order, and the refusal names ``fingers = 2 with w = 1.0``, which keeps the width of every unit. ``tests/cases/bad_params`` holds both cases (``unit_array_with_tail``, ``unit_array_odd_weights``).
 
 Layout
 ------
 
-The mirror's generator draws the array (Mirror, Layout), because the dummy rows are already rows of the plan. Every row, dummy rows included, has the same track channel below it and a tap bar between it and its neighbours, so all rows lie at one pitch. The gates of a dummy row are contacted below its diffusion and tied in li to its source strips, and every strip of the row runs down to its ``S`` track. Real gates are strapped above their row to the ``G`` trunk on the left. Every drain strip of weight k reaches the met2 track of ``Dk`` under its row and from there the ``Dk`` trunk on the right. Rings, well and markers are drawn as for the mirror, so ``ring`` takes ``ptap`` (nfets), ``ntap`` (pfets), ``double`` or ``none``.
+The mirror's generator draws the array (Mirror, Layout), because the dummy rows are already rows of the plan. Every row, dummy rows included, has the same track channel below it and a tap bar between it and its neighbours, so all rows lie at one pitch. The gates of a dummy row are contacted below its diffusion and tied in li to its source strips, and every strip of the row runs down to its ``S`` track. Real gates are strapped above their row to the ``G`` trunk on the left. Every drain strip of weight k reaches the met2 track of ``Dk`` under its row and from there the ``Dk`` trunk on the right. Rings, well and markers are drawn as for the mirror, so ``ring`` takes ``ptap`` (nfets), ``ntap`` (pfets), ``double`` or ``none``. With ``none`` a tap strip lies below the lower dummy row, between every two rows and above the upper dummy row, and no ring closes round the array.
 
 The pex run given under Sweep extracted the following wiring capacitance of ``unit_array_dac5``, summed over every coupling of the net. Of the 509.7 fF on ``G``, 370.6 fF couple to ``B``.
 
@@ -126,7 +126,7 @@ The array has a ``double`` ring, because the DAC's code lines and steering switc
 Sweep
 -----
 
-The points in ``cells/`` draw the DAC's weights, an nfet array of four weights and two small arrays, with both devices, the patterns ``centroid2d``, ``abba`` and ``interdigitated``, 1 and 2 fingers a unit, end columns set by the unit and by ``dummies = 2``, and the rings ``ptap``, ``ntap`` and ``double``. ``tests/test_sweep.py`` asserts that they still do.
+The points in ``cells/`` draw the DAC's weights, an nfet array of four weights and two small arrays, with both devices, the patterns ``centroid2d``, ``abba`` and ``interdigitated``, 1 and 2 fingers a unit, end columns set by the unit and by ``dummies = 2``, and the rings ``ptap``, ``ntap`` and ``double``. ``tests/test_sweep.py`` asserts that they still do. ``unit_array_p1x1x2_none`` repeats ``unit_array_p1x1x2`` with ``ring = "none"``.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,17 @@ The points in ``cells/`` draw the DAC's weights, an nfet array of four weights a
      - ntap
      - ``ACCBBCCA``, units split in 2
      - 322.09
+   * - ``unit_array_p1x1x2_none``
+     - pfet
+     - [1, 1, 2]
+     - 1 / 1
+     - 2
+     - abba
+     - 2
+     - none
+     - ``ACCBBCCA``, units split in 2
+     - 322.09
 
-Each point has its dummy rows below and above the rows listed. The areas are those printed by ``signoff run signoff/primitives.toml --only drc,lvs,pex,lef,spec`` on the commit that added the primitive. In that run every point passed drc, lvs, pex and lef (lvs matched 240 devices and 10 ports in ``unit_array_dac5``). The ``layout`` bench found every centroid offset zero, every row ending in dummies at both sides with the dummy rows counted, every ring closed and tied, and no unshielded quiet run, and every mirror and diffpair point held as before. A configuration of the four points alone, whose ``layout`` bench named ``unit_array_dac5``, also matched the transistors of Magic's extraction of it with those of the GDS.
+Each point has its dummy rows below and above the rows listed. The areas are those printed by ``signoff run signoff/primitives.toml --only drc,lvs,pex,lef,spec`` on the commit that added the primitive. In that run every point passed drc, lvs, pex and lef (lvs matched 240 devices and 10 ports in ``unit_array_dac5``). The ``layout`` bench found every centroid offset zero, every row ending in dummies at both sides with the dummy rows counted, every ring closed and tied, and no unshielded quiet run, and every mirror and diffpair point held as before. A configuration of the four points alone, whose ``layout`` bench named ``unit_array_dac5``, also matched the transistors of Magic's extraction of it with those of the GDS. The area of ``unit_array_p1x1x2_none`` is the one printed by ``signoff run signoff/primitives.toml -j 4`` on the change that added the cells without a ring (Mirror, Sweep).
 
 That command took 46 to 51 s of wall time over three runs on two cores that no other job used (``taskset -c 6,7``), against 42 to 49 s over three runs of the same configuration without the four points, so the points cost CI a few seconds. The four points alone took 11 s in both runs of a configuration of their own. With ``taskset -c 0,1``, on two cores that other jobs were using at the time, the same command took 106 to 150 s over three runs. The whole configuration, ``signoff run signoff/primitives.toml`` with the lock and both planted faults, took 63 and 76 s in two runs on the free pair of cores and ended ``SIGNOFF OPEN`` with only the lvs items of the two shielded routes open.

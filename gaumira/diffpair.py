@@ -1,9 +1,9 @@
-from gaumira.geometry import Canvas, via
-from gaumira.guard_ring import TAP, draw_guard
-from gaumira.mirror import CLEAR, TAP_CLEAR, TRACK, TRUNK, TRUNK_PITCH, _channel, draw_implants, draw_tracks
-from gaumira.mos import HEAD_NPC, HEAD_REACH, STRAP_PITCH, draw_row, row_width
+from gaumira.geometry import Canvas
+from gaumira.guard_ring import draw_guard
+from gaumira.mirror import TRUNK, TRUNK_PITCH, draw_implants, draw_tracks
+from gaumira.mos import draw_row, row_width
 from gaumira.plan import PAIR_GATES, SOURCE, TAIL_GATE, TAIL_SOURCE, plan_cell
-from gaumira.tech import rule
+from gaumira.row_heights import CLEAR, TAP, TRACK, above, below
 
 PAIR_NETS = (SOURCE, "D1", "D2")
 TAIL_NETS = (SOURCE, TAIL_SOURCE)
@@ -33,9 +33,7 @@ def draw_diffpair(params):
         if index:
             bars.append(base)
             base += TAP
-        below = max(_channel(len(nets)), HEAD_REACH + TAP_CLEAR)
-        above = HEAD_NPC + (len(levels) - 1) * STRAP_PITCH + TAP_CLEAR
-        diff_y = base + below
+        diff_y = base + below(len(nets))
         shape = draw_row(canvas, row, rows_x, diff_y, width, length, levels=levels,
                          source=TAIL_SOURCE if tail else SOURCE)
         shapes.append(shape)
@@ -50,7 +48,7 @@ def draw_diffpair(params):
             else:
                 canvas.box("met1", bar[0], bar[1], trunk_x[net] + TRUNK // 2, bar[3])
             reach.setdefault(net, []).append((bar[1], bar[3]))
-        base = diff_y + width + above
+        base = diff_y + width + above(len(levels))
 
     inner_y = base
 

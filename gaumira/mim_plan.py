@@ -1,8 +1,8 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 
-from gaumira.params import PATTERNS, ParamError
+from gaumira.params import GRID_NM, MIN_MIM, PATTERNS, ParamError, on_grid, toml_number
 from gaumira.plan import FILLER, LETTERS, SQUARE_BAND, _point_symmetric
 from gaumira.tech import rule
 
@@ -66,9 +66,8 @@ def _grid(params):
     counts = list(params.ratio)
     odd = [count for count in counts if count % 2]
     if len(odd) > 1:
-        doubled = [2 * count for count in counts]
         raise ParamError(f"{params.name}: ratio {counts} has no point-symmetric grid, because {len(odd)} "
-                         f"capacitors have an odd count of units; ratio = {doubled} builds")
+                         f"capacitors have an odd count of units; {_halved(params)}")
     total = sum(counts)
     choices = []
     for rows in [params.rows] if params.rows else range(1, total + 1):
@@ -88,6 +87,29 @@ def _grid(params):
         raise ParamError(f"{params.name}: ratio {list(params.ratio)} has no point-symmetric grid{rows}; "
                          f"leave rows out")
     return min(choices)[1]
+
+
+def _halved(params):
+    """Twice the units with half the plate each, which keeps every capacitor's plate area.
+
+    The longer side is halved first, which adds the least edge.
+    """
+    doubled = [2 * count for count in params.ratio]
+    sides = sorted(("w", "l"), key=lambda side: -getattr(params, side))
+    halves = [side for side in sides if getattr(params, side) / 2 >= MIN_MIM - 1e-9
+              and on_grid(getattr(params, side) / 2)]
+    if not halves:
+        return (f"no ratio keeps the plate area, because neither w nor l halves to {toml_number(MIN_MIM)} um "
+                f"or more on the {GRID_NM} nm grid")
+    side = halves[0]
+    half = getattr(params, side) / 2
+    changed = replace(params, ratio=tuple(doubled), **{side: half})
+
+    # planned as advised, though even counts always have a grid
+    _grid(changed)
+    edge = round(100 * (2 * (changed.w + changed.l) / (params.w + params.l) - 1))
+    return (f"ratio = {doubled} with {side} = {toml_number(half)} "
+            f"(the same plate area with {edge} % more edge) builds")
 
 
 def _explicit(params):

@@ -1,19 +1,12 @@
 from gaumira.geometry import Canvas, via
-from gaumira.guard_ring import TAP, draw_guard
-from gaumira.mos import HEAD_NPC, HEAD_REACH, draw_row, row_width
+from gaumira.guard_ring import draw_guard
+from gaumira.mos import draw_row, row_width
 from gaumira.plan import plan_cell
+from gaumira.row_heights import CLEAR, TAP, TRACK, TRACK_PITCH, above, below
 from gaumira.tech import rule
 
-TRACK = rule("via_size") + 2 * rule("met2_via_enclosure_adjacent")
-TRACK_PITCH = TRACK + 200
 TRUNK = rule("via_size") + 2 * rule("met1_via_enclosure_adjacent")
 TRUNK_PITCH = TRUNK + 300
-CLEAR = 400
-TAP_CLEAR = 300
-
-
-def _channel(tracks):
-    return CLEAR + tracks * TRACK_PITCH
 
 
 def draw_mirror(params):
@@ -31,14 +24,13 @@ def draw_mirror(params):
     inner_x = trunk_x[nets[-1]] + TRUNK // 2 + CLEAR
 
     # rows from the bottom, a tap bar between neighbours
-    below = max(_channel(len(nets)), HEAD_REACH + TAP_CLEAR)
-    above = HEAD_NPC + TAP_CLEAR
+    under, over = below(len(nets)), above(1)
     base, bars, shapes, vias = 0, [], [], {net: [] for net in nets}
     for index, row in enumerate(plan.rows):
         if index:
             bars.append(base)
             base += TAP
-        diff_y = base + below
+        diff_y = base + under
         shape = draw_row(canvas, row, rows_x, diff_y, width, length)
         shapes.append(shape)
 
@@ -50,7 +42,7 @@ def draw_mirror(params):
         if bar:
             canvas.box("met1", gate_x - TRUNK // 2, bar[1], bar[2], bar[3])
             vias.setdefault("G", []).append((bar[1], bar[3]))
-        base = diff_y + width + above
+        base = diff_y + width + over
 
     inner_y = base
 

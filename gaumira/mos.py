@@ -2,14 +2,8 @@ from dataclasses import dataclass, field
 
 from gaumira.geometry import cut_line
 from gaumira.plan import INNER, OUTER, SOURCE
+from gaumira.row_heights import HEAD_CONTACT, HEAD_NPC, HEAD_POLY, STRAP_PITCH
 from gaumira.tech import GRID, rule
-
-HEAD_CONTACT = max(rule("polycont_pdiff_space"), rule("polycont_diff_space")) + 15
-HEAD_POLY = HEAD_CONTACT + rule("licon_size") + rule("poly_licon_enclosure_one_way")
-HEAD_NPC = HEAD_CONTACT + rule("licon_size") + rule("npc_licon_enclosure")
-HEAD_REACH = HEAD_NPC
-# a second gate strap sits this far above the first, one met1 bar and its space
-STRAP_PITCH = rule("licon_size") + 2 * rule("met1_mcon_enclosure_adjacent") + rule("met1_space")
 
 
 @dataclass

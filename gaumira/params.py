@@ -70,6 +70,11 @@ def on_grid(value_um):
     return math.isclose(nm, round(nm), abs_tol=1e-6) and round(nm) % GRID_NM == 0
 
 
+def toml_number(value):
+    """A length as a cell file writes it, with a decimal point and every digit."""
+    return repr(float(value))
+
+
 def _integer(table, key, least):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, int):

@@ -3,7 +3,8 @@ import math
 import string
 from dataclasses import dataclass, replace
 
-from gaumira.params import PAIR_PATTERNS, PATTERNS, ParamError
+from gaumira.params import GRID_NM, MIN_W, PAIR_PATTERNS, PATTERNS, ParamError, toml_number
+from gaumira.row_heights import tapped_w_nm
 from gaumira.tech import rule
 
 FILLER = "x"
@@ -29,6 +30,7 @@ OUTER = max(rule("diff_gate_overhang"),
             rule("diff_licon_enclosure") + rule("licon_size") + rule("licon_gate_space"))
 INNER = rule("licon_size") + 2 * rule("licon_gate_space")
 CONTACT_REACH = rule("licon_gate_space") + rule("licon_size") // 2
+MIN_W_NM = round(MIN_W * 1000)
 
 
 @dataclass(frozen=True)
@@ -351,27 +353,29 @@ def _grid_pattern(params, advise=True):
 # explicit patterns
 
 def _explicit_pattern(params, advise=True):
-    advice = _advice(params) if advise else ""
+    def refused(reason, fingers=False):
+        # only the split is a matter of fingers, the letters are not
+        return ParamError(f"{params.name}: {reason}{_advice(params, fingers) if advise else ''}")
+
     grid = [row for row in params.pattern.replace(" ", "").split("/")]
     allowed = set(LETTERS[:len(params.ratio)]) | {FILLER}
     for row in grid:
         if not row:
-            raise ParamError(f"{params.name}: pattern {params.pattern!r} has an empty row{advice}")
+            raise refused(f"pattern {params.pattern!r} has an empty row")
         stray = sorted(set(row) - allowed)
         if stray:
-            raise ParamError(f"{params.name}: pattern letters {''.join(stray)} name no device "
-                             f"of ratio {list(params.ratio)}{advice}")
+            raise refused(f"pattern letters {''.join(stray)} name no device of ratio {list(params.ratio)}")
     if len({len(row) for row in grid}) > 1:
-        raise ParamError(f"{params.name}: pattern rows differ in length{advice}")
+        raise refused("pattern rows differ in length")
     text = "".join(grid)
     counts = [text.count(LETTERS[device]) for device in range(len(params.ratio))]
     split = counts[0] // params.ratio[0] if counts[0] % params.ratio[0] == 0 else 0
     if split == 0 or counts != [count * split for count in params.ratio]:
-        raise ParamError(f"{params.name}: pattern {params.pattern!r} holds units {counts}, "
-                         f"which do not match ratio {list(params.ratio)}{advice}")
+        raise refused(f"pattern {params.pattern!r} holds units {counts}, which do not match ratio "
+                      f"{list(params.ratio)}")
     if params.fingers % split:
-        raise ParamError(f"{params.name}: pattern splits each unit in {split}, "
-                         f"which {params.fingers} fingers do not allow{advice}")
+        raise refused(f"pattern splits each unit in {split}, which {params.fingers} fingers do not allow",
+                      fingers=True)
     return grid, split
 
 
@@ -388,25 +392,83 @@ def pattern_grid(params, advise=True):
     return _explicit_pattern(params, advise=advise)
 
 
-def _advice(params):
-    """Changes of one parameter that would build, tried in turn, as the end of a refusal."""
-    trials = [("fingers", params.fingers * 2), ("fingers", params.fingers * 4)]
-    trials += [("pattern", name) for name in (PAIR_PATTERNS if params.primitive == "diffpair" else PATTERNS)]
+def _um(nm):
+    return toml_number(nm / 1000)
+
+
+# tap reach
+
+def row_kinds(params):
+    """Tracks and gate straps of each kind of row that the cell is drawn with."""
+    if params.primitive == "diffpair":
+        return [(3, len(PAIR_GATES))] + ([(2, 1)] if params.tail else [])
+    return [(len(params.ratio) + 1, 1)]
+
+
+def _tapped(params, advise=True):
+    widest = tapped_w_nm(row_kinds(params))
+    if params.w_nm > widest:
+        raise ParamError(f"{params.name}: w = {toml_number(params.w)} um is above {_um(widest)} um, the widest "
+                         f"that keeps every diffusion of these rows within 15 um of a tap"
+                         f"{_advice(params) if advise else ''}")
+
+
+# advice
+
+def _builds(params):
+    try:
+        _tapped(params, advise=False)
+        pattern_grid(params, advise=False)
+    except ParamError:
+        return False
+    return True
+
+
+def _width_keeping(params):
+    """The finger counts nearest the given one that build with w times fingers kept, each with its w in nm.
+
+    A count keeps the total where a w on the grid and at least MIN_W gives it exactly or within half
+    a grid step a finger, the w nearest on the grid, and the message then gives the new total. Counts
+    equally near on both sides are both named, or only those that keep it exactly where there are such.
+    """
+    total = params.w_nm * params.fingers
+    counts = sorted((count for count in range(1, (total + GRID_NM) // MIN_W_NM + 1) if count != params.fingers),
+                    key=lambda count: (abs(count - params.fingers), count))
+    found = []
+    for count in counts:
+        if found and abs(count - params.fingers) > abs(found[0][0] - params.fingers):
+            break
+        # the w on the grid at and either side of the exact one, the nearer first and the wider on a tie
+        low = GRID_NM * (total // (GRID_NM * count))
+        widths = sorted({low - GRID_NM, low, low + GRID_NM}, key=lambda width: (abs(width * count - total), -width))
+        for width in widths:
+            if width >= MIN_W_NM and 2 * abs(width * count - total) <= GRID_NM * count \
+                    and _builds(replace(params, fingers=count, w=width / 1000)):
+                found.append((count, width))
+                break
+    exact = [(count, width) for count, width in found if count * width == total]
+    return exact or found
+
+
+def _advice(params, fingers=True):
+    """Changes of one parameter that would build, as the end of a refusal.
+
+    A change of fingers comes with the w that keeps w times fingers, so the device stays the same.
+    """
+    total = params.w_nm * params.fingers
     builds = []
-    for key, value in trials:
-        if getattr(params, key) == value:
-            continue
-        changed = replace(params, **{key: value}, rows=None if key == "pattern" else params.rows)
-        if builds and key == "fingers" and builds[-1].startswith("fingers"):
-            continue
-        try:
-            pattern_grid(changed, advise=False)
-        except ParamError:
-            continue
-        builds.append(f"{key} = {value}" if isinstance(value, int) else f'{key} = "{value}"')
-    if not builds:
-        return "; no change of fingers or pattern alone builds"
-    return f"; {' or '.join(builds)} builds"
+    for count, width in _width_keeping(params) if fingers else []:
+        change = f"fingers = {count} with w = {_um(width)}"
+        if width * count != total:
+            change += f" (w times fingers {_um(width * count)} um, not {_um(total)} um)"
+        builds.append(change)
+    note = f"; no finger count that keeps w times fingers at {_um(total)} um builds" if fingers and not builds else ""
+    for name in PAIR_PATTERNS if params.primitive == "diffpair" else PATTERNS:
+        if name != params.pattern and _builds(replace(params, pattern=name, rows=None)):
+            builds.append(f'pattern = "{name}"')
+    if builds:
+        return f"{note}; {' or '.join(builds)} builds"
+    return f"{note}; no change of pattern builds"
 
 
 # rows
@@ -432,6 +494,7 @@ def _row(params, slots, per_slot, partings):
 
 
 def plan_cell(params):
+    _tapped(params)
     if params.primitive == "unit_array":
         return _unit_array(params)
     grid, split = pattern_grid(params)

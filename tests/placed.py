@@ -18,4 +18,9 @@ PLACED = {
     "centroid2d_6x7_rows3": (["xABAB", "ABBBA", "BABAx"], 0, 0),
     "centroid2d_6x7_f1": (["xAABB", "ABBBA", "BBAAx"], 2, 7),
     "fold_1x20": (["BBBBBBB", "BBBABBB", "BBBBBBB"], 0, 0),
+    "ringless_n7x6": (list("AABBABABABBAA"), 0, 13),
+    "ringless_p6x6x3": (["AAABBBCCCBBBAAA"], 4, 5),
+    "ringless_n2x8_w20": (["BBBBAABBBB"], 0, 0),
+    "ringless_n7x8": (["BBA", "ABB", "AAA", "BBA", "ABB"], 0, 5),
+    "ringless_n8x8": (["AABB", "AABB", "BBAA", "BBAA"], 0, 0),
 }

@@ -8,9 +8,18 @@ REFUSED = {
     "w_off_grid": "w = 1.002 um is off the 5 nm grid",
     "l_off_grid": "l = 0.502 um is off the 5 nm grid",
     "ratio_zero": "ratio [1, 0] has a zero",
-    "one_row_no_order": "has no one-row common-centroid order with 1 fingers a unit; fingers = 2 builds",
-    "grid_even_rows": "has no point-symmetric grid with 1 fingers a unit; fingers = 2 or pattern = \"interdigitated\"",
-    "pattern_split_fingers": "splits each unit in 4, which 3 fingers do not allow; fingers = 12 builds",
+    "one_row_no_order": "has no one-row common-centroid order with 1 fingers a unit; fingers = 2 with w = 0.5 builds",
+    "grid_even_rows": "has no point-symmetric grid with 1 fingers a unit; fingers = 2 with w = 0.5 or "
+                      "pattern = \"interdigitated\"",
+    "halved_w_below_min": "no finger count that keeps w times fingers at 0.42 um builds; "
+                          "pattern = \"interdigitated\" or pattern = \"abba\" builds",
+    "halved_w_off_grid": "fingers = 2 with w = 0.505 (w times fingers 1.01 um, not 1.005 um) builds",
+    "kept_width_past_a_grid_step": "which 3 fingers do not allow; fingers = 4 with w = 0.76 "
+                                   "(w times fingers 3.04 um, not 3.03 um) builds",
+    "w_past_tap_reach": "w = 26.815 um is above 26.81 um, the widest that keeps every diffusion of these rows "
+                        "within 15 um of a tap; fingers = 3 with w = 17.875 (w times fingers 53.625 um, "
+                        "not 53.63 um) builds",
+    "pattern_split_fingers": "splits each unit in 4, which 3 fingers do not allow; fingers = 4 with w = 0.75 builds",
     "pattern_mismatch": "holds units [1, 3], which do not match ratio [1, 4]",
     "pattern_letter": "pattern letters C name no device",
     "kit_nokit": "unknown kit 'nokit'",
@@ -21,7 +30,8 @@ REFUSED = {
     "diffpair_unequal": "devices must have equal units, not [2, 3]; ratio = [2, 2] or ratio = [3, 3] builds",
     "diffpair_three_devices": "a diffpair has two devices, not 3; ratio = [2, 2] builds",
     "diffpair_interdigitated": 'pattern "interdigitated" is for mirrors; a diffpair takes pattern = "abba"',
-    "diffpair_one_finger": "ratio [1, 1] has no one-row common-centroid order with 1 fingers a unit; fingers = 2 builds",
+    "diffpair_one_finger": "ratio [1, 1] has no one-row common-centroid order with 1 fingers a unit; "
+                           "fingers = 2 with w = 1.0 builds",
     "diffpair_ring_wrong_tap": "ring 'ntap' does not suit nfet_g5v0d10v5 (allowed: none, ptap, double)",
     "diffpair_tail_negative": "tail = -1 is below 0; tail = 0 draws none",
     "diffpair_tail_fraction": "tail must be a whole number of units, not 1.5",
@@ -36,9 +46,12 @@ REFUSED = {
     "mim_pattern_row": "is a row of fingers, and a mim_array is a grid; pattern = \"centroid2d\" builds",
     "mim_pattern_off_centroid": "pattern 'AB/Bx' does not share one centroid; pattern = \"centroid2d\" builds",
     "mim_pattern_mismatch": "holds units [1, 2], which do not match ratio [1, 4]; pattern = \"centroid2d\" builds",
-    "mim_ratio_two_odd": "because 2 capacitors have an odd count of units; ratio = [2, 2] builds",
+    "mim_ratio_two_odd": "because 2 capacitors have an odd count of units; ratio = [2, 2] with w = 1.0 "
+                         "(the same plate area with 50 % more edge) builds",
+    "mim_ratio_two_odd_at_min": "odd count of units; no ratio keeps the plate area, because neither w nor l "
+                                "halves to 1.0 um or more on the 5 nm grid",
     "mim_rows_even": "ratio [1] has no point-symmetric grid in 2 rows; leave rows out",
     "unit_array_odd_weights": "ratio [1, 2, 4, 8, 16, 31] has no point-symmetric grid with 1 fingers a unit; "
-                              "fingers = 2 builds",
+                              "fingers = 2 with w = 1.0 builds",
     "unit_array_with_tail": 'tail belongs to a diffpair; remove it or set primitive = "diffpair"',
 }

@@ -1,4 +1,5 @@
 import tomllib
+from dataclasses import replace
 from fractions import Fraction
 
 import klayout.db as db
@@ -14,7 +15,7 @@ from gaumira.checks.netlist import agrees, gate_tally
 from gaumira.checks.rings import Ring, ring_faults
 from gaumira.guard_ring import TAP
 from gaumira.mirror import draw_mirror
-from gaumira.params import check, load_cell
+from gaumira.params import BODY_TAP, check, load_cell
 from gaumira.tech import LAYERS
 from tests.conftest import DEVICE_FILES, ROOT
 from tests.layouts import case, listing
@@ -365,8 +366,9 @@ def test_the_worst_cell_sets_the_figure_in_both_orders(order, tmp_path, capsys):
     shifts = {"five": ("pair", {"shift0": [0, 0, 10, 0]}), "ten": ("pair_vertical", {"shift0": [0, 0, 20, 0]})}
     path, folder = config(tmp_path, {name: shifts[name] for name in order})
     assert main([str(path), "--folders", str(folder)]) == 0
+    # the hand layouts are ringless and draw no tap strips, so each counts once as untied
     assert figures(capsys.readouterr().out) == {"centroid_offset_um": "0.01", "rows_without_end_dummies": "0",
-                                                "ring_gaps": "0", "rings_untied": "0",
+                                                "ring_gaps": "0", "rings_untied": "2",
                                                 "unshielded_quiet_digital_runs": "0"}
 
 
@@ -380,7 +382,7 @@ def test_a_diffpair_cell_prints_its_pair_offset(tmp_path, capsys):
     path, folder = config(tmp_path, {"pair": ("hand_diffpair", {})}, text=PAIR_CELL)
     assert main([str(path), "--folders", str(folder)]) == 0
     assert figures(capsys.readouterr().out) == {"centroid_offset_um": "0.333333333", "rows_without_end_dummies": "0",
-                                                "ring_gaps": "0", "rings_untied": "0",
+                                                "ring_gaps": "0", "rings_untied": "1",
                                                 "unshielded_quiet_digital_runs": "0"}
 
 
@@ -576,3 +578,105 @@ def test_ring_counts_add_up_over_cells_in_both_orders(order, tmp_path, capsys):
     assert main([str(listing(tmp_path, order)), "--folders", str(folder)]) == 0
     found = figures(capsys.readouterr().out)
     assert (found["ring_gaps"], found["rings_untied"]) == ("1", "0")
+
+
+# cells drawn without a ring, tied by tap strips
+
+RINGLESS = {path.stem: path for path in DEVICE_FILES if load_cell(path).ring == "none"}
+
+
+@pytest.fixture(scope="module")
+def ringless(tmp_path_factory):
+    """Each ringless cell's parameters and GDS, drawn on first use."""
+    folder = tmp_path_factory.mktemp("ringless")
+    drawn = {}
+
+    def get(name):
+        if name not in drawn:
+            params = load_cell(RINGLESS[name])
+            canvas, _ = DRAWERS[params.primitive](params)
+            canvas.write(folder / f"{name}.gds")
+            drawn[name] = params, folder / f"{name}.gds"
+        return drawn[name]
+    return get
+
+
+def as_ringed(params):
+    """What the cell would promise with the body ring of its device."""
+    return replace(described(params), rings=[Ring(BODY_TAP[params.polarity], "B")], strips=None)
+
+
+def body_strips(extraction, params):
+    return sorted((tap for tap in extraction.taps if tap.kind == BODY_TAP[params.polarity]),
+                  key=lambda tap: tap.polygon.bbox().bottom)
+
+
+def test_a_ringless_cell_without_strips_is_untied(ringless, tmp_path):
+    params = load_cell(RINGLESS["ringless_n7x8"])
+    canvas, _ = DRAWERS[params.primitive](params)
+    tap = canvas.cell.shapes(canvas.index["tap"])
+    tap.clear()
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    assert judge(gds, params).rings_untied == 1
+
+
+def test_the_sweep_and_the_cases_hold_ringless_cells_of_both_devices():
+    assert {load_cell(path).polarity for path in RINGLESS.values()} == {"n", "p"}
+    assert {load_cell(path).primitive for path in RINGLESS.values()} == {"mirror", "diffpair", "unit_array"}
+
+
+@pytest.mark.parametrize("name", sorted(RINGLESS))
+def test_a_ringless_cell_counts_no_ring_and_ties_every_strip(name, ringless):
+    params, gds = ringless(name)
+    assert rings_of(params) == []
+    judged = judge(gds, params)
+    assert (judged.ring_gaps, judged.rings_untied) == (0, 0)
+    strips = body_strips(extract(gds), params)
+    assert len(strips) == judged.rows + 1
+    assert all(tap.nets == {"B"} and tap.polygon.holes() == 0 for tap in strips)
+
+
+# a strip is tied to B but holds no gate, so a promised ring would be open and tied
+@pytest.mark.parametrize("name", ["ringless_n7x8", "ringless_p6x6x3", "diffpair_n2x2_none"])
+def test_strips_are_not_taken_for_a_ring(name, ringless):
+    params, gds = ringless(name)
+    judged = judge(gds, params, expected=as_ringed(params))
+    assert (judged.ring_gaps, judged.rings_untied) == (1, 0)
+
+
+def cut_strips(canvas, how):
+    """Cut the strips' li from the labelled met1: every mcon over it, or only the li sides that join the bars."""
+    li, mcon = canvas.cell.shapes(canvas.index["li"]), canvas.cell.shapes(canvas.index["mcon"])
+    if how == "mcons":
+        contacts = canvas.region("licon") & canvas.region("tap")
+        kept = canvas.region("mcon").not_interacting(canvas.region("li").merged().interacting(contacts))
+    else:
+        height = canvas.bbox().height()
+        sides = db.Region([shape.bbox() for shape in li.each() if shape.bbox().height() > height // 2])
+        kept = canvas.region("mcon").not_interacting(sides)
+        rest = canvas.region("li") - sides
+        li.clear()
+        li.insert(rest)
+    mcon.clear()
+    mcon.insert(kept)
+
+
+# lvs sees every strip cut at once but not a bar cut alone, since the substrate still joins it,
+# so each strip that does not reach B alone counts as untied
+@pytest.mark.parametrize("how, tied, as_ringed_faults", [("mcons", 0, (1, 1)), ("sides", 2, (1, 0))])
+def test_a_strip_cut_from_its_pin_is_untied(how, tied, as_ringed_faults, tmp_path):
+    params = load_cell(RINGLESS["ringless_n7x8"])
+    canvas, _ = DRAWERS[params.primitive](params)
+    cut_strips(canvas, how)
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+
+    judged = judge(gds, params)
+    assert (judged.ring_gaps, judged.rings_untied) == (0, 6 - tied)
+    strips = body_strips(extract(gds), params)
+    assert len(strips) == 6
+    assert sum(tap.nets == {"B"} for tap in strips) == tied
+    assert all(tap.nets == {"B"} or all(net.startswith("$") for net in tap.nets) for tap in strips)
+    judged = judge(gds, params, expected=as_ringed(params))
+    assert (judged.ring_gaps, judged.rings_untied) == as_ringed_faults

@@ -7,6 +7,7 @@ import pytest
 
 from benches import diffpair_hand as hand
 from benches import mirror_hand
+from gaumira import kit_models
 from tests.conftest import ROOT
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -56,18 +57,18 @@ PAIR_P = hand.Pair(PFET, mirror_hand.Unit(w=3.0, l=1.0, fingers=2, ratio=(3, 3))
 
 def test_threshold_only_offset():
     # 8 mV um over 4 um2 is 4 mV a finger, 2 mV for 4 fingers, sqrt(2) for the pair
-    sources = [mirror_hand.Source("delvto", 4e-3, 0.0)]
+    sources = [kit_models.Source("delvto", 4e-3, 0.0)]
     assert hand.offset_sigma_mv(sources, 10.0, -1.0, 10.0, 4) == pytest.approx(2 * math.sqrt(2))
 
 
 def test_mobility_raises_the_offset():
-    sources = [mirror_hand.Source("delvto", 4e-3, 0.0)]
+    sources = [kit_models.Source("delvto", 4e-3, 0.0)]
     assert hand.offset_sigma_mv(sources, 11.0, -1.0, 10.0, 4) == pytest.approx(1.1 * 2 * math.sqrt(2))
 
 
 def test_oxide_term_is_referred_to_the_gate():
     # a relative oxide shift of 1e-3 moves ln I by 1e-3, which 10 /V refers to 0.1 mV a finger
-    sources = [mirror_hand.Source("toxe", 0.0, 1e-3)]
+    sources = [kit_models.Source("toxe", 0.0, 1e-3)]
     assert hand.offset_sigma_mv(sources, 10.0, -1.0, 10.0, 1) == pytest.approx(0.1 * math.sqrt(2))
 
 
@@ -88,13 +89,13 @@ def test_zero_body_bias_needs_no_uc():
 def test_body_bias_without_uc_fails():
     card = {"mobmod": "0", "toxe": "1e-8", "ua": "0", "ub": "0"}
     bias = mirror_hand.Bias(gm_over_id=10.0, overdrive=0.5, vth=1.0, vbs=-1.0)
-    with pytest.raises(mirror_hand.KitDataError, match="uc"):
+    with pytest.raises(kit_models.KitDataError, match="uc"):
         mirror_hand.sensitivities(card, bias, PAIR_N.unit, "card")
 
 
 def test_coulomb_scattering_fails():
     card = {"mobmod": "0", "toxe": "1e-8", "ua": "0", "ub": "0", "ud": "1e14"}
-    with pytest.raises(mirror_hand.KitDataError, match="ud is not 0"):
+    with pytest.raises(kit_models.KitDataError, match="ud is not 0"):
         mirror_hand.sensitivities(card, mirror_hand.Bias(10.0, 0.5, 1.0), PAIR_N.unit, "card")
 
 
@@ -147,14 +148,14 @@ def test_cell_files_of_the_bench():
     ({"fingers": "two"}, "not a number"),
 ])
 def test_refused_cells(tmp_path, changes, message):
-    with pytest.raises(mirror_hand.KitDataError, match=message):
+    with pytest.raises(kit_models.KitDataError, match=message):
         hand.read_pair(write_cell(tmp_path, **changes))
 
 
 def test_garbled_cell_file(tmp_path):
     path = tmp_path / "cell.toml"
     path.write_text('primitive = "diffpair\n')
-    with pytest.raises(mirror_hand.KitDataError):
+    with pytest.raises(kit_models.KitDataError):
         hand.read_pair(path)
 
 
@@ -162,41 +163,41 @@ def test_garbled_cell_file(tmp_path):
 
 def test_nfet_constant_and_bin(tmp_path):
     kit = write_kit(tmp_path)
-    sources = mirror_hand.combined_mismatch(kit, PAIR_N.unit, NFET)
-    assert sources == [mirror_hand.Source("delvto", pytest.approx(4e-3), 0.0)]
-    card, where = mirror_hand.combined_card(kit, PAIR_N.unit, NFET)
+    sources = kit_models.combined_mismatch(kit, PAIR_N.unit, NFET)
+    assert sources == [kit_models.Source("delvto", pytest.approx(4e-3), 0.0)]
+    card, where = kit_models.combined_card(kit, PAIR_N.unit, NFET)
     assert card["toxe"] == "1.2E-8" and where.endswith("nhv_model.1")
 
 
 def test_nfet_garbled_constant(tmp_path):
-    with pytest.raises(mirror_hand.KitDataError, match="not a number"):
-        mirror_hand.combined_mismatch(write_kit(tmp_path, matching="8.2e-3e"), PAIR_N.unit, NFET)
+    with pytest.raises(kit_models.KitDataError, match="not a number"):
+        kit_models.combined_mismatch(write_kit(tmp_path, matching="8.2e-3e"), PAIR_N.unit, NFET)
 
 
 def test_device_missing_from_the_kit(tmp_path):
-    with pytest.raises(mirror_hand.KitDataError, match="no complete subcircuit"):
-        mirror_hand.combined_mismatch(write_kit(tmp_path), PAIR_P.unit, PFET)
+    with pytest.raises(kit_models.KitDataError, match="no complete subcircuit"):
+        kit_models.combined_mismatch(write_kit(tmp_path), PAIR_P.unit, PFET)
 
 
 def test_subcircuit_without_its_m_line(tmp_path):
     kit = write_kit(tmp_path)
     path = kit / "sky130A/libs.tech/combined/continuous/models_fet.spice"
     path.write_text(path.read_text().replace("Msky130_fd_pr__nfet_g5v0d10v5", "Xsky130_fd_pr__nfet_g5v0d10v5"))
-    with pytest.raises(mirror_hand.KitDataError, match="no M line"):
-        mirror_hand.combined_card(kit, PAIR_N.unit, NFET)
+    with pytest.raises(kit_models.KitDataError, match="no M line"):
+        kit_models.combined_card(kit, PAIR_N.unit, NFET)
 
 
 def test_missing_fet_file(tmp_path):
     kit = write_kit(tmp_path)
     (kit / "sky130A/libs.tech/combined/continuous/models_fet.spice").unlink()
-    with pytest.raises(mirror_hand.KitDataError, match="cannot read"):
-        mirror_hand.combined_card(kit, PAIR_N.unit, NFET)
+    with pytest.raises(kit_models.KitDataError, match="cannot read"):
+        kit_models.combined_card(kit, PAIR_N.unit, NFET)
 
 
 def test_garbled_uc(tmp_path):
-    card, where = mirror_hand.combined_card(write_kit(tmp_path, uc="1E-10x"), PAIR_N.unit, NFET)
+    card, where = kit_models.combined_card(write_kit(tmp_path, uc="1E-10x"), PAIR_N.unit, NFET)
     bias = mirror_hand.Bias(gm_over_id=15.0, overdrive=0.06, vth=1.18, vbs=-1.26)
-    with pytest.raises(mirror_hand.KitDataError, match="uc"):
+    with pytest.raises(kit_models.KitDataError, match="uc"):
         mirror_hand.sensitivities(card, bias, PAIR_N.unit, where)
 
 
@@ -216,22 +217,22 @@ def test_operating_point_log():
 
 
 def test_operating_point_log_missing_a_value():
-    with pytest.raises(mirror_hand.KitDataError, match="has no vs"):
+    with pytest.raises(kit_models.KitDataError, match="has no vs"):
         hand.parse_op("\n".join(line for line in LOG.splitlines() if not line.startswith("v(s)")), NFET, ("v(s)", "vs"))
 
 
 def test_operating_point_log_of_the_other_device():
-    with pytest.raises(mirror_hand.KitDataError, match="has no gm, id, vth"):
+    with pytest.raises(kit_models.KitDataError, match="has no gm, id, vth"):
         hand.parse_op(LOG, PFET, ("v(s)", "vs"))
 
 
 def test_operating_point_log_with_nan():
-    with pytest.raises(mirror_hand.KitDataError, match="not finite"):
+    with pytest.raises(kit_models.KitDataError, match="not finite"):
         hand.parse_op(LOG.replace("3.993850e-05", "nan"), NFET, ("v(s)", "vs"))
 
 
 def test_op_deck_fails_without_the_kit(tmp_path):
-    with pytest.raises(mirror_hand.KitDataError, match="cannot read"):
+    with pytest.raises(kit_models.KitDataError, match="cannot read"):
         hand.op_deck(tmp_path, PAIR_N)
 
 
@@ -258,18 +259,18 @@ def test_bench_has_the_hand_calculation_bias():
 # kit and rows on this machine
 
 def kit_constant(kit, device):
-    global_file, _ = mirror_hand.combined_files(kit)
+    global_file, _ = kit_models.combined_files(kit)
     name = f"sw_mm_vth0_{device}"
-    return mirror_hand.number(mirror_hand.parameters(mirror_hand.read_text(global_file))[name], name, global_file)
+    return kit_models.number(kit_models.parameters(kit_models.read_text(global_file))[name], name, global_file)
 
 
 def test_kit_on_this_machine():
     kit = os.environ.get("PDK_ROOT")
     assert kit, "PDK_ROOT must name the kit"
     assert kit_constant(kit, NFET) == pytest.approx(8.2e-3)
-    sources = mirror_hand.combined_mismatch(kit, PAIR_N.unit, NFET)
-    assert sources == [mirror_hand.Source("delvto", pytest.approx(8.2e-3 / 2), 0.0)]
-    _, where = mirror_hand.combined_card(kit, PAIR_N.unit, NFET)
+    sources = kit_models.combined_mismatch(kit, PAIR_N.unit, NFET)
+    assert sources == [kit_models.Source("delvto", pytest.approx(8.2e-3 / 2), 0.0)]
+    _, where = kit_models.combined_card(kit, PAIR_N.unit, NFET)
     assert "nhv_model" in where
 
 

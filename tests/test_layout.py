@@ -6,7 +6,7 @@ from gaumira.checks.extract import extract
 from gaumira.mos import HEAD_POLY, STRAP_PITCH
 from gaumira.params import check, load_cell
 from gaumira.plan import PAIR_GATES, junctions
-from gaumira.tech import GRID, LAYERS
+from gaumira.tech import GRID, LAYERS, rule
 from tests.conftest import CELL_FILES, DEVICE_FILES, loaded_packages
 
 PAIR_FILES = [path for path in DEVICE_FILES if load_cell(path).primitive == "diffpair"]
@@ -94,10 +94,20 @@ def test_ring_is_one_tap_around_every_row(drawn):
     params, plan, canvas = drawn
     body, guard = ("psdm", "nsdm") if params.polarity == "n" else ("nsdm", "psdm")
     taps = (region(canvas, "tap") & region(canvas, body)).merged()
+    outer = (region(canvas, "tap") & region(canvas, guard)).merged()
+    if params.ring == "none":
+        # strips under, between and over the rows, none of them closed
+        strips = sorted((polygon.bbox() for polygon in taps.each()), key=lambda box: box.bottom)
+        rows = sorted((polygon.bbox() for polygon in region(canvas, "diff").each()), key=lambda box: box.bottom)
+        assert len(strips) == len(rows) + 1 == len(plan.rows) + 1
+        assert taps.holes().is_empty() and outer.is_empty()
+        for below, row, above in zip(strips, rows, strips[1:]):
+            assert below.top < row.bottom and row.top < above.bottom
+            assert below.left < row.left and row.right < below.right
+        return
     assert taps.count() == 1
     assert taps.holes().count() == len(plan.rows)
     assert (region(canvas, "diff") - taps.holes()).is_empty()
-    outer = (region(canvas, "tap") & region(canvas, guard)).merged()
     if params.ring == "double":
         assert outer.count() == 1 and outer.holes().count() == 1
         assert (taps - outer.holes()).is_empty()
@@ -165,16 +175,64 @@ def test_unit_array_is_drawn_inside_its_dummy_border(path, tmp_path):
 
 
 @pytest.mark.parametrize("device, ring, taps", [
-    ("pfet_g5v0d10v5", "none", 0), ("pfet_g5v0d10v5", "ntap", 1), ("pfet_g5v0d10v5", "double", 2),
-    ("nfet_g5v0d10v5", "none", 0), ("nfet_g5v0d10v5", "ptap", 1), ("nfet_g5v0d10v5", "double", 2)])
+    ("pfet_g5v0d10v5", "none", 4), ("pfet_g5v0d10v5", "ntap", 1), ("pfet_g5v0d10v5", "double", 2),
+    ("nfet_g5v0d10v5", "none", 4), ("nfet_g5v0d10v5", "ptap", 1), ("nfet_g5v0d10v5", "double", 2)])
 def test_unit_array_takes_every_ring_of_its_device(device, ring, taps):
     params = check("units", dict(primitive="unit_array", device=device, w=1.0, l=1.0, fingers=2, ratio=[1, 1, 2],
                                  pattern="abba", ring=ring))
-    canvas, _ = DRAWERS[params.primitive](params)
+    canvas, plan = DRAWERS[params.primitive](params)
+    assert len(plan.rows) == 3
     assert region(canvas, "tap").count() == taps
     assert (region(canvas, "diff") - region(canvas, "hvi")).is_empty()
     labels = {shape.text.string for shape in canvas.cell.shapes(canvas.index["met1.label"]).each()}
-    assert ("B" in labels, "GR" in labels) == (ring != "none", ring == "double")
+    assert ("B" in labels, "GR" in labels) == (True, ring == "double")
+
+
+# latch-up reach of cells without a ring
+
+RINGLESS_FILES = [path for path in DEVICE_FILES if load_cell(path).ring == "none"]
+BODY_IMPLANT = {"n": "psdm", "p": "nsdm"}
+
+
+def out_of_reach(gds, polarity):
+    """Diffusion out of the latch-up reach of every body tap contact, grown as a square from its centre."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def drawn(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    contacts = drawn("licon") & drawn("tap") & drawn(BODY_IMPLANT[polarity])
+    reach = contacts.sized(rule("latchup_tap_reach") - rule("licon_size") // 2)
+    return drawn("diff") - reach
+
+
+@pytest.mark.parametrize("path", RINGLESS_FILES, ids=lambda path: path.stem)
+def test_every_diffusion_of_a_ringless_cell_lies_within_the_tap_reach(path, tmp_path):
+    params = load_cell(path)
+    canvas, _ = DRAWERS[params.primitive](params)
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    assert out_of_reach(gds, params.polarity).is_empty()
+
+
+# the strip over a 20 um row moved up until the middle of the row lies this far from both strips
+@pytest.mark.parametrize("far, holds", [(14900, True), (15100, False)])
+def test_a_moved_strip_holds_inside_the_reach_and_fails_past_it(far, holds, tmp_path):
+    params = load_cell(next(path for path in RINGLESS_FILES if path.stem == "ringless_n2x8_w20"))
+    canvas, _ = DRAWERS[params.primitive](params)
+    strips = sorted((polygon.bbox() for polygon in region(canvas, "tap").each()), key=lambda box: box.bottom)
+    low, high = strips[0], strips[-1]
+    shift = low.center().y + 2 * far - high.center().y
+    band = db.Box(canvas.bbox().left, high.bottom - 200, canvas.bbox().right, high.top + 200)
+    for index in canvas.index.values():
+        for shape in list(canvas.cell.shapes(index).each()):
+            if band.contains(shape.bbox().p1) and band.contains(shape.bbox().p2):
+                shape.transform(db.Trans(0, shift))
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    assert out_of_reach(gds, params.polarity).is_empty() == holds
 
 
 def test_layout_side_loads_no_hdl21():

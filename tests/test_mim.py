@@ -42,14 +42,18 @@ def centroids(plan):
 # parameters and refusals
 
 def fixed(table, message):
-    """The parameters with the change that a refusal names applied to them."""
+    """The parameters with the changes that a refusal names applied to them."""
     advice = message.rpartition("; ")[2]
     if advice.startswith("leave "):
         key = advice.removeprefix("leave ").removesuffix(" out")
         return {name: value for name, value in table.items() if name != key}
     assert advice.endswith(" builds"), message
-    key, _, value = advice.removesuffix(" builds").partition(" = ")
-    return dict(table, **tomllib.loads(f"{key} = {value}"))
+    changes = advice.removesuffix(" builds").partition(" (")[0]
+    return dict(table, **tomllib.loads("\n".join(changes.split(" with "))))
+
+
+def plate_areas(table):
+    return [pytest.approx(count * table["w"] * table["l"]) for count in table["ratio"]]
 
 
 @pytest.mark.parametrize("name", MIM_FIXES)
@@ -57,8 +61,33 @@ def test_a_refusal_that_names_a_fix_builds_with_it(name):
     table = tomllib.loads((CASES / "bad_params" / f"{name}.toml").read_text())
     with pytest.raises(ParamError) as caught:
         plan_mim(check(name, table))
-    plan = plan_mim(check(name, fixed(table, str(caught.value))))
+    change = fixed(table, str(caught.value))
+    plan = plan_mim(check(name, change))
     assert len(set(centroids(plan).values())) == 1
+    assert plate_areas(change) == plate_areas(table)
+
+
+@pytest.mark.parametrize("w, l, advice", [
+    (2.0, 2.0, "ratio = [2, 2] with w = 1.0 (the same plate area with 50 % more edge) builds"),
+    (4.0, 2.0, "ratio = [2, 2] with w = 2.0 (the same plate area with 33 % more edge) builds"),
+    (2.0, 4.0, "ratio = [2, 2] with l = 2.0 (the same plate area with 33 % more edge) builds"),
+    (2.0, 2.005, "ratio = [2, 2] with w = 1.0 (the same plate area with 50 % more edge) builds"),
+    (1.99, 1.99, "no ratio keeps the plate area, because neither w nor l halves to 1.0 um or more on the "
+                 "5 nm grid"),
+    (2.005, 1.995, "no ratio keeps the plate area, because neither w nor l halves to 1.0 um or more on the "
+                   "5 nm grid"),
+])
+def test_two_odd_counts_keep_the_plate_area_with_half_units(w, l, advice):
+    with pytest.raises(ParamError) as caught:
+        plan_mim(params(w=w, l=l, ratio=[1, 1]))
+    message = str(caught.value)
+    assert message.endswith(f"; {advice}")
+    if advice.endswith(" builds"):
+        table = dict(w=w, l=l, ratio=[1, 1])
+        change = fixed(table, message)
+        edge = 2 * (change["w"] + change["l"]) / (w + l) - 1
+        assert f"{round(100 * edge)} % more edge" in message
+        assert plate_areas(change) == plate_areas(table)
 
 
 def test_fingers_of_one_and_no_ring_are_the_defaults():

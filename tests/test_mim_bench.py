@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from benches import mim_hand as hand
-from benches.mirror_hand import KitDataError
+from gaumira import kit_models
+from gaumira.kit_models import KitDataError
 from gaumira.params import load_cell
 from tests.conftest import ROOT
 
@@ -14,7 +15,7 @@ FIXTURE = ROOT / "tests" / "fixtures" / "magic_mim_cc.spice"
 COMBINED = "sky130A/libs.tech/combined/continuous"
 MODELS = f"{COMBINED}/models_capacitors.spice"
 NOMINAL = f"{COMBINED}/parameters_cap_nom.spice"
-REFERENCE = f"sky130A/libs.ref/sky130_fd_pr/spice/{hand.DEVICE}.model.spice"
+REFERENCE = f"sky130A/libs.ref/sky130_fd_pr/spice/{kit_models.MIM_DEVICE}.model.spice"
 NGSPICE = ("sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice",
            "sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice",
            "sky130A/libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice")
@@ -32,7 +33,7 @@ def pdk_root():
 
 
 def kit_copy(tmp_path, pdk_root, changes=None):
-    """The files that the script reads, copied into a kit of their own, some of them changed."""
+    """The files that the readers take, copied into a kit of their own, some of them changed."""
     for name in (MODELS, NOMINAL, REFERENCE) + NGSPICE:
         target = tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -51,39 +52,39 @@ def kit_copy(tmp_path, pdk_root, changes=None):
 # the kit's own files
 
 def test_combined_coefficients(pdk_root):
-    found = {corner: hand.combined(pdk_root, corner) for corner in hand.CAP_FILES}
+    found = {corner: kit_models.combined(pdk_root, corner) for corner in kit_models.CAP_FILES}
     assert (found["tt"].area, found["tt"].bias, found["tt"].perimeter) == pytest.approx((2e-15, 0.15, 0))
     assert (found["ss"].area, found["ss"].bias) == pytest.approx((2.23e-15, 0.245))
     assert (found["ff"].area, found["ff"].bias) == pytest.approx((1.78e-15, 0.055))
 
 
 def test_ngspice_set_coefficients(pdk_root):
-    found = hand.ngspice_set(pdk_root)
+    found = kit_models.ngspice_set(pdk_root)
     assert (found.area, found.perimeter, found.bias) == pytest.approx((2e-15, 0.19e-15, -0.025))
 
 
 def test_worked_points():
     # 2 x 10.15 x 5.15 fF, and 2 x 9.975 x 4.975 + 0.19 x 2 x 14.95 fF
-    assert hand.Coefficients(2e-15, 0.0, 0.15).farads(10, 5) == pytest.approx(104.545e-15)
-    assert hand.Coefficients(2e-15, 0.19e-15, -0.025).farads(10, 5) == pytest.approx(104.93225e-15)
+    assert kit_models.Coefficients(2e-15, 0.0, 0.15).farads(10, 5) == pytest.approx(104.545e-15)
+    assert kit_models.Coefficients(2e-15, 0.19e-15, -0.025).farads(10, 5) == pytest.approx(104.93225e-15)
 
 
 @pytest.mark.parametrize("w, l", [(0, 5), (5, -1)])
 def test_a_unit_without_area_is_refused(w, l):
     with pytest.raises(ValueError, match="has no area"):
-        hand.Coefficients(2e-15, 0.0, 0.15).farads(w, l)
+        kit_models.Coefficients(2e-15, 0.0, 0.15).farads(w, l)
 
 
 # the unit of mim_cc three ways
 
 def test_model_extraction_and_hand_agree_within_five_percent(pdk_root):
     params = load_cell(ROOT / "cells" / "mim_cc.toml")
-    coefficients = hand.combined(pdk_root)
+    coefficients = kit_models.combined(pdk_root)
     extraction = hand.extracted(FIXTURE, "mim_cc", "T1")
     assert extraction.units == [(params.w, params.l)]
     figures = {
         "model": coefficients.farads(params.w, params.l) * 1e15,
-        "ngspice set": hand.ngspice_set(pdk_root).farads(params.w, params.l) * 1e15,
+        "ngspice set": kit_models.ngspice_set(pdk_root).farads(params.w, params.l) * 1e15,
         "extraction": hand.extracted_farads(extraction, coefficients) * 1e15,
         "hand": HAND_FF,
     }
@@ -116,7 +117,7 @@ def test_the_wiring_is_counted_once_in_either_order(tmp_path):
 ])
 def test_a_broken_combined_set_is_refused(changes, message, tmp_path, pdk_root):
     with pytest.raises(KitDataError, match=message):
-        hand.combined(kit_copy(tmp_path, pdk_root, changes))
+        kit_models.combined(kit_copy(tmp_path, pdk_root, changes))
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -126,12 +127,12 @@ def test_a_broken_combined_set_is_refused(changes, message, tmp_path, pdk_root):
 ])
 def test_a_broken_ngspice_set_is_refused(changes, message, tmp_path, pdk_root):
     with pytest.raises(KitDataError, match=message):
-        hand.ngspice_set(kit_copy(tmp_path, pdk_root, changes))
+        kit_models.ngspice_set(kit_copy(tmp_path, pdk_root, changes))
 
 
 def test_an_unknown_corner_is_refused(pdk_root):
     with pytest.raises(KitDataError, match="no capacitor corner 'sf'"):
-        hand.combined(pdk_root, "sf")
+        kit_models.combined(pdk_root, "sf")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -168,7 +169,7 @@ def test_ngspice_gives_the_model_figure(tmp_path, pdk_root):
     path = tmp_path / "unit.spice"
     path.write_text(ONE_UNIT)
     farads = hand.simulated(pdk_root, path, "unit", "T1", hand.subckt_ports(path, "unit"))
-    assert farads == pytest.approx(hand.combined(pdk_root).farads(6.9, 6.9), rel=1e-4)
+    assert farads == pytest.approx(kit_models.combined(pdk_root).farads(6.9, 6.9), rel=1e-4)
 
 
 def test_a_deck_that_ngspice_cannot_run_fails(tmp_path):

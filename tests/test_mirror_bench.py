@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from benches import mirror_hand as hand
+from gaumira import kit_models
 from tests.conftest import ROOT
 
 DEVICE = hand.DEVICE
@@ -86,25 +87,25 @@ BIAS = hand.Bias(gm_over_id=5.0, overdrive=0.5, vth=1.0)
 
 def test_threshold_only_pair():
     # 10 mV um over 100 um2 is 1 mV a finger, 5 /V makes 0.5 % a device, sqrt(2) for the pair
-    sources = [hand.Source("delvto", 1e-3, 0.0)]
+    sources = [kit_models.Source("delvto", 1e-3, 0.0)]
     assert hand.ratio_sigma_pct(sources, 5.0, -1.0, UNIT) == pytest.approx(0.5 * math.sqrt(2))
 
 
 def test_beta_only_one_to_three():
     unit = hand.Unit(w=10.0, l=10.0, fingers=1, ratio=(1, 3))
-    sources = [hand.Source("toxe", 0.0, 1e-3)]
+    sources = [kit_models.Source("toxe", 0.0, 1e-3)]
     assert hand.ratio_sigma_pct(sources, 5.0, -1.0, unit) == pytest.approx(0.1 * math.sqrt(1 + 1 / 3))
 
 
 def test_correlated_oxide_terms_add():
     # one toxe draw of 1e-3 moves |V_T| by 0.2 mV: 5 * 0.2e-3 + 1e-3 = 0.2 % a device
-    sources = [hand.Source("toxe", 0.2e-3, 1e-3)]
+    sources = [kit_models.Source("toxe", 0.2e-3, 1e-3)]
     assert hand.ratio_sigma_pct(sources, 5.0, -1.0, UNIT) == pytest.approx(0.2 * math.sqrt(2))
 
 
 def test_fingers_average_their_draws():
     unit = hand.Unit(w=10.0, l=10.0, fingers=2, ratio=(1, 20))
-    sources = [hand.Source("delvto", 1e-3, 0.0)]
+    sources = [kit_models.Source("delvto", 1e-3, 0.0)]
     assert hand.unit_sigmas(sources, -1.0, unit)[0] == pytest.approx(1e-3 / math.sqrt(2))
     assert hand.ratio_sigma_pct(sources, 4.0, -1.0, unit) == pytest.approx(0.4 * math.sqrt(1 / 2 + 1 / 40))
 
@@ -125,15 +126,15 @@ def test_no_degradation_leaves_gm_over_id():
 
 def test_other_mobility_model_fails():
     card = {"mobmod": "1", "toxe": "1e-8", "ua": "0", "ub": "0"}
-    with pytest.raises(hand.KitDataError, match="mobmod"):
+    with pytest.raises(kit_models.KitDataError, match="mobmod"):
         hand.sensitivities(card, BIAS, UNIT, "card")
 
 
 def test_binning_terms():
     card = {"binunit": "2", "k1": "0.5", "lk1": "1e-6", "wk1": "2e-6", "pk1": "1e-12"}
-    assert hand.binned(card, "k1", UNIT, "card") == pytest.approx(0.5 + 0.1 + 0.2 + 0.01)
+    assert kit_models.binned(card, "k1", UNIT, "card") == pytest.approx(0.5 + 0.1 + 0.2 + 0.01)
     card["binunit"] = "1"
-    assert hand.binned(card, "k1", UNIT, "card") == pytest.approx(0.5 + 1e-7 + 2e-7 + 1e-14)
+    assert kit_models.binned(card, "k1", UNIT, "card") == pytest.approx(0.5 + 1e-7 + 2e-7 + 1e-14)
 
 
 # limits
@@ -161,25 +162,25 @@ def test_current_past_tolerance(current):
 def test_bin_edges(length, chosen):
     bins = [("model.1", {"lmin": "8E-6", "lmax": "2.02E-5", "wmin": "7E-6", "wmax": "1.5E-5"}),
             ("model.2", {"lmin": "2.02E-5", "lmax": "1E-4", "wmin": "7E-6", "wmax": "1.5E-5"})]
-    assert hand.pick_bin(bins, hand.Unit(10.0, length, 1, (1, 1)), "bins")[0] == chosen
-    assert hand.pick_bin(list(reversed(bins)), hand.Unit(10.0, length, 1, (1, 1)), "bins")[0] == chosen
+    assert kit_models.pick_bin(bins, hand.Unit(10.0, length, 1, (1, 1)), "bins")[0] == chosen
+    assert kit_models.pick_bin(list(reversed(bins)), hand.Unit(10.0, length, 1, (1, 1)), "bins")[0] == chosen
 
 
 @pytest.mark.parametrize("width, length", [(10.0, 7.99), (10.0, 100.0), (6.99, 12.0), (15.0, 12.0)])
 def test_outside_every_bin(width, length):
     bins = [("model.1", {"lmin": "8E-6", "lmax": "2.02E-5", "wmin": "7E-6", "wmax": "1.5E-5"}),
             ("model.2", {"lmin": "2.02E-5", "lmax": "1E-4", "wmin": "7E-6", "wmax": "1.5E-5"})]
-    with pytest.raises(hand.KitDataError, match="no bin"):
-        hand.pick_bin(bins, hand.Unit(width, length, 1, (1, 1)), "bins")
+    with pytest.raises(kit_models.KitDataError, match="no bin"):
+        kit_models.pick_bin(bins, hand.Unit(width, length, 1, (1, 1)), "bins")
 
 
 # kit files
 
 def test_combined_set_reads_the_delvto_constant(tmp_path):
     kit = write_kit(tmp_path)
-    sources = hand.combined_mismatch(kit, UNIT)
-    assert sources == [hand.Source("delvto", pytest.approx(1e-3), 0.0)]
-    card, _ = hand.combined_card(kit, hand.Unit(10.0, 12.0, 2, (1, 20)))
+    sources = kit_models.combined_mismatch(kit, UNIT, DEVICE)
+    assert sources == [kit_models.Source("delvto", pytest.approx(1e-3), 0.0)]
+    card, _ = kit_models.combined_card(kit, hand.Unit(10.0, 12.0, 2, (1, 20)), DEVICE)
     assert card["toxe"] == "1E-8"
 
 
@@ -187,50 +188,50 @@ def test_combined_set_fails_without_its_constant(tmp_path):
     kit = write_kit(tmp_path)
     path = kit / "sky130A/libs.tech/combined/continuous/models_global.spice"
     path.write_text(path.read_text().replace("sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5", "sw_mm_vth0_other"))
-    with pytest.raises(hand.KitDataError, match="no sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5"):
-        hand.combined_mismatch(kit, UNIT)
+    with pytest.raises(kit_models.KitDataError, match="no sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5"):
+        kit_models.combined_mismatch(kit, UNIT, DEVICE)
 
 
 def test_combined_set_fails_on_a_garbled_constant(tmp_path):
-    with pytest.raises(hand.KitDataError, match="not a number"):
-        hand.combined_mismatch(write_kit(tmp_path, matching="1.2e-2x"), UNIT)
+    with pytest.raises(kit_models.KitDataError, match="not a number"):
+        kit_models.combined_mismatch(write_kit(tmp_path, matching="1.2e-2x"), UNIT, DEVICE)
 
 
 def test_combined_set_fails_on_a_missing_file(tmp_path):
     kit = write_kit(tmp_path)
     (kit / "sky130A/libs.tech/combined/continuous/models_fet.spice").unlink()
-    with pytest.raises(hand.KitDataError, match="cannot read"):
-        hand.combined_mismatch(kit, UNIT)
+    with pytest.raises(kit_models.KitDataError, match="cannot read"):
+        kit_models.combined_mismatch(kit, UNIT, DEVICE)
 
 
 def test_combined_set_fails_on_a_term_it_does_not_model(tmp_path):
     active = "deltox = {sw_mm_tox_hv * mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}"
-    with pytest.raises(hand.KitDataError, match="mismatch on deltox"):
-        hand.combined_mismatch(write_kit(tmp_path, mismatch=active), UNIT)
+    with pytest.raises(kit_models.KitDataError, match="mismatch on deltox"):
+        kit_models.combined_mismatch(write_kit(tmp_path, mismatch=active), UNIT, DEVICE)
 
 
 def test_combined_set_fails_on_another_scaling(tmp_path):
     other = DELVTO.replace("/sqrt(l*w*mult)", "/sqrt(l*w)")
-    with pytest.raises(hand.KitDataError, match="not A / sqrt"):
-        hand.combined_mismatch(write_kit(tmp_path, mismatch=other), UNIT)
+    with pytest.raises(kit_models.KitDataError, match="not A / sqrt"):
+        kit_models.combined_mismatch(write_kit(tmp_path, mismatch=other), UNIT, DEVICE)
 
 
 def test_combined_set_fails_without_mismatch(tmp_path):
-    with pytest.raises(hand.KitDataError, match="no mismatch term"):
-        hand.combined_mismatch(write_kit(tmp_path, mismatch="sd = 0"), UNIT)
+    with pytest.raises(kit_models.KitDataError, match="no mismatch term"):
+        kit_models.combined_mismatch(write_kit(tmp_path, mismatch="sd = 0"), UNIT, DEVICE)
 
 
 def test_ngspice_set(tmp_path):
     # ndep = ni puts the surface potential at 0.4 V, so K1 sqrt(phi) = (0.5 + 0.1) * sqrt(0.4)
     sources, card, _ = hand.ngspice_set(write_kit(tmp_path), UNIT)
     oxide = 0.01 / 10
-    assert sources[0] == hand.Source("toxe", pytest.approx(0.6 * math.sqrt(0.4) * oxide), pytest.approx(oxide))
-    assert sources[1] == hand.Source("vth0", pytest.approx(1e-3), 0.0)
+    assert sources[0] == kit_models.Source("toxe", pytest.approx(0.6 * math.sqrt(0.4) * oxide), pytest.approx(oxide))
+    assert sources[1] == kit_models.Source("vth0", pytest.approx(1e-3), 0.0)
     assert card["k1"] == "0.5"
 
 
 def test_ngspice_set_fails_on_a_garbled_slope(tmp_path):
-    with pytest.raises(hand.KitDataError, match="toxe_slope"):
+    with pytest.raises(kit_models.KitDataError, match="toxe_slope"):
         hand.ngspice_set(write_kit(tmp_path, toxe="1.2e-2*"), UNIT)
 
 
@@ -238,14 +239,14 @@ def test_ngspice_set_fails_on_a_missing_slope(tmp_path):
     kit = write_kit(tmp_path)
     path = kit / f"sky130A/libs.ref/sky130_fd_pr/spice/{DEVICE}__mismatch.corner.spice"
     path.write_text("\n".join(line for line in path.read_text().splitlines() if "vth0" not in line))
-    with pytest.raises(hand.KitDataError, match="no sky130_fd_pr__pfet_g5v0d10v5__vth0_slope"):
+    with pytest.raises(kit_models.KitDataError, match="no sky130_fd_pr__pfet_g5v0d10v5__vth0_slope"):
         hand.ngspice_set(kit, UNIT)
 
 
 def test_ngspice_set_fails_on_a_missing_model_file(tmp_path):
     kit = write_kit(tmp_path)
     (kit / f"sky130A/libs.ref/sky130_fd_pr/spice/{DEVICE}__tt.pm3.spice").unlink()
-    with pytest.raises(hand.KitDataError, match="cannot read"):
+    with pytest.raises(kit_models.KitDataError, match="cannot read"):
         hand.ngspice_set(kit, UNIT)
 
 
@@ -256,7 +257,7 @@ def test_ngspice_set_takes_the_device_and_not_its_esd_twin(tmp_path):
 
 
 def test_ngspice_set_fails_on_a_garbled_parameter(tmp_path):
-    with pytest.raises(hand.KitDataError, match="ndep"):
+    with pytest.raises(kit_models.KitDataError, match="ndep"):
         hand.ngspice_set(write_kit(tmp_path, ndep="1.7e+17e"), UNIT)
 
 
@@ -278,17 +279,17 @@ def test_operating_point_log():
 
 
 def test_operating_point_log_missing_a_value():
-    with pytest.raises(hand.KitDataError, match="has no gm"):
+    with pytest.raises(kit_models.KitDataError, match="has no gm"):
         hand.parse_op("\n".join(line for line in LOG.splitlines() if "[gm]" not in line))
 
 
 def test_operating_point_log_with_nan():
-    with pytest.raises(hand.KitDataError, match="not finite"):
+    with pytest.raises(kit_models.KitDataError, match="not finite"):
         hand.parse_op(LOG.replace("1.529837e-05", "nan"))
 
 
 def test_op_deck_fails_without_the_kit(tmp_path):
-    with pytest.raises(hand.KitDataError, match="cannot read"):
+    with pytest.raises(kit_models.KitDataError, match="cannot read"):
         hand.op_deck(tmp_path, hand.Unit(10, 12, 2, (1, 20)))
 
 
@@ -302,7 +303,7 @@ def test_cell_file():
 def test_cell_file_of_another_device(tmp_path):
     path = tmp_path / "cell.toml"
     path.write_text((ROOT / "cells" / "mirror_p1x20.toml").read_text().replace("pfet", "nfet"))
-    with pytest.raises(hand.KitDataError, match="not pfet_g5v0d10v5"):
+    with pytest.raises(kit_models.KitDataError, match="not pfet_g5v0d10v5"):
         hand.read_unit(path)
 
 
@@ -310,7 +311,8 @@ def test_kit_on_this_machine():
     kit = os.environ.get("PDK_ROOT")
     assert kit, "PDK_ROOT must name the kit"
     unit = hand.read_unit(ROOT / "cells" / "mirror_p1x20.toml")
-    assert hand.combined_mismatch(kit, unit) == [hand.Source("delvto", pytest.approx(12e-3 / math.sqrt(120)), 0.0)]
+    sources = kit_models.combined_mismatch(kit, unit, DEVICE)
+    assert sources == [kit_models.Source("delvto", pytest.approx(12e-3 / math.sqrt(120)), 0.0)]
     sources, card, _ = hand.ngspice_set(kit, unit)
     assert sources[0].oxide == pytest.approx(1.2e-2 / math.sqrt(120))
     assert sources[1].vt == 0.0

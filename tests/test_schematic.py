@@ -71,13 +71,20 @@ def flat_devices(circuits, name="stimulator", nets=None):
 
 
 def test_bodies_on_the_rails(netlist):
+    """Every body sits on its rail but those of the M4 cascodes, which sit on their sources in wells of their own."""
     devices = list(flat_devices(subcircuits(netlist)))
     assert len(devices) > 300
+    on_source = 0
     for model, nets in devices:
         if model.endswith("nfet_g5v0d10v5"):
             assert nets[3] == "VSS", nets
+        elif model.endswith("pfet_g5v0d10v5") and nets[3].rpartition("/")[2] in ("Z4", "Z4O"):
+            assert nets[2] == nets[3], nets
+            on_source += 1
         elif model.endswith("pfet_g5v0d10v5"):
             assert nets[3] == "VDD", nets
+    # two fingers and two end dummies in each cascode
+    assert on_source == 8
 
 
 def test_output_mirror_is_one_primitive(netlist):
@@ -131,3 +138,12 @@ def test_command_line_writes_the_netlist(tmp_path):
                             env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0, result.stderr
     assert ".SUBCKT stimulator\n" in output.read_text()
+
+
+def test_cascode_bodies_follow_the_sizing_code():
+    from blocks.stimulator import sizing
+
+    cascodes = {name: schematic.CONNECTIONS[name] for name in ("m4_cascode", "m4_cascode_diode")}
+    on_source = all(ports["B"] == ports["S"] for ports in cascodes.values())
+    on_supply = all(ports["B"] == "VDD" for ports in cascodes.values())
+    assert (on_source, on_supply) == (sizing.CASCODE_BODY_AT_SOURCE, not sizing.CASCODE_BODY_AT_SOURCE)

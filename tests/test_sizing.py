@@ -3,9 +3,9 @@ import os
 
 import pytest
 
-from benches.mim_hand import combined
 from blocks.stimulator import sizing
 from blocks.stimulator.characterisation import TableError
+from gaumira.kit_models import combined
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -16,11 +16,21 @@ class Scaled(sizing.Characterisation):
     def __init__(self, base, figure, factor, device=None):
         self.base, self.figure, self.factor, self.device = base, figure, factor, device
 
-    def at(self, unit, current, vds, corner="tt"):
-        figures = dict(self.base.at(unit, current, vds, corner))
+    @property
+    def corners(self):
+        return self.base.corners
+
+    def _scaled(self, figures, unit):
+        figures = dict(figures)
         if self.figure in figures and self.device in (None, unit):
             figures[self.figure] *= self.factor
         return figures
+
+    def at(self, unit, current, vds, corner="tt", vsb=0.0):
+        return self._scaled(self.base.at(unit, current, vds, corner, vsb=vsb), unit)
+
+    def point(self, unit, current, vds, corner="tt"):
+        return self._scaled(self.base.point(unit, current, vds, corner), unit)
 
 
 @pytest.fixture(scope="module")
@@ -41,8 +51,9 @@ def evaluate(char, coefficients, tweak=None):
 
 
 # budgets that the design is expected to hold
-HOLDING = ("loop_gain", "transimpedance", "output_resistance", "substrate_share", "accuracy_3sigma",
-           "phase_start_charge", "unity_gain_low", "unity_gain_high", "ota_bias_tracking", "clamp_above_floor")
+HOLDING = ("loop_gain", "transimpedance", "output_resistance", "substrate_share",
+           "accuracy_3sigma", "phase_start_charge", "unity_gain_low", "unity_gain_high", "ota_bias_tracking",
+           "clamp_above_floor")
 
 
 @pytest.mark.parametrize("name", HOLDING)
@@ -56,6 +67,22 @@ def test_budget_holds(char, coefficients, name):
 def test_accuracy_low_codes(char, coefficients):
     budget = evaluate(char, coefficients)["accuracy_low_codes"]
     assert budget.holds, budget.line()
+
+
+class Added(Scaled):
+    """The table with an amount added to one figure of one device."""
+
+    def _scaled(self, figures, unit):
+        figures = dict(figures)
+        if self.figure in figures and self.device in (None, unit):
+            figures[self.figure] += self.factor
+        return figures
+
+
+def figure_added(figure, device):
+    def perturb(char, coefficients, amount):
+        return evaluate(Added(char, figure, amount, device), coefficients)
+    return perturb
 
 
 def figure_scale(figure, device=None):
@@ -85,15 +112,19 @@ PERTURBATIONS = {
     "loop_gain": (figure_scale("gds"), 1.0, 1e3),
     "transimpedance": (figure_scale("gds"), 1.0, 1e3),
     "output_resistance": (figure_scale("gsub"), 1.0, 1e9),
-    "substrate_share": (figure_scale("gsub"), 1.0, 1e9),
+    # the upper M3 sees about 0.65 V at mid-swing, where its gsub is below the table's resolution
+    "substrate_share": (figure_added("gsub", sizing.M3), 1e-15, 1e-5),
     "accuracy_3sigma": (figure_scale("sigma_pct"), 1.0, 100.0),
     "phase_start_charge": (design_scale("cc"), 1.0, 1e3),
     "unity_gain_low": (design_scale("cb"), 1.0, 1e4),
     "unity_gain_high": (design_scale("gates"), 1.0, 1e-3),
     "ota_bias_tracking": (design_scale("ota_floor_a"), 1.0, 1e3),
-    "clamp_above_floor": (figure_scale("vgs", sizing.Unit(sizing.NFET, 4.0, 1.0)), 1.0, 0.1),
-    # the design misses this budget, so its edge is found below the design's mismatch and output conductance
+    "clamp_above_floor": (figure_scale("vgs", sizing.CLAMP_DIODE), 1.0, 0.1),
+
+    # the design misses these budgets, so their edges are found below the design's figures
     "accuracy_low_codes": (figures_scale("sigma_pct", "gds"), 0.01, 1.0),
+    "compliance": (figure_scale("gds", sizing.MIRROR), 0.01, 1.0),
+    "saturation_margin": (figure_scale("vdsat"), 0.5, 1.0),
 }
 
 
@@ -121,6 +152,72 @@ def test_budget_just_past_limit_fails(char, coefficients, name):
     assert limit.holds, limit.line()
     assert not past.holds, past.line()
     assert abs(past.value - past.limit) <= 0.01 * abs(past.limit) + 1e-9
+
+
+@pytest.mark.xfail(reason="the OTA's systematic offset near VDD lets I_stim rise by 1 % above 0.25 V across M2 "
+                          "at the hot corners; listed in signoff/pending", strict=True)
+def test_compliance(char, coefficients):
+    budget = evaluate(char, coefficients)["compliance"]
+    assert budget.holds, budget.line()
+
+
+@pytest.mark.xfail(reason="a fixed VC4 keeps M4 saturated at code 31 and its cascodes at code 1 with 47 mV at "
+                          "best, against 50 mV; listed in signoff/pending", strict=True)
+def test_saturation_margin(char, coefficients):
+    budget = evaluate(char, coefficients)["saturation_margin"]
+    assert budget.holds, budget.line()
+
+
+@pytest.mark.parametrize("sense, values, value, corner", [
+    ("min", {"tt": 2.0, "ff_cold": 1.0}, 1.0, "ff_cold"),
+    ("min", {"tt": 1.0, "ff_cold": 2.0}, 1.0, "tt"),
+    ("max", {"tt": 2.0, "sf_hot": 3.0}, 3.0, "sf_hot"),
+    ("max", {"tt": 3.0, "sf_hot": 2.0}, 3.0, "tt"),
+])
+def test_worst_corner_in_both_orders(sense, values, value, corner):
+    budget = sizing.worst("x", values, 1.5, sense, "")
+    assert (budget.value, budget.corner) == (value, corner)
+
+
+def test_a_corner_without_a_figure_fails():
+    assert not sizing.worst("x", {"tt": 2.0, "ff_cold": math.nan}, 1.0, "min", "").holds
+    assert not sizing.worst("x", {"tt": math.nan, "ff_cold": 0.5}, 1.0, "max", "").holds
+    with pytest.raises(sizing.SizingError):
+        sizing.worst("x", {}, 1.0, "min", "")
+
+
+def test_every_budget_of_a_figure_that_moves_with_the_corner_names_every_table_corner(char, coefficients):
+    for budget in evaluate(char, coefficients).values():
+        if budget.name not in ("phase_start_charge", "ota_bias_tracking"):
+            assert list(budget.corners) == list(char.corners), budget.name
+    assert {"ff_cold", "sf_hot"} <= set(char.corners)
+
+
+def old_bias(design):
+    """The design before its mend: the VC4 foot of two 0.5/16 fingers and the cascode bodies on VDD."""
+    design.cells["vc4_foot"] = sizing.Unit(sizing.PFET, 0.5, 16.0).cell([1])
+
+
+def test_m4_leaves_saturation_with_the_old_bias(char, coefficients, monkeypatch):
+    """Design review R9: with VC4 near 3.3 V M4 sits in triode, and the loop gain falls at ff_cold."""
+    design = sizing.size(char, coefficients)
+    mended = sizing.loop(char, design, "ff_cold")["loop_gain_db"]
+    assert sizing.regions(char, design, sizing.nodes(char, design, "ff_cold"), "ff_cold")["m4_out"][2] > 0
+    monkeypatch.setattr(sizing, "CASCODE_BODY_AT_SOURCE", False)
+    old_bias(design)
+    voltages = sizing.nodes(char, design, "ff_cold")
+    assert voltages["VC4"] > 3.1
+    assert sizing.regions(char, design, voltages, "ff_cold")["m4_out"][2] < 0
+    # the probe of design review R9 measured 44.7 dB on the schematic with this bias
+    old = sizing.loop(char, design, "ff_cold", voltages)["loop_gain_db"]
+    assert old == pytest.approx(44.7, abs=2.0)
+    assert old < mended - 10
+
+
+def test_a_node_outside_the_sweeps_fails(char, coefficients):
+    design = sizing.size(char, coefficients)
+    with pytest.raises(TableError, match="outside sweep"):
+        sizing.nodes(char, design, "tt", out=0.3)
 
 
 def test_budget_sense():

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from benches.mim_hand import combined
 from blocks.stimulator import sizing
 from blocks.stimulator.benches import dc_figures
 from blocks.stimulator.benches.corners import header
+from gaumira.kit_models import combined
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "blocks" / "stimulator" / "benches"
@@ -46,14 +46,16 @@ def design():
     return char, sizing.size(char, combined(PDK_ROOT))
 
 
-def test_rout_against_sizing(design):
-    """The dc bench's output resistance at tt against the sizing code's r_o2 (1 + LG) with the substrate term."""
+def test_rout_and_compliance_against_sizing(design):
+    """The dc bench at tt against the sizing code's r_o2 (1 + LG) with the substrate term, and its compliance."""
     char, built = design
     folder, _ = run((BENCHES / "dc.sp").read_text(), "dc")
     sweep = dc_figures.read_sweep(folder / "dc.data")
-    measured = dc_figures.figures(sweep, VDD)["rout_mohm"] * 1e6
-    predicted = sizing.loop(char, built)["rout"]
-    assert measured == pytest.approx(predicted, rel=0.25)
+    measured = dc_figures.figures(sweep, VDD)
+    voltages = sizing.nodes(char, built, "tt")
+    assert measured["rout_mohm"] * 1e6 == pytest.approx(sizing.loop(char, built, "tt", voltages)["rout"], rel=0.25)
+    predicted = sizing.compliance(char, built, "tt", voltages)["compliance"]
+    assert measured["compliance_v"] == pytest.approx(predicted, rel=0.25)
 
 
 def finger_vectors(netlist, cell, device):
@@ -102,3 +104,30 @@ print real(tracking) imag(tracking) real(i(vsense)) imag(i(vsense))
     # the two halves nearly cancel, so neither alone stands for the figure
     assert abs(values["gm2"] * gate) * 1e6 > 2 * transient
     assert cmath.phase(gate) != 0
+
+
+def node_run(out):
+    """Node voltages of the schematic at tt with E1 held at out in the cathodic state."""
+    deck = (BENCHES / "op.sp").read_text().split(".control")[0].replace("vhold e1h 0 {{vdd} / 2}",
+                                                                        f"vhold e1h 0 {out!r}")
+    names = ("a", "b", "vc4", "z4o", "m3m", "g3", "d1", "out")
+    prints = "\n".join(f'echo "{name} = $&v(xdut.{name})"' for name in names)
+    _, printed = run(deck + f".control\nset num_threads=1\nop\n{prints}\n.endc\n.end\n", "nodes")
+    return figures(printed)
+
+
+def test_nodes_against_the_schematic(design):
+    """The sizing code's node voltages at tt against an operating point of the schematic."""
+    char, built = design
+    simulated = node_run(VDD / 2)
+    solved = sizing.nodes(char, built, "tt", out=simulated["d1"])
+    for name in ("A", "B", "VC4", "Z4O", "M3M", "G3"):
+        assert solved[name] == pytest.approx(simulated[name.lower()], abs=0.03), name
+
+
+def test_ota_offset_against_the_schematic(design):
+    """D1 - OUT near VDD from the summing mirrors' copy errors against the schematic's operating point."""
+    char, built = design
+    simulated = node_run(VDD - sizing.COMPLIANCE_TARGET)
+    offset, _ = sizing.ota_offset(char, built, "tt", simulated["out"])
+    assert offset == pytest.approx(simulated["d1"] - simulated["out"], rel=0.3)

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from benches import mim_hand
+from gaumira import kit_models
 from gaumira.params import MIN_L, MIN_W, MOS_DEVICES, PAIR_PATTERNS, PATTERNS, load_cell
 from gaumira.plan import plan_cell
 from tests.conftest import DEVICE_FILES, MIM_FILES
@@ -64,7 +64,7 @@ def test_sweep_points_are_distinct():
 
 
 def test_mim_sweep_spans_the_stimulator_capacitors():
-    coefficients = mim_hand.combined(os.environ["PDK_ROOT"])
+    coefficients = kit_models.combined(os.environ["PDK_ROOT"])
     arrays = ARRAYS
     totals = {point.name: sum(point.ratio) * coefficients.farads(point.w, point.l) for point in arrays}
     smallest = next(point for point in arrays if point.name == min(totals, key=totals.get))

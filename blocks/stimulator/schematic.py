@@ -29,8 +29,8 @@ CONNECTIONS = {
     "mcg_bias": {"D1": "Y4", "G": "VCG", "S": "X6", "B": "VSS"},
     # M4 load of node B with its diode, and the OTA tails that copy it
     "m4": {"D1": "Z4", "D2": "Z4O", "G": "Y4", "S": "VDD", "B": "VDD"},
-    "m4_cascode_diode": {"D1": "Y4", "G": "VC4", "S": "Z4", "B": "VDD"},
-    "m4_cascode": {"D1": "B", "G": "VC4", "S": "Z4O", "B": "VDD"},
+    "m4_cascode_diode": {"D1": "Y4", "G": "VC4", "S": "Z4", "B": "Z4"},
+    "m4_cascode": {"D1": "B", "G": "VC4", "S": "Z4O", "B": "Z4O"},
     # IBIAS copies: I_0 at node A and in the bias branch, the pfet bias line, the VC4 stack, the OTA floor
     "ibias": {"D1": "IBIAS", "D2": "A", "D3": "X6", "D4": "GP0", "D5": "VC4", "G": "IBIAS", "S": "VSS", "B": "VSS"},
     "p0": {"D1": "GP0", "D2": "VCG", "D3": "VCL", "G": "GP0", "S": "VDD", "B": "VDD"},

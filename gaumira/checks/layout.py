@@ -11,7 +11,7 @@ from gaumira.checks.dummies import rows, rows_without_end_dummies
 from gaumira.checks.extract import extract
 from gaumira.checks.mim import MimArray, mim_faults
 from gaumira.checks.netlist import agrees, subcircuits
-from gaumira.checks.rings import Ring, ring_faults
+from gaumira.checks.rings import Ring, ring_faults, strip_faults
 from gaumira.checks.shields import unshielded_runs
 from gaumira.mim_plan import BOTTOM, top_net
 from gaumira.params import BODY_TAP, GUARD_TAP, ParamError, load_cell
@@ -29,26 +29,35 @@ def rings_of(params):
     return [body]
 
 
+def strips_of(params):
+    """The body tap that a ringless cell of transistors draws as strips, which must all reach B."""
+    return Ring(kind=BODY_TAP[params.polarity], net=BODY) if params.ring == "none" else None
+
+
 @dataclass(frozen=True)
 class Expected:
-    """What a cell's parameters promise: mirrors, dummy-tie nets, rings, net tags and MIM arrays."""
+    """What a cell's parameters promise: mirrors, dummy-tie nets, rings or strips, net tags and MIM arrays."""
     mirrors: list
     sources: set
     rings: list
     tags: dict | None
     arrays: list = ()
+    strips: Ring | None = None
 
 
 def described(params):
     if params.primitive in ("mirror", "unit_array"):
         mirror = Mirror(gate="G", source=SOURCE, devices=len(params.ratio))
-        return Expected(mirrors=[mirror], sources={SOURCE}, rings=rings_of(params), tags=params.nets)
+        return Expected(mirrors=[mirror], sources={SOURCE}, rings=rings_of(params), tags=params.nets,
+                        strips=strips_of(params))
     if params.primitive == "diffpair":
         pair = Mirror(gate=PAIR_GATES, source=SOURCE, devices=2)
         if params.tail:
             tail = Mirror(gate=TAIL_GATE, source=TAIL_SOURCE, devices=1)
-            return Expected(mirrors=[pair, tail], sources={SOURCE, TAIL_SOURCE}, rings=rings_of(params), tags=params.nets)
-        return Expected(mirrors=[pair], sources={SOURCE}, rings=rings_of(params), tags=params.nets)
+            return Expected(mirrors=[pair, tail], sources={SOURCE, TAIL_SOURCE}, rings=rings_of(params),
+                            tags=params.nets, strips=strips_of(params))
+        return Expected(mirrors=[pair], sources={SOURCE}, rings=rings_of(params), tags=params.nets,
+                        strips=strips_of(params))
     if params.primitive == "mim_array":
         tops = tuple(top_net(device) for device in range(len(params.ratio)))
         array = MimArray(tops=tops, units=tuple(params.ratio), bottom=BOTTOM, width_nm=params.w_nm,
@@ -90,6 +99,8 @@ def judge(gds, params, netlist=None, expected=None):
     else:
         bad = []
     gaps, untied = ring_faults(extraction, expected.rings) if expected.rings else ([], [])
+    if expected.strips:
+        untied = untied + strip_faults(extraction, expected.strips)
     if expected.tags is None:
         raise CheckError(f"{params.name}: no tag table for its nets")
     runs = unshielded_runs(extraction, expected.tags)

@@ -57,3 +57,11 @@ def ring_faults(extraction, rings):
                 chosen[number] = best(rest)
     gaps = [ring for number, ring in enumerate(rings) if number not in chosen or not closes[chosen[number]]]
     return gaps, untied
+
+
+def strip_faults(extraction, strips):
+    """Tap pieces of a ringless cell's body kind that do not reach its pin alone, or the cell once if it has none."""
+    pieces = [tap for tap in extraction.taps if tap.kind == strips.kind]
+    if not pieces or strips.net not in extraction.nets:
+        return [strips] + [tap for tap in pieces if tap.nets != {strips.net}]
+    return [tap for tap in pieces if tap.nets != {strips.net}]
