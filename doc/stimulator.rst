@@ -217,9 +217,9 @@ Each bench is a plain ngspice deck in ``blocks/stimulator/benches/`` and a ``[[b
      - ``gm_ua_per_v``
      - 6.6 s
 
-The times are the mean over the runs of ``.ci/run`` on a clean clone of commit f2bcfbb, held to 2 cores, where the whole stimulator configuration took 701 s (131 op runs, 11 dc runs, 11 ripple runs and the planted fault). The dc deck is the slow one because signoff's ngspice runs in HSPICE compatibility, where every point of a DC sweep of this block starts with gmin stepping (about 0.5 s a point, against 0.03 s without it).
+The times are the mean over the runs of ``.ci/run`` on a clean clone of commit f2bcfbb, held to 2 cores, where the whole stimulator configuration took 701 s (131 op runs, 11 dc runs, 11 ripple runs and the planted fault), and 635 s in the run of commit 1d25c2d. The dc deck is the slow one because signoff's ngspice runs in HSPICE compatibility, where every point of a DC sweep of this block starts with gmin stepping (about 0.5 s a point, against 0.03 s without it).
 
-The figures below are those of the same run, on the schematic, at the eleven corners, and for ``accuracy_mismatch`` over 40 samples at tt, tt_cold and tt_hot.
+The figures below are those of ``.ci/run`` on a clean clone of commit 1d25c2d, held to 2 cores, where the stimulator configuration took 635 s, on the schematic, at the eleven corners, and for ``accuracy_mismatch`` over 40 samples at tt, tt_cold and tt_hot.
 
 .. list-table::
    :header-rows: 1
@@ -230,29 +230,29 @@ The figures below are those of the same run, on the schematic, at the eleven cor
      - Range
      - Limit
    * - accuracy
-     - -0.273 %
+     - -0.025 %
      - ff_cold
-     - -0.273 to -0.016 %
+     - -0.025 to -0.008 %
      - within 2 %
    * - accuracy_mismatch
-     - 1.086 %
+     - 1.119 %
      - tt_cold, sample 10
-     - -1.017 to 1.086 %
+     - -0.992 to 1.119 %
      - within 2 %
    * - compliance
-     - 0.379 V
+     - 0.381 V
      - sf_hot
-     - 0.129 to 0.379 V
+     - 0.226 to 0.381 V
      - at most 0.5 V
    * - output_resistance
-     - 98.2 Mohm
-     - ff_cold
-     - 98.2 to 1106 Mohm
+     - 308 Mohm
+     - sf_hot
+     - 308 to 1463 Mohm
      - at least 20 Mohm
    * - supply_transconductance
-     - 0.333 uA/V
-     - fs_hot
-     - 0.282 to 0.333 uA/V
+     - 0.342 uA/V
+     - ff_hot
+     - 0.285 to 0.342 uA/V
      - at most 20 uA/V
    * - quiescent_overhead (stretch)
      - 25.8 uA
@@ -260,14 +260,15 @@ The figures below are those of the same run, on the schematic, at the eleven cor
      - 24.7 to 25.8 uA
      - at most 40 uA
 
-Two figures fall short of the plan's own targets while the rows hold. The output resistance at ff_cold is below the sizing target of 100 Mohm, and the sizing table has no ff_cold corner to show it. The compliance is above the plan's target of 0.25 V at the hot corners. Both stand as pending rows (``gaumira:stimulator:rout_target``, ``gaumira:stimulator:compliance_target``).
+The output resistance holds the sizing target of 100 Mohm at every corner. The compliance is above the plan's target of 0.25 V at seven of the eleven corners (all but tt_cold, ss_cold, ff_cold and fs_cold), as the sizing budget foresees, and stands as the pending row ``gaumira:stimulator:compliance_target``.
 
 The planted fault ``m1_width_doubled`` gives M1 two units of the mirror, and ``spec:accuracy/schematic`` catches it at -49.99 %.
 
 Cross-checks
 ~~~~~~~~~~~~
 
-* ``tests/test_stimulator_benches.py`` runs the dc deck at tt on the schematic and compares ``rout_mohm`` (893 Mohm) with the sizing code's r_o2 (1 + LG) with the substrate term (824 Mohm), within 25 %.
+* ``tests/test_stimulator_benches.py`` runs the dc deck at tt on the schematic and compares ``rout_mohm`` with the sizing code's r_o2 (1 + LG) with the substrate term (1428 Mohm) and ``compliance_v`` with the compliance budget (0.262 V), each within 25 %. ``signoff sim signoff/stimulator.toml dc --corner tt --schematic`` gave 1226 Mohm and 0.293 V.
+* The same file compares the sizing code's node voltages at tt with an operating point of the schematic within 30 mV, and its OTA offset near VDD (3.20 mV) with D1 - OUT of the schematic with E1 held at 4.75 V (3.45 mV in this session's scratch operating point), within 30 %.
 * The same file compares ``gm_ua_per_v`` of the ripple transient at tt (0.307 uA/V) with a hand calculation, G_m2 (V_DD - V_B) + g_ds2 V_DD + j w C_OUT V_DD at 10 kHz (0.297 uA/V), within 10 %. G_m2 (0.522 mS), g_ds2 (1.57 uS) and M2's drain junction capacitance (61 fF) are read from the operating point, and node B's tracking of VDD, with the loop closed, from a small-signal run (V_DD - V_B is 3.4e-3 of V_DD). The two large terms nearly cancel, since the loop turns M2's output conductance into a gate drive of opposite sign, and what is left is the loop's error at 10 kHz.
 * The compliance routine is compared with a single device and a closed-form circuit, below.
 
