@@ -182,7 +182,7 @@ Node voltages are solved at every corner from the table's V_GS at each device's 
      - 9.136 to 12.79
      - at most 2 %, missed
 
-A run of ``tests/test_stimulator_benches.py`` compares the solved node voltages at tt with an operating point of the schematic within 30 mV, and the operating points of this session's own scratch runs at ff_cold, tt and fs_hot agreed with the sizing code's margins (M4 at 62 mV in simulation against 47 mV at ff_cold, the cascodes at code 1 with 121 to 391 mV).
+``tests/test_stimulator_benches.py`` compares the solved node voltages at tt with an operating point of the schematic within 30 mV, and M4's V_DS and margin at tt with those of one of its output fingers within 30 mV. Operating points of the schematic with the op deck's bias, at ff_cold, tt and fs_hot for code 31 and at tt, ss_hot and fs_hot for code 1 (I_DAC of 0.32 uA), gave M4 a margin of 62 mV at ff_cold against the sizing code's 47 mV, and the cascodes 121 to 391 mV at code 1.
 
 The margin of the stage is set by VC4, which is fixed while node B moves by about 0.6 V between code 31 and code 1. VC4 must be low enough for M4 to stay saturated at full scale and high enough for the M4 cascodes to stay saturated at code 1, where node B rises towards Z4O. A foot of one finger of 0.5/20 um put the cascodes 0.20 V into triode at code 1 (ss_hot), 0.5/12 um left them 45 mV into triode at fs_hot, 0.5/10 um gave a margin of 39 mV at fs_hot, and 0.5/8 um, the foot that is built, leaves 47 mV at ff_cold, where M4 itself is worst at full scale. The budget of 50 mV is missed by 3 mV, and the miss stands as the pending row ``gaumira:stimulator:saturation_margin``. A VC4 that follows I_DAC would widen the window.
 
@@ -268,7 +268,7 @@ Cross-checks
 ~~~~~~~~~~~~
 
 * ``tests/test_stimulator_benches.py`` runs the dc deck at tt on the schematic and compares ``rout_mohm`` with the sizing code's r_o2 (1 + LG) with the substrate term (1428 Mohm) and ``compliance_v`` with the compliance budget (0.262 V), each within 25 %. ``signoff sim signoff/stimulator.toml dc --corner tt --schematic`` gave 1226 Mohm and 0.293 V.
-* The same file compares the sizing code's node voltages at tt with an operating point of the schematic within 30 mV, and its OTA offset near VDD (3.20 mV) with D1 - OUT of the schematic with E1 held at 4.75 V (3.45 mV in this session's scratch operating point), within 30 %.
+* The same file compares the sizing code's node voltages at tt with an operating point of the schematic within 30 mV, and its OTA offset near VDD (3.20 mV) with D1 - OUT of an operating point of the schematic with E1 held at 4.75 V (3.45 mV), within 30 %.
 * The same file compares ``gm_ua_per_v`` of the ripple transient at tt (0.307 uA/V) with a hand calculation, G_m2 (V_DD - V_B) + g_ds2 V_DD + j w C_OUT V_DD at 10 kHz (0.297 uA/V), within 10 %. G_m2 (0.522 mS), g_ds2 (1.57 uS) and M2's drain junction capacitance (61 fF) are read from the operating point, and node B's tracking of VDD, with the loop closed, from a small-signal run (V_DD - V_B is 3.4e-3 of V_DD). The two large terms nearly cancel, since the loop turns M2's output conductance into a gate drive of opposite sign, and what is left is the loop's error at 10 kHz.
 * The compliance routine is compared with a single device and a closed-form circuit, below.
 

@@ -131,3 +131,16 @@ def test_ota_offset_against_the_schematic(design):
     simulated = node_run(VDD - sizing.COMPLIANCE_TARGET)
     offset, _ = sizing.ota_offset(char, built, "tt", simulated["out"])
     assert offset == pytest.approx(simulated["d1"] - simulated["out"], rel=0.3)
+
+
+def test_m4_margin_against_the_schematic(design):
+    """M4's V_DS - V_DSsat at full scale and tt against one of its output fingers in an operating point."""
+    char, built = design
+    finger = "@m.xdut.xm4.xM2_0.msky130_fd_pr__pfet_g5v0d10v5"
+    deck = (BENCHES / "op.sp").read_text().split(".control")[0]
+    prints = "\n".join(f'let {name} = abs({finger}[{name}])\necho "{name} = $&{name}"' for name in ("vds", "vdsat"))
+    _, printed = run(deck + f".control\nset num_threads=1\nop\n{prints}\n.endc\n.end\n", "m4_margin")
+    simulated = figures(printed)
+    solved = sizing.regions(char, built, sizing.nodes(char, built, "tt"), "tt")["m4_out"]
+    assert solved[0] == pytest.approx(simulated["vds"], abs=0.03)
+    assert solved[2] == pytest.approx(simulated["vds"] - simulated["vdsat"], abs=0.03)

@@ -507,7 +507,8 @@ def ota_offset(char, design, corner, out):
     error gm/I_D (V_GS at the diode's V_DS - V_GS at the output's V_DS).
     """
     side = design.figures["ota_side_a"]
-    up, sink, pair = cell_unit(design, "ota_up"), cell_unit(design, "ota_sink"), cell_unit(design, "ota_n")
+    up, down = cell_unit(design, "ota_up"), cell_unit(design, "ota_down")
+    sink, pair = cell_unit(design, "ota_sink"), cell_unit(design, "ota_n")
     g3 = nodes(char, design, corner, out)["G3"]
 
     def copy_error(unit, diode_vds, output_vds):
@@ -515,13 +516,14 @@ def ota_offset(char, design, corner, out):
         return output["gm_over_id"] * (char.at(unit, side, diode_vds, corner)["vgs"] - output["vgs"])
 
     up_diode = diode_vgs(char, up, side, corner)
+    down_diode = diode_vgs(char, down, side, corner)
     sink_diode = diode_vgs(char, sink, side, corner)
     drain = VDD - up_diode
     tail = _fixed(lambda s: out - char.at(pair, side, drain - s, corner, vsb=s)["vgs"], out - 1.0,
                   f"OTA tail node at {corner}")
     gm = char.at(pair, side, drain - tail, corner, vsb=tail)["gm"]
     errors = {"up": copy_error(up, up_diode, VDD - g3),
-              "down": copy_error(up, up_diode, VDD - sink_diode),
+              "down": copy_error(down, down_diode, VDD - sink_diode),
               "sink": copy_error(sink, sink_diode, g3)}
     return (errors["down"] + errors["sink"] - errors["up"]) * side / gm, errors
 
