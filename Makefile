@@ -9,7 +9,7 @@ NETLISTER := gaumira/params.py gaumira/plan.py gaumira/mim_plan.py gaumira/row_h
 LAYOUT_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv/bin/python
 HDL21_PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv-hdl21/bin/python
 
-.PHONY: all envs netlists gds lef test unit clean characterisation sizes $(addprefix signoff-,$(CONFIGS))
+.PHONY: all envs netlists gds lef pictures test unit clean characterisation sizes $(addprefix signoff-,$(CONFIGS))
 
 all: envs netlists gds lef
 
@@ -17,17 +17,37 @@ include mk/env.mk
 
 envs: .venv/stamp .venv-hdl21/stamp
 
-netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/stimulator.spice
-gds: $(CELLS:%=build/gds/%.gds)
-lef: $(CELLS:%=build/lef/%.lef)
+BLOCK_CELLS := stimulator_source
+
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/stimulator.spice $(BLOCK_CELLS:%=build/netlist/%.spice)
+gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=build/gds/%.gds)
+lef: $(CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/lef/%.lef)
+# committed floorplan pictures, rewritten on demand
+pictures: $(BLOCK_CELLS:%=doc/%.png)
 
 build/netlist/%.spice: %.toml $(NETLISTER) .venv-hdl21/stamp
 	$(HDL21_PY) -m gaumira.netlist $< -o $@
 
-STIMULATOR_NETLISTER := blocks/stimulator/schematic.py blocks/stimulator/bridge.py blocks/stimulator/sizes.toml
+STIMULATOR_NETLISTER := blocks/stimulator/schematic.py blocks/stimulator/connections.py blocks/stimulator/bridge.py \
+	blocks/stimulator/sizes.toml
 
 build/netlist/stimulator.spice: $(STIMULATOR_NETLISTER) $(NETLISTER) .venv-hdl21/stamp
 	$(HDL21_PY) blocks/stimulator/schematic.py blocks/stimulator/sizes.toml -o $@
+
+build/netlist/stimulator_source.spice: $(STIMULATOR_NETLISTER) $(NETLISTER) .venv-hdl21/stamp
+	$(HDL21_PY) blocks/stimulator/schematic.py blocks/stimulator/sizes.toml --cell stimulator_source -o $@
+
+SOURCE_LAYOUT := blocks/stimulator/layout.py blocks/stimulator/connections.py blocks/stimulator/sizes.toml
+SOURCE_PORTS := VDD VSS IDAC IBIAS EN OUT
+
+build/gds/stimulator_source.gds: $(SOURCE_LAYOUT) $(LIBRARY) .venv/stamp
+	$(LAYOUT_PY) blocks/stimulator/layout.py blocks/stimulator/sizes.toml -o $@
+
+build/lef/stimulator_source.lef: build/gds/stimulator_source.gds gaumira/lef.py .venv/stamp
+	$(LAYOUT_PY) -m gaumira.lef $< -o $@ --ports $(SOURCE_PORTS)
+
+doc/%.png: build/gds/%.gds gaumira/picture.py .venv/stamp
+	$(LAYOUT_PY) -m gaumira.picture $< -o $@ --labels
 
 # run on demand; the table and the sizes are committed
 CHAR_JOBS ?= 2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the findings of the design review of the plan (rows 1 to 12) and three later cases from a second review of the plan (rows R1 to R3), three from a review of the revised loops (rows R4 to R6), four from a probe of the schematic at the corners (rows R7 to R10), one from a review of the block layout plan (row R14) and two from a review of the library's landings (rows L1 and L2). Each row gives its fix and the test or run that will cover it. Figures in rows 1 to 12 are those of the short runs in the design review of the plan. Rows R1 to R3 are worked from the plan's own numbers, and rows R4 to R6 carry the figures of that review's runs on a skeleton with a behavioural OTA. A row stays open until its covering test or run exists.
+This table lists the findings of the design review of the plan (rows 1 to 12) and three later cases from a second review of the plan (rows R1 to R3), three from a review of the revised loops (rows R4 to R6), four from a probe of the schematic at the corners (rows R7 to R10), two from a review of the block layout plan (rows R11 and R14) and two from a review of the library's landings (rows L1 and L2). Each row gives its fix and the test or run that will cover it. Figures in rows 1 to 12 are those of the short runs in the design review of the plan. Rows R1 to R3 are worked from the plan's own numbers, and rows R4 to R6 carry the figures of that review's runs on a skeleton with a behavioural OTA. A row stays open until its covering test or run exists.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,12 @@ This table lists the findings of the design review of the plan (rows 1 to 12) an
      - None for stability. The band's lower edge is there for settling at the end of a cathodic phase, which the pulse bench's imbalance covers.
      - the pulse bench at every corner, whose imbalance at code 31 is 0.001 to 0.099 %
      - closed
+   * - R11
+     - MEN (two fingers of 2/0.5 um) has its gate on EN, a digital net, and its drain on node B, a quiet net. With the library's own strap its gate bar lies 0.24 um from the drain's metal, and the shield check counts runs in that cell alone with no room for a VSS wire. A quiet met2 wire crossing a digital met3 wire counts as a run even with VSS beside both, so met2 and met3 routes that cross EN on its way to MEN fail.
+     - major
+     - The mirror takes ``gate_reach``, poly from the diffusion to the gate contacts, and MEN is drawn with 3.5 um of it, so its gate bar stands 3.69 um above the diffusion. A VSS met2 strip runs across MEN's poly between the drain and the gate contacts. EN leaves MEN's gate in a channel track of its own that rises straight to the top edge, and the jumpers of quiet nets keep 4 um below the start of that track, so no quiet wire crosses or runs beside EN in the source cell.
+     - the shield check of the ``layout`` bench on ``stimulator_source`` (no unshielded run), and the MEN cases of ``tests/test_shields.py``: MEN as drawn gives no run, with the library's strap it gives runs, and one grid step either side of the edge (2.825 um of reach gives none, 2.82 um two)
+     - closed for the source cell; the top cell's routes to the bridge come with its layout
    * - R14
      - The loop bench solved 54 operating points a corner, each restarting gmin stepping at about 1 s under signoff's ngspice, and the Cc fault reruns it at every corner, which with the rest summed to about 51 minutes at schematic cost.
      - major for CI

@@ -753,3 +753,48 @@ The figures of every corner below are from ``.venv-hdl21/bin/python blocks/stimu
 ``start_order_ns`` equals ``start_return_ns`` at every corner. When RET rises last, the dump opens five gates after the return switch's gate crosses 2.5 V, which is about 0.5 ns. One corner takes about 52 s of one thread, and the eleven corners take 5 min 21 s.
 
 The tests run the module at tt through the states above and check every switch's gate and DUMPB. They compare ``start_drive_ns`` and ``end_order_ns`` with a second transient. They also compare the drop of S3 with a hand calculation from the finger's own operating point and model card (k' W/L (V_GS - V_T) at small V_DS in series with the model's R_DS and the diffusion), which reads 13.99 mV against 14.40 mV simulated.
+
+Layout of the current source
+----------------------------
+
+The current source, everything of the schematic but the H-bridge, is the cell ``stimulator_source``. ``blocks/stimulator/layout.py`` draws it from the sizes file and the connection table that the schematic reads (``blocks/stimulator/connections.py``). Each table of the sizes file is drawn by the library's own generator and kept as the subcell ``stimulator_NAME``, at floorplan coordinates in the code, and ``make`` writes ``build/gds/stimulator_source.gds``, ``build/lef/stimulator_source.lef`` and ``build/netlist/stimulator_source.spice`` (the schematic's ``source_module``). ``doc/stimulator_source.png`` is the floorplan as drawn, written from the GDS by ``make pictures`` with ``gaumira/picture.py``.
+
+.. image:: stimulator_source.png
+
+Floorplan
+~~~~~~~~~
+
+The cells stand in five columns, each stacked from the bottom with 3 um between cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Cells, from the bottom
+   * - 1
+     - M5, M4
+   * - 2
+     - M1 and M2 with CB over them, the OTA's nfet tail and its I_DAC reference, the V_CG foot, the OTA's floor
+   * - 3
+     - the M3 stack, the OTA's nfet and pfet pairs, the clamp pair, the OTA's pfet tails, MCG's replica, MCG, the bias branch cascode, the M4 cascode and MEN
+   * - 4
+     - the IBIAS mirror with Cc over it, the VC4 foot
+   * - 5
+     - the OTA's summing and folding mirrors, the clamp's sink, the VC4, V_CG and clamp diodes, the M4 cascode diode and the pfet bias copies
+
+The choices and their reasons:
+
+- D1 is short. M1's drain leaves the M1/M2 array on its right, which faces the third column, where the upper M3 device and the inputs of both OTA pairs and the clamp sit at the bottom, and Cc lies over the IBIAS mirror across the next channel. Every femtofarad on D1 adds to the phase-start charge and pulls in the load's right-half-plane zero.
+- Node B is short and far from EN. It joins M1 and M2's gate trunk and CB's top plate on the left of the array to MCG, the M4 cascode and MEN in the third column with one met2 jumper above the array.
+- MCG, its replica and the bias branch cascode, the copies of one device at matched drains, are stacked next to each other in one orientation. The two I_0 copies are units of the one IBIAS mirror.
+- Every transistor lies within 15 um of a body tap of its type (latch-up rules LU.2 and LU.3). M1/M2 and M5 have their own rings, and every other primitive its tap strips under, between and over its rows, so each cell meets the rule alone. Every pfet cell's nwell holds its own ntap, and the cascodes of M4, whose bodies are on their sources, have wells of their own.
+- CB lies over the M1/M2 array. Cc cannot lie there too, because the two plates with their dummy rings are 102 and 60 um wide against the array's 135 um, so it lies over the IBIAS mirror. Below each plate there is met1 and met2 only, and the bottom plate leaves on met3 and drops to met2 2.5 um beyond the plate, clear of the capm spacing rules.
+- Each pin leaves its primitive on met2 into a channel on the side of its column (gates left, drains, sources and bodies right) and lands on a vertical met3 track of its net. A net in several channels is joined by horizontal met2 jumpers between the channels, placed at heights where no other met2 and no cell lies. IDAC and IBIAS run in a met2 band under the columns to pins on the left edge. VDD and VSS have met3 tracks 1.6 um wide and met4 straps 3 um wide under the band, with their pins on the left edge. OUT carries I_stim, so it has wide tracks too, its M2 trunk is tapped on every row, and its pin is on the bottom edge straight under M2's drain, so the 200 uA crosses no band and the OTA senses OUT where M2 delivers it.
+- MEN's gate, on EN, is taken out on poly 3.5 um above its diffusion (``gate_reach``), and a VSS met2 strip crosses the poly between its drain and its gate contacts. EN rises from MEN's gate in a track of its own straight to the top edge, and no quiet jumper comes within 4 um below it, so no quiet net runs beside EN or crosses it (design review R11).
+
+Every net of the block carries a label in the top cell on its first met3 track (B, G3, A, D1, M3M, VC4, VCG, VCL, X5, X6, Y4, Z4, Z4O and the rest), and the six ports (VDD, VSS, IDAC, IBIAS, EN, OUT) are pins. The LEF writer takes the ports by name, so the other labels name inner nets and become no pin.
+
+Sign-off of the cell
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff/stimulator.toml`` lists ``stimulator_source`` as a cell of its own, with its GDS, schematic, LEF and ``parasitics = "rc"``, so drc, lvs, pex and lef judge it. Its ``layout`` bench judges each subcell as its primitive (centroid, end dummies, rings or strips) and the whole cell for shields, with the tags of ``blocks/stimulator/stimulator_source.toml`` (``doc/checks.rst``), and compares its transistors with Magic's extraction. The ``wiring`` bench prints the wiring capacitance of D1, B and G3 from the extraction, and the ``source_op`` bench is the op deck on the cell alone, OUT held at mid-swing by a source.

@@ -92,13 +92,21 @@ def rectangles(region, layer_name, origin):
     return boxes
 
 
-def find_ports(layout, cell):
+def find_ports(layout, cell, wanted=None):
     # ports come from the top cell alone so that the pins of placed
     # subcells do not turn into pins of the block
     ports = {}
     for layer_name, layer in METALS:
         pins = layer_region(layout, cell, layer, PIN, flat=False).merged()
         labels = layer_labels(layout, cell, layer)
+        # with the ports named, other labels name inner nets and carry no pin shape
+        if wanted is not None:
+            inner = [(name, position) for name, position in labels if name not in wanted]
+            for name, position in inner:
+                if any(shape.inside(position) for shape in pins.each()):
+                    raise LefError(f"inner net label {name} on {layer_name} at "
+                                   f"{point_text(position.x, position.y)} lies on a pin shape")
+            labels = [(name, position) for name, position in labels if name in wanted]
 
         for name, position in labels:
             place = f"on {layer_name} at {point_text(position.x, position.y)}"
@@ -121,6 +129,8 @@ def find_ports(layout, cell):
         if not bare.is_empty():
             place = f"on {layer_name} at {where(bare.bbox())}"
             raise LefError(f"pin shape {place} is not covered by drawn metal")
+    if wanted is not None and set(ports) != set(wanted):
+        raise LefError(f"ports {', '.join(sorted(set(wanted) - set(ports)))} have no pin")
     return ports
 
 
@@ -136,7 +146,7 @@ def rect_line(box, indent):
     return f"{indent}RECT {point_text(box.left, box.bottom)} {point_text(box.right, box.top)} ;"
 
 
-def abstract(gds_path, cell_name=None):
+def abstract(gds_path, cell_name=None, wanted=None):
     layout = read_layout(gds_path)
     cell = top_cell(layout, gds_path, cell_name)
     name = cell.name
@@ -148,7 +158,7 @@ def abstract(gds_path, cell_name=None):
     # every coordinate is shifted so the bbox starts at 0,0 and FOREIGN
     # gives where the GDS origin then lies
     origin = bbox.p1
-    ports = find_ports(layout, cell)
+    ports = find_ports(layout, cell, wanted)
 
     lines = [
         "VERSION 5.8 ;",
@@ -200,8 +210,8 @@ def abstract(gds_path, cell_name=None):
     return "\n".join(lines)
 
 
-def write_lef(gds_path, lef_path, cell_name=None):
-    text = abstract(gds_path, cell_name)
+def write_lef(gds_path, lef_path, cell_name=None, wanted=None):
+    text = abstract(gds_path, cell_name, wanted)
 
     os.makedirs(os.path.dirname(os.path.abspath(lef_path)), exist_ok=True)
     temp_path = f"{lef_path}.tmp"
@@ -223,10 +233,11 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--cell")
+    parser.add_argument("--ports", nargs="+", help="the only labels that are pins; others name inner nets")
     args = parser.parse_args(argv)
 
     try:
-        write_lef(args.gds, args.output, args.cell)
+        write_lef(args.gds, args.output, args.cell, args.ports)
     except (LefError, OSError) as exc:
         print(f"lef: {exc}", file=sys.stderr)
         return 1

@@ -24,14 +24,14 @@ def draw_mirror(params):
     inner_x = trunk_x[nets[-1]] + TRUNK // 2 + CLEAR
 
     # rows from the bottom, a tap bar between neighbours
-    under, over = below(len(nets)), above(1)
+    under, over = below(len(nets)), above(1) + params.gate_reach_nm
     base, bars, shapes, vias = 0, [], [], {net: [] for net in nets}
     for index, row in enumerate(plan.rows):
         if index:
             bars.append(base)
             base += TAP
         diff_y = base + under
-        shape = draw_row(canvas, row, rows_x, diff_y, width, length)
+        shape = draw_row(canvas, row, rows_x, diff_y, width, length, reach=params.gate_reach_nm)
         shapes.append(shape)
 
         for net, y in draw_tracks(canvas, row, shape, nets, base, trunk_x).items():

@@ -36,12 +36,13 @@ def _runs(indices):
     return runs
 
 
-def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURCE):
+def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURCE, reach=0):
     """Draw one row of fingers with its lower left diffusion corner at (x0, y0).
 
     Real gates are contacted on a head above the diffusion and strapped in li, one strap
     for each gate net in levels, the first nearest the diffusion. Dummy gates are contacted
-    on a head below it and tied in li to the source strips beside them.
+    on a head below it and tied in li to the source strips beside them. A reach lifts the
+    real gates' contacts and straps that far, with the poly run on to them.
     """
     count = len(row.fingers)
     x1 = x0 + row_width(count, length_nm)
@@ -68,14 +69,14 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURC
         raise ValueError(f"row {row.slots}: gates on {', '.join(stray)} have no strap")
     level = {index: levels.index(row.fingers[index].g) for index in real}
     half = rule("licon_size") // 2
-    top_contact = y1 + HEAD_CONTACT + half
+    top_contact = y1 + reach + HEAD_CONTACT + half
     bottom_contact = y0 - HEAD_CONTACT - half
 
     # gates with heads
     for index, (gate_x0, gate_x1) in enumerate(shape.gates):
         if index in real:
             lift = level[index] * STRAP_PITCH
-            canvas.box("poly", gate_x0, y0 - rule("poly_gate_overhang"), gate_x1, y1 + HEAD_POLY + lift)
+            canvas.box("poly", gate_x0, y0 - rule("poly_gate_overhang"), gate_x1, y1 + reach + HEAD_POLY + lift)
             cut_line(canvas, "licon", top_contact + lift, gate_x0, gate_x1, rule("poly_licon_enclosure"))
         else:
             canvas.box("poly", gate_x0, y0 - HEAD_POLY, gate_x1, y1 + rule("poly_gate_overhang"))
@@ -83,8 +84,8 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURC
 
     # one npc over every strap, because npc shapes closer than their spacing rule must merge
     if real:
-        canvas.box("npc", shape.gates[real[0]][0], y1 + HEAD_CONTACT - rule("npc_licon_enclosure"),
-                   shape.gates[real[-1]][1], y1 + HEAD_NPC + max(level.values()) * STRAP_PITCH)
+        canvas.box("npc", shape.gates[real[0]][0], y1 + reach + HEAD_CONTACT - rule("npc_licon_enclosure"),
+                   shape.gates[real[-1]][1], y1 + reach + HEAD_NPC + max(level.values()) * STRAP_PITCH)
     for run in _runs(dummy):
         canvas.box("npc", shape.gates[run[0]][0], y0 - HEAD_NPC,
                    shape.gates[run[-1]][1], y0 - HEAD_CONTACT + rule("npc_licon_enclosure"))
@@ -113,7 +114,7 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURC
 
     # gate straps
     margin = rule("poly_licon_enclosure") - rule("li_licon_enclosure_one_way")
-    reach = rule("met1_mcon_enclosure_adjacent")
+    grip = rule("met1_mcon_enclosure_adjacent")
     for step, net in enumerate(levels):
         strapped = [index for index in real if level[index] == step]
         if not strapped:
@@ -123,7 +124,7 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURC
         first, last = shape.gates[strapped[0]], shape.gates[strapped[-1]]
         canvas.box("li", first[0] + margin, strap_low, last[1] - margin, strap_high)
         cut_line(canvas, "mcon", contact, first[0], last[1], rule("poly_licon_enclosure"))
-        shape.gate_bars[net] = (first[0], strap_low - reach, last[1], strap_high + reach)
+        shape.gate_bars[net] = (first[0], strap_low - grip, last[1], strap_high + grip)
 
     # dummy ties
     for run in _runs(dummy):

@@ -28,7 +28,7 @@ MIN_L = 0.50
 MIN_MIM = rule("capm_width") / 1000
 
 KEYS = ("primitive", "kit", "device", "w", "l", "fingers", "ratio", "pattern", "dummies", "ring", "rows", "tail",
-        "nets")
+        "nets", "gate_reach")
 
 
 class ParamError(ValueError):
@@ -51,6 +51,7 @@ class Params:
     tail: int = 0
     kit: str = "sky130A"
     nets: dict = field(default_factory=dict)
+    gate_reach: float = 0.0
 
     @property
     def w_nm(self):
@@ -59,6 +60,10 @@ class Params:
     @property
     def l_nm(self):
         return round(self.l * 1000)
+
+    @property
+    def gate_reach_nm(self):
+        return round(self.gate_reach * 1000)
 
     @property
     def polarity(self):
@@ -177,6 +182,12 @@ def check(name, table):
     elif tail:
         raise ParamError(f'{name}: tail belongs to a diffpair; remove it or set primitive = "diffpair"')
 
+    gate_reach = 0.0
+    if "gate_reach" in table:
+        if primitive != "mirror":
+            raise ParamError(f"{name}: gate_reach belongs to a mirror")
+        gate_reach = _length(table, "gate_reach", 0.0)
+
     ring = table.get("ring", "none")
     if ring not in RINGS[device]:
         raise ParamError(f"{name}: ring {ring!r} does not suit {device} (allowed: {', '.join(RINGS[device])})")
@@ -190,7 +201,7 @@ def check(name, table):
 
     return Params(name=name, primitive=primitive, device=device, w=w, l=l, fingers=fingers,
                   ratio=tuple(ratio), pattern=pattern, dummies=dummies, ring=ring, rows=rows,
-                  tail=tail, kit=kit, nets=dict(nets))
+                  tail=tail, kit=kit, nets=dict(nets), gate_reach=gate_reach)
 
 
 # shielded routes

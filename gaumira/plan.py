@@ -406,7 +406,8 @@ def row_kinds(params):
 
 
 def _tapped(params, advise=True):
-    widest = tapped_w_nm(row_kinds(params))
+    widest = tapped_w_nm(row_kinds(params)) - params.gate_reach_nm
+    widest -= widest % 5
     if params.w_nm > widest:
         raise ParamError(f"{params.name}: w = {toml_number(params.w)} um is above {_um(widest)} um, the widest "
                          f"that keeps every diffusion of these rows within 15 um of a tap"

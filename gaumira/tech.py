@@ -102,6 +102,9 @@ RULES = {
     "met2_via_enclosure": Rule(55, DECK, ("m2.4",)),
     "met2_via_enclosure_adjacent": Rule(85, DECK, ("m2.5",)),
     "met2_area": Rule(67600, DECK, ("m2.6",)),
+    "via2_size": Rule(200, DECK, ("via2.1a_a",)),
+    "met2_via2_enclosure_adjacent": Rule(85, DECK, ("via2.5",)),
+    "met3_via2_enclosure": Rule(65, DECK, ("m3.4",)),
     "met3_width": Rule(300, DECK, ("m3.1",)),
     "met3_space": Rule(300, DECK, ("m3.2",)),
     # spacing to metal wider than 3 um

@@ -273,6 +273,18 @@ def test_a_unit_array_with_private_drains_fails_on_its_count(tmp_path):
         judge(gds, params)
 
 
+def test_a_cell_drawn_one_level_down_is_judged_flat(tmp_path):
+    params = load_cell(ROOT / "cells" / "mirror_n1x4_l05.toml")
+    canvas, _ = DRAWERS[params.primitive](params)
+    canvas.cell.name = "drawn"
+    top = canvas.layout.create_cell(params.name)
+    top.insert(db.CellInstArray(canvas.cell.cell_index(), db.Trans(db.Trans.M0, 0, 0)))
+    gds = tmp_path / f"{params.name}.gds"
+    canvas.write(gds)
+    judged = judge(gds, params)
+    assert (judged.offset_nm, judged.rows, judged.rows_without_end_dummies, judged.ring_gaps) == (0, 1, 0, 0)
+
+
 @pytest.mark.parametrize("path", DEVICE_FILES, ids=lambda path: path.stem)
 def test_every_drawn_cell_holds_both_rows(path, tmp_path):
     params = load_cell(path)
@@ -315,6 +327,25 @@ def test_a_transistor_fewer_in_magic_is_refused(tmp_path):
     lines = [line for line in MAGIC.splitlines(keepends=True) if line.startswith("X")]
     with pytest.raises(CheckError, match="transistors by gate net"):
         agrees(extraction, netlist(tmp_path, "".join(lines[1:])))
+
+
+MAGIC_MIM = (ROOT / "tests" / "fixtures" / "magic_mim_cc.spice").read_text()
+
+
+def test_klayout_and_magic_see_the_same_mim_units(tmp_path):
+    extraction = drawn_cell("mim_cc", tmp_path)
+    path = tmp_path / "mim_cc.spice"
+    path.write_text(MAGIC_MIM)
+    assert gate_tally(path, "mim_cc") == {("mim", "T1"): 1, ("mim", "BOT"): 8}
+    agrees(extraction, path)
+
+
+def test_a_mim_unit_fewer_in_magic_is_refused(tmp_path):
+    extraction = drawn_cell("mim_cc", tmp_path)
+    path = tmp_path / "mim_cc.spice"
+    path.write_text(MAGIC_MIM.replace("X0 BOT BOT sky130_fd_pr__cap_mim_m3_1 l=6.9 w=6.9\n", ""))
+    with pytest.raises(CheckError, match="transistors by gate net"):
+        agrees(extraction, path)
 
 
 def test_continued_cards_are_joined(tmp_path):

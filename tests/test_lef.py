@@ -170,3 +170,27 @@ def test_garbled_file(tmp_path, capsys):
     assert lef.main([str(gds), "-o", str(out)]) == 1
     assert "cannot read layout" in capsys.readouterr().err
     assert not out.exists()
+
+
+# named ports: other labels name inner nets
+
+INNER = [(MET1, 20, 0, 0, 500, 500), (MET1, 16, 0, 0, 500, 500), (MET1, 20, 1000, 0, 1500, 500)]
+
+
+def test_named_ports_leave_inner_labels_out(tmp_path):
+    gds = write_gds(tmp_path / "inner.gds", INNER, [(MET1, "A", 250, 250), (MET1, "N", 1250, 250)])
+    text = lef.abstract(str(gds), wanted=["A"])
+    assert "PIN A" in text and "PIN N" not in text
+
+
+def test_an_inner_label_on_a_pin_shape_is_refused(tmp_path):
+    boxes = INNER + [(MET1, 16, 1000, 0, 1500, 500)]
+    gds = write_gds(tmp_path / "inner.gds", boxes, [(MET1, "A", 250, 250), (MET1, "N", 1250, 250)])
+    with pytest.raises(lef.LefError, match="inner net label N"):
+        lef.abstract(str(gds), wanted=["A"])
+
+
+def test_a_named_port_without_a_pin_is_refused(tmp_path, capsys):
+    gds = write_gds(tmp_path / "inner.gds", INNER, [(MET1, "A", 250, 250)])
+    assert lef.main([str(gds), "-o", str(tmp_path / "inner.lef"), "--ports", "A", "B"]) == 1
+    assert "ports B have no pin" in capsys.readouterr().err

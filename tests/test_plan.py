@@ -181,7 +181,7 @@ def test_every_placement_case_is_listed():
     assert {path.stem for path in PLACEMENTS.glob("*.toml")} == set(PLACED)
 
 
-PLACEMENT_REFUSALS = ["diffpair_one_finger", "grid_even_rows", "halved_w_below_min", "halved_w_off_grid",
+PLACEMENT_REFUSALS = ["diffpair_one_finger", "gate_reach_past_tap_reach", "grid_even_rows", "halved_w_below_min", "halved_w_off_grid",
                       "kept_width_past_a_grid_step", "one_row_no_order", "pattern_letter", "pattern_mismatch",
                       "pattern_split_fingers", "unit_array_odd_weights", "w_past_tap_reach"]
 

@@ -140,6 +140,18 @@ def test_command_line_writes_the_netlist(tmp_path):
     assert ".SUBCKT stimulator\n" in output.read_text()
 
 
+def test_the_source_cell_holds_every_primitive_with_out_as_a_port(tmp_path, netlist):
+    output = tmp_path / "stimulator_source.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "blocks" / "stimulator" / "schematic.py"), str(SIZES),
+                             "--cell", "stimulator_source", "-o", str(output)], capture_output=True, text=True,
+                            cwd=ROOT, env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    ports, instances = subcircuits(output.read_text())["stimulator_source"]
+    assert tuple(ports) == schematic.SOURCE_PORTS
+    _, whole = subcircuits(netlist)["stimulator"]
+    assert instances == [instance for instance in whole if instance[0] != "xbridge"]
+
+
 def test_cascode_bodies_follow_the_sizing_code():
     from blocks.stimulator import sizing
 

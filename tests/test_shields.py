@@ -1,4 +1,5 @@
 import copy
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -8,7 +9,7 @@ from gaumira.checks.extract import extract
 from gaumira.checks.layout import Expected, judge, main
 from gaumira.checks.shields import unshielded_runs
 from gaumira.mirror import draw_mirror
-from gaumira.params import load_cell
+from gaumira.params import check, load_cell
 from gaumira.route import draw_route
 from tests.conftest import ROOT
 from tests.layouts import draw, listing, load
@@ -169,3 +170,34 @@ def test_runs_add_up_over_cells_in_both_orders(order, tmp_path, capsys):
     assert main([str(listing(tmp_path, order)), "--folders", str(folder)]) == 0
     found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert found["unshielded_quiet_digital_runs"] == "1"
+
+
+# MEN: gate on EN, drain on node B, drawn as the stimulator draws it and with the library's own strap
+
+MEN_TAGS = {"G": "digital", "D1": "quiet"}
+
+
+def men_runs(reach, tmp_path):
+    table = tomllib.loads((ROOT / "blocks" / "stimulator" / "sizes.toml").read_text())["cell"]["men"]
+    if reach is None:
+        table = {key: value for key, value in table.items() if key != "gate_reach"}
+    else:
+        table = table | {"gate_reach": reach}
+    canvas, _ = draw_mirror(check("men", table | {"nets": MEN_TAGS}))
+    gds = tmp_path / "men.gds"
+    canvas.write(gds)
+    return unshielded_runs(extract(gds), MEN_TAGS)
+
+
+def test_men_as_drawn_takes_its_gate_out_of_reach(tmp_path):
+    assert men_runs(3.5, tmp_path) == []
+
+
+def test_men_with_the_library_strap_has_runs(tmp_path):
+    assert len(men_runs(None, tmp_path)) >= 1
+
+
+# one grid step either side of the poly that puts the gate bar 3 um from the drain's metal
+@pytest.mark.parametrize("reach, count", [(2.825, 0), (2.82, 2)])
+def test_men_gate_reach_just_past_the_limit(reach, count, tmp_path):
+    assert len(men_runs(reach, tmp_path)) == count

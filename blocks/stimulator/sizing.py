@@ -67,6 +67,8 @@ MCG_POINT_VDS = 3.09
 SATURATION_MARGIN = 0.05
 COMPLIANCE_TARGET = 0.25
 COMPLIANCE_ERROR = 0.01
+# um of poly from MEN's diffusion to its gate contact, past the shield check's 3 um
+MEN_GATE_REACH = 3.5
 # V_DS searched for the triode feet of the bias stacks, within their sweeps
 VC4_FOOT_RANGE = (0.25, 1.2)
 VCG_FOOT_RANGE = (0.05, 0.6)
@@ -332,7 +334,8 @@ def size(char, coefficients):
                    "ratio": [cb_units], "pattern": "centroid2d"}
     figures.update(gates=gates, cb=cb, zero=zero)
 
-    cells["men"] = Unit(PFET, 2.0, 0.5).cell([1])
+    # gate taken out on poly past the reach of the shield check, away from node B
+    cells["men"] = Unit(PFET, 2.0, 0.5).cell([1]) | {"gate_reach": MEN_GATE_REACH}
     return design
 
 

@@ -107,6 +107,26 @@ def read_layout(path):
 def extract(path):
     """Transistors of a GDS by KLayout's netlist extraction, with nets named by their labels."""
     layout, top = read_layout(path)
+    return extract_cell(layout, top, path)
+
+
+def extract_cell(layout, cell, path, own_labels=False):
+    """Extraction of one cell of a layout, flattened. With own_labels only the cell's own texts name nets,
+    not those of the cells that it places."""
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    top = flat.create_cell(cell.name)
+    top.copy_tree(cell)
+    if own_labels:
+        labels = [flat.layer(*LAYERS[f"{metal}.label"]) for metal in LABELLED]
+        for index in top.called_cells():
+            for layer in labels:
+                flat.cell(index).shapes(layer).clear(db.Shapes.STexts)
+    top.flatten(True)
+    return _extract(flat, top, path)
+
+
+def _extract(layout, top, path):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
               for name in ("diff", "tap", "poly", "nsdm", "psdm", "licon", "li", "mcon", "met1",

@@ -6,7 +6,8 @@ Gaumira is a Python library of layout primitives for the SKY130 5 V devices (`nf
 
 | Command | Does |
 |---|---|
-| `make` | creates `.venv` and `.venv-hdl21` from `requirements/`, then writes `build/netlist/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every point in `cells/` and every case in `tests/cases/placements/`, and the stimulator's schematic `build/netlist/stimulator.spice` |
+| `make` | creates `.venv` and `.venv-hdl21` from `requirements/`, then writes `build/netlist/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef` for every point in `cells/` and every case in `tests/cases/placements/`, the stimulator's schematic `build/netlist/stimulator.spice`, and the stimulator's current source `stimulator_source` (its netlist, GDS and LEF, the layout drawn by `blocks/stimulator/layout.py`) |
+| `make pictures` | rewrites the committed floorplan picture `doc/stimulator_source.png` from the GDS with `gaumira/picture.py` |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make signoff-NAME` | one configuration while working (`primitives`, `stimulator`, `dac`) |
 | `make sizes` | reruns the stimulator's sizing code, which rewrites the committed `blocks/stimulator/sizes.toml` and prints its budgets at every corner of the characterisation table, with the node voltages and saturation margins of the stage |
@@ -21,7 +22,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | Folder | Holds |
 |---|---|
 | `gaumira/` | tech rules (`tech.py`), parameters, placement and strip widths (`params.py`, `plan.py`, `mim_plan.py`), device geometry (`mos.py`, `row_heights.py`), primitives (`mirror.py` for mirrors and unit arrays, `diffpair.py`, `guard_ring.py`, `mim_array.py`, `route.py`), the LEF writer, and the readers of the kit's SPICE model files (`kit_models.py`) |
-| `gaumira/checks/` | the layout checks (centroid, end dummies, rings, shields, MIM arrays), read from the GDS and its labels |
+| `gaumira/checks/` | the layout checks (centroid, end dummies, rings, shields, MIM arrays), read from the GDS and its labels, for a primitive cell or a block of primitive subcells (`primitive = "block"`, such as `blocks/stimulator/stimulator_source.toml`) |
 | `gaumira/netlist/` | Hdl21 generators, run only in `.venv-hdl21` |
 | `cells/` | parameter points of the primitive sweep, one file a cell |
 | `blocks/` | the stimulator (characterisation, sizing, schematic, H-bridge, testbenches) and the DAC |
@@ -48,5 +49,6 @@ The netlist package never imports klayout and the layout package never imports h
 | `ring` | `ptap` around nfets, `ntap` around pfets, `double` (that ring with a ring of the other tap outside it, pin `GR`), or `none`, which draws tap strips of the body kind under, between and over the rows, joined to pin `B`, and is the only value for a MIM array |
 | `kit` | `sky130A` (default) |
 | `nets` | tags of the cell's nets, `quiet`, `digital` or `supply`, read by the shield check |
+| `gate_reach` | mirror only: um of poly from the diffusion to the real gates' contacts beyond the usual head (default 0), so that a gate net can leave a cell more than 3 um from the drains' metal |
 
 `doc/mirror.rst` describes the mirror and its layout, `doc/diffpair.rst` the differential pair, `doc/unit_array.rst` the unit array with its dummy border, `doc/mim_array.rst` the MIM array, `doc/route.rst` the shielded route and its own keys, and `doc/checks.rst` the layout checks that every configuration runs as its `layout` bench. `doc/stimulator.rst` describes the output stage as built, its sizing and its bench figures, `doc/characterisation.rst` the characterisation of its devices, and `doc/design_review.rst` the findings of the design review with the tests that cover them.
