@@ -797,4 +797,4 @@ Every net of the block carries a label in the top cell on its first met3 track (
 Sign-off of the cell
 ~~~~~~~~~~~~~~~~~~~~
 
-``signoff/stimulator.toml`` lists ``stimulator_source`` as a cell of its own, with its GDS, schematic, LEF and ``parasitics = "rc"``, so drc, lvs, pex and lef judge it. Its ``layout`` bench judges each subcell as its primitive (centroid, end dummies, rings or strips) and the whole cell for shields, with the tags of ``blocks/stimulator/stimulator_source.toml`` (``doc/checks.rst``), and compares its transistors with Magic's extraction. The ``wiring`` bench prints the wiring capacitance of D1, B and G3 from the extraction, and the ``source_op`` bench is the op deck on the cell alone, OUT held at mid-swing by a source.
+``signoff/stimulator.toml`` lists ``stimulator_source`` as a cell of its own, with its GDS, schematic, LEF and ``parasitics = "rc"``, so drc, lvs, pex and lef judge it. Its ``layout`` bench judges each subcell as its primitive (centroid, end dummies, rings or strips) and the whole cell for shields, with the tags of ``blocks/stimulator/stimulator_source.toml`` (``doc/checks.rst``), and compares its transistors with Magic's extraction. The ``wiring`` bench prints the wiring capacitance of D1, B and G3 from the extraction, and the ``source_op`` bench is the op deck on the cell alone, OUT held at mid-swing by a source. With wire resistance the extracted cell has about 45,000 nodes, and under signoff's ngspice its operating point starts with gmin stepping, which took 146 s at ss_cold with the default sparse solver and 37 s with ``.option klu`` in the deck, to the same digits.

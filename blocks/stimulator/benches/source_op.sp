@@ -13,6 +13,9 @@ vsense out outh 0
 
 xdut vdd 0 idac ibias en out stimulator_source
 
+* klu solves the extracted cell's tens of thousands of nodes about five times faster than sparse
+.option klu
+
 .control
 set num_threads=1
 op
