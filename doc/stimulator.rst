@@ -797,4 +797,269 @@ Every net of the block carries a label in the top cell on its first met3 track (
 Sign-off of the cell
 ~~~~~~~~~~~~~~~~~~~~
 
-``signoff/stimulator.toml`` lists ``stimulator_source`` as a cell of its own, with its GDS, schematic, LEF and ``parasitics = "rc"``, so drc, lvs, pex and lef judge it. Its ``layout`` bench judges each subcell as its primitive (centroid, end dummies, rings or strips) and the whole cell for shields, with the tags of ``blocks/stimulator/stimulator_source.toml`` (``doc/checks.rst``), and compares its transistors with Magic's extraction. The ``wiring`` bench prints the wiring capacitance of D1, B and G3 from the extraction, and the ``source_op`` bench is the op deck on the cell alone, OUT held at mid-swing by a source. With wire resistance the extracted cell has about 45,000 nodes, and under signoff's ngspice its operating point starts with gmin stepping, which took 146 s at ss_cold with the default sparse solver and 37 s with ``.option klu`` in the deck, to the same digits.
+``signoff/stimulator.toml`` lists ``stimulator_source`` as a cell of its own, with its GDS, schematic, LEF and ``parasitics = "rc"``, so drc, lvs, pex and lef judge it. Its ``layout`` bench judges each subcell as its primitive (centroid, end dummies, rings or strips) and the whole cell for shields, with the tags of ``blocks/stimulator/stimulator_source.toml`` (``doc/checks.rst``), and compares its transistors with Magic's extraction. Two benches of the configuration are design runs on the cell's extraction, which no row reads, so ``signoff run`` leaves them out and ``signoff sim`` runs them: ``wiring`` prints the wiring capacitance of D1, B and G3 and of the whole cell (``blocks/stimulator/benches/wiring.py``, every piece ``NET__*`` counted as ``NET``), and ``source_op`` is the op deck on the cell alone, OUT held at mid-swing by a source. With wire resistance the extracted cell has about 45,000 nodes, and under signoff's ngspice its operating point starts with gmin stepping, which took 146 s at ss_cold with the default sparse solver and 37 s with ``.option klu`` in the deck, to the same digits.
+
+Figures of the cell
+~~~~~~~~~~~~~~~~~~~
+
+``signoff run -j 6 signoff/stimulator.toml`` on a clean clone of commit 192a083 passed drc (the kit's KLayout deck and Magic's full rules), lvs (83 devices after parallel fingers merge, 32 nets, sizes compared), pex with wire resistance (5655 fF and 45,140 resistors) and lef on ``stimulator_source``, and its ``layout`` bench printed a centroid offset of 0 um, no row without end dummies among 59 rows, no open or untied ring or strip and no unshielded quiet run, with the same transistors by gate net as Magic's extraction.
+
+In ``.ci/run`` on a clean clone of commit 1112fdb, held to 2 cores, the cell's drc took 13 s, lvs 5 s, pex 26 s and lef 1 s, and the stimulator configuration took 1773 s of the 2420 s of the whole run. The layout bench runs once a corner in about 4 s.
+
+The cell is 600.33 by 160.56 um, 96,389 um2. The primitives' boxes add up to 51,730 um2 with 33,942 um2 of gate area (dummies included), and the two MIM arrays (11,358 um2) lie over them. The channels, jumpers, band and straps take the rest. ``blocks/stimulator/area.py`` gives each instance's utilisation, its gate area over its box, or its capm area for a MIM array (the GDS of commit 192a083). The M1/M2 array's figure matches the hand count of 56 gates (42 fingers and 14 dummies) of 10 by 16 um, 8960 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Box (um2)
+     - Gate or plate area (um2)
+     - Utilisation
+   * - cb
+     - 7782
+     - 6698
+     - 86.1%
+   * - cc
+     - 3576
+     - 2950
+     - 82.5%
+   * - clamp
+     - 130
+     - 24
+     - 18.4%
+   * - clamp_sink
+     - 68
+     - 6
+     - 8.8%
+   * - ibias
+     - 8920
+     - 3584
+     - 40.2%
+   * - m12
+     - 12651
+     - 8960
+     - 70.8%
+   * - m3_lower
+     - 188
+     - 80
+     - 42.5%
+   * - m3_upper
+     - 188
+     - 80
+     - 42.5%
+   * - m4
+     - 2024
+     - 1280
+     - 63.2%
+   * - m4_cascode
+     - 106
+     - 32
+     - 30.2%
+   * - m4_cascode_diode
+     - 106
+     - 32
+     - 30.2%
+   * - m5
+     - 22515
+     - 18432
+     - 81.9%
+   * - mcg
+     - 117
+     - 38
+     - 32.8%
+   * - mcg_bias
+     - 117
+     - 38
+     - 32.8%
+   * - mcg_replica
+     - 212
+     - 80
+     - 37.7%
+   * - men
+     - 71
+     - 4
+     - 5.6%
+   * - ota_down
+     - 68
+     - 6
+     - 8.8%
+   * - ota_floor
+     - 232
+     - 21
+     - 9.1%
+   * - ota_fold1
+     - 68
+     - 6
+     - 8.8%
+   * - ota_fold2
+     - 68
+     - 6
+     - 8.8%
+   * - ota_n
+     - 130
+     - 24
+     - 18.4%
+   * - ota_p
+     - 130
+     - 24
+     - 18.4%
+   * - ota_ptail
+     - 776
+     - 128
+     - 16.5%
+   * - ota_ref
+     - 679
+     - 384
+     - 56.6%
+   * - ota_sink
+     - 68
+     - 6
+     - 8.8%
+   * - ota_tail
+     - 679
+     - 384
+     - 56.6%
+   * - ota_up
+     - 68
+     - 6
+     - 8.8%
+   * - p0
+     - 709
+     - 192
+     - 27.1%
+   * - vc4_diode
+     - 79
+     - 16
+     - 20.3%
+   * - vc4_foot
+     - 125
+     - 12
+     - 9.6%
+   * - vcg_diode
+     - 65
+     - 8
+     - 12.3%
+   * - vcg_foot
+     - 296
+     - 32
+     - 10.8%
+   * - vcl_diode
+     - 75
+     - 16
+     - 21.3%
+
+The ``wiring`` bench on the extraction of commit 1112fdb (``signoff sim signoff/stimulator.toml wiring``) gives the wiring capacitance below. Its sum over the whole cell, 5654.95 fF, equals the figure of signoff's pex. The sizing code's figures are the devices' own capacitance, so the wiring adds to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Sizing code's figure
+     - Effect
+   * - D1
+     - 79.1
+     - C_D1 of 97.8 fF (the OTA and clamp inputs and the drains), with Cc of 666 fF
+     - the phase-start charge grows from 21.7 to 23.9 pC, 0.12 % of Q1 against the budget of 0.25 %, and the load's zero moves from 1.04 MHz to 0.94 MHz
+   * - B
+     - 584.4
+     - 13.70 pF of M1 and M2 gates and CB of 2.26 pF
+     - 3.7 % more on node B, which lowers the global unity gain by as much
+   * - G3
+     - 247.6
+     - none
+     - mostly Cc's bottom plate over the met1 and met2 of the IBIAS mirror (the plate alone extracts 16.5 fF in ``mim_cc``), a load on the OTA's output. The loop bench on the schematic with 250 fF from G3 and 80 fF from D1 to VSS added gave inner margins of 58.8, 50.7 and 52.1 deg at ss_cold, ff_hot and sf_hot, the worst now at the D1 break at code 8 (``signoff sim`` on a copy of the schematic netlist, not kept), against 51.92 to 56.82 deg without them
+
+Before the jumpers, with every net taken through the band under the columns, D1 carried 98.9 fF.
+
+``signoff sim signoff/stimulator.toml source_op`` at each corner, on the extraction of commit 1112fdb and with ``--schematic``, gives the figures below, with the node voltages of the extraction less the schematic's. The extraction's accuracy lies 0.056 to 0.073 % above the schematic's, and every node within 3.0 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_pct, schematic
+     - error_pct, extracted
+     - A (mV)
+     - B (mV)
+     - D1 (mV)
+     - G3 (mV)
+   * - tt
+     - -0.0146
+     - 0.0494
+     - -0.9
+     - -3.0
+     - +0.2
+     - +0.6
+   * - tt cold
+     - -0.0143
+     - 0.0570
+     - -0.9
+     - -3.0
+     - +0.2
+     - +0.6
+   * - tt hot
+     - -0.0143
+     - 0.0428
+     - -0.9
+     - -3.0
+     - +0.2
+     - +0.7
+   * - ss cold
+     - -0.0081
+     - 0.0631
+     - -0.9
+     - -3.0
+     - +0.1
+     - +0.7
+   * - ss hot
+     - -0.0083
+     - 0.0487
+     - -0.8
+     - -3.0
+     - +0.0
+     - +0.7
+   * - ff cold
+     - -0.0250
+     - 0.0476
+     - -1.0
+     - -3.0
+     - +0.1
+     - +0.5
+   * - ff hot
+     - -0.0227
+     - 0.0349
+     - -1.0
+     - -3.0
+     - +0.2
+     - +0.5
+   * - sf cold
+     - -0.0142
+     - 0.0557
+     - -0.9
+     - -3.0
+     - +0.2
+     - +0.7
+   * - sf hot
+     - -0.0092
+     - 0.0471
+     - -0.9
+     - -3.0
+     - +0.1
+     - +0.6
+   * - fs cold
+     - -0.0164
+     - 0.0563
+     - -0.9
+     - -3.0
+     - +0.1
+     - +0.6
+   * - fs hot
+     - -0.0209
+     - 0.0370
+     - -0.9
+     - -3.0
+     - +0.2
+     - +0.6
+
+The shift of the accuracy comes mostly from the source wiring of the M1/M2 array. M1's two fingers sit in the middle of the array, where the source tracks carry the most current. At fs_hot their sources sat 0.13 mV below the mean of M2's 40 fingers, which at g_m / I_D of about 3.3 /V accounts for about 0.04 of the 0.058 % there (an ngspice run of the bench's deck with the source of each finger printed). Before OUT left at the bottom edge and the M2 trunk was tapped on every row, OUT's 200 uA crossed 375 um of the band to a pin on the left edge, D1 sat 23.5 mV above the schematic's and the accuracy 0.29 % above it at tt.
