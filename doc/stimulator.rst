@@ -804,7 +804,7 @@ Figures of the cell
 
 ``signoff run -j 6 signoff/stimulator.toml`` on a clean clone of commit 192a083 passed drc (the kit's KLayout deck and Magic's full rules), lvs (83 devices after parallel fingers merge, 32 nets, sizes compared), pex with wire resistance (5655 fF and 45,140 resistors) and lef on ``stimulator_source``, and its ``layout`` bench printed a centroid offset of 0 um, no row without end dummies among 59 rows, no open or untied ring or strip and no unshielded quiet run, with the same transistors by gate net as Magic's extraction.
 
-In ``.ci/run`` on a clean clone of commit 1112fdb, held to 2 cores, the cell's drc took 13 s, lvs 5 s, pex 26 s and lef 1 s, and the stimulator configuration took 1773 s of the 2420 s of the whole run. The layout bench runs once a corner in about 4 s.
+In ``.ci/run`` on a clean clone of commit 1112fdb, held to 2 cores, the cell's drc took 13 s, lvs 5 s, pex 26 s and lef 1 s, and the stimulator configuration took 1773 s of the 2420 s of the whole run. The layout bench runs once a corner in about 3 s.
 
 The cell is 600.33 by 160.56 um, 96,389 um2. The primitives' boxes add up to 51,730 um2 with 33,942 um2 of gate area (dummies included), and the two MIM arrays (11,358 um2) lie over them. The channels, jumpers, band and straps take the rest. ``blocks/stimulator/area.py`` gives each instance's utilisation, its gate area over its box, or its capm area for a MIM array (the GDS of commit 192a083). The M1/M2 array's figure matches the hand count of 56 gates (42 fingers and 14 dummies) of 10 by 16 um, 8960 um2.
 
