@@ -788,7 +788,7 @@ The choices and their reasons:
 - Node B is short and far from EN. It joins M1 and M2's gate trunk and CB's top plate on the left of the array to MCG, the M4 cascode and MEN in the third column with one met2 jumper above the array.
 - MCG, its replica and the bias branch cascode, the copies of one device at matched drains, are stacked next to each other in one orientation. The two I_0 copies are units of the one IBIAS mirror.
 - Every transistor lies within 15 um of a body tap of its type (latch-up rules LU.2 and LU.3). M1/M2 and M5 have their own rings, and every other primitive its tap strips under, between and over its rows, so each cell meets the rule alone. Every pfet cell's nwell holds its own ntap, and the cascodes of M4, whose bodies are on their sources, have wells of their own.
-- CB lies over the M1/M2 array. Cc cannot lie there too, because the two plates with their dummy rings are 102 and 60 um wide against the array's 135 um, so it lies over the IBIAS mirror. Below each plate there is met1 and met2 only, and the bottom plate leaves on met3 and drops to met2 2.5 um beyond the plate, clear of the capm spacing rules.
+- CB lies over the M1/M2 array. Cc cannot lie there too, because the two plates with their dummy rings are 102 and 60 um wide against the array's 135 um, so it lies over the IBIAS mirror. Below each plate there is met1 and met2 only, and the bottom plate leaves on met3 and drops to met2 2.3 um beyond its edge (2.7 um from the capm), clear of the capm spacing rules.
 - Each pin leaves its primitive on met2 into a channel on the side of its column (gates left, drains, sources and bodies right) and lands on a vertical met3 track of its net. A net in several channels is joined by horizontal met2 jumpers between the channels, placed at heights where no other met2 and no cell lies. IDAC and IBIAS run in a met2 band under the columns to pins on the left edge. VDD and VSS have met3 tracks 1.6 um wide and met4 straps 3 um wide under the band, with their pins on the left edge. OUT carries I_stim, so it has wide tracks too, its M2 trunk is tapped on every row, and its pin is on the bottom edge straight under M2's drain, so the 200 uA crosses no band and the OTA senses OUT where M2 delivers it.
 - MEN's gate, on EN, is taken out on poly 3.5 um above its diffusion (``gate_reach``), and a VSS met2 strip crosses the poly between its drain and its gate contacts. EN rises from MEN's gate in a track of its own straight to the top edge, and no quiet jumper comes within 4 um below it, so no quiet net runs beside EN or crosses it (design review R11).
 
