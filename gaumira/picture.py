@@ -1,11 +1,12 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import klayout.lay as lay
 
+from gaumira.checks import CheckError
+from gaumira.checks.extract import read_layout as checked_layout
 from gaumira.tech import LAYERS
 
 # colour and KLayout dither pattern, from the bottom of the stack up
@@ -41,20 +42,13 @@ class PictureError(Exception):
 
 
 def read_layout(gds_path):
-    if not os.path.isfile(gds_path):
-        raise PictureError(f"{gds_path}: no such file")
-    layout = kdb.Layout()
     try:
-        layout.read(gds_path)
-    except RuntimeError as exc:
-        raise PictureError(f"{gds_path}: cannot read layout ({exc})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise PictureError(f"{gds_path}: expected one top cell, found {names}")
-    if tops[0].bbox().area() == 0:
-        raise PictureError(f"{gds_path}: top cell {tops[0].name} is empty")
-    return layout, tops[0]
+        layout, top = checked_layout(gds_path)
+    except CheckError as error:
+        raise PictureError(str(error)) from None
+    if top.bbox().area() == 0:
+        raise PictureError(f"{gds_path}: top cell {top.name} is empty")
+    return layout, top
 
 
 def take_texts(layout, top):

@@ -76,10 +76,10 @@ def write_cells(path, boxes):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing", "no such file"),
-    ("garbled", "cannot read layout"),
-    ("truncated", "cannot read layout"),
-    ("two_tops", "expected one top cell"),
+    ("missing", "no such layout"),
+    ("garbled", "unreadable layout"),
+    ("truncated", "unreadable layout"),
+    ("two_tops", "2 top cells, expected one"),
     ("empty", "is empty"),
     ("too_tall", "pixels high"),
 ])

@@ -178,8 +178,11 @@ MEN_TAGS = {"G": "digital", "D1": "quiet"}
 
 
 def men_runs(reach, tmp_path):
+    """MEN's unshielded runs: reach None for the library strap, "sizes" for the sizes file's own reach."""
     table = tomllib.loads((ROOT / "blocks" / "stimulator" / "sizes.toml").read_text())["cell"]["men"]
-    if reach is None:
+    if reach == "sizes":
+        assert table["gate_reach"] > 3
+    elif reach is None:
         table = {key: value for key, value in table.items() if key != "gate_reach"}
     else:
         table = table | {"gate_reach": reach}
@@ -190,7 +193,7 @@ def men_runs(reach, tmp_path):
 
 
 def test_men_as_drawn_takes_its_gate_out_of_reach(tmp_path):
-    assert men_runs(3.5, tmp_path) == []
+    assert men_runs("sizes", tmp_path) == []
 
 
 def test_men_with_the_library_strap_has_runs(tmp_path):

@@ -16,20 +16,21 @@ from gaumira.kit_models import combined
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "blocks" / "stimulator" / "benches"
 NETLIST = ROOT / "build" / "netlist" / "stimulator.spice"
+SOURCE_NETLIST = ROOT / "build" / "netlist" / "stimulator_source.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 VDD = 5.0
 FREQUENCY = 10e3
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def run(deck_text, name):
+def run(deck_text, name, netlist=NETLIST):
     """One ngspice run at tt in a folder of its own, with the deck's {vdd} written out as signoff does."""
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run make first")
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make first")
     folder = Path(tempfile.mkdtemp(prefix=f"{name}_"))
     text = deck_text.replace("{vdd}", repr(VDD))
     title, body = text.split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{header('tt', 27, PDK_ROOT)}.include {NETLIST}\n{body}")
+    (folder / "run.sp").write_text(f"{title}\n{header('tt', 27, PDK_ROOT)}.include {netlist}\n{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     # every line that mentions an error fails the run, but for printed figures such as lsb_error_pct = 1.9
     complaints = [line for line in (result.stdout + result.stderr).splitlines()
@@ -126,6 +127,21 @@ def test_nodes_against_the_schematic(design):
     solved = sizing.nodes(char, built, "tt", out=simulated["d1"])
     for name in ("A", "B", "VC4", "Z4O", "M3M", "G3"):
         assert solved[name] == pytest.approx(simulated[name.lower()], abs=0.03), name
+
+
+def test_source_op_against_the_op_bench():
+    """The source cell's op deck on its schematic against the whole block's op bench at tt: E1 there sits one
+    switch drop below OUT, which moves the current by far less than 0.005 % and A, B and G3 by far less than 1 mV;
+    D1 follows OUT."""
+    whole = figures(run((BENCHES / "op.sp").read_text(), "op")[1])
+    nodes = node_run(VDD / 2)
+    alone = figures(run((BENCHES / "source_op.sp").read_text(), "source_op", SOURCE_NETLIST)[1])
+    assert alone["error_pct"] == pytest.approx(whole["error_pct"], abs=0.005)
+    assert alone["va_v"] == pytest.approx(nodes["a"], abs=1e-3)
+    assert alone["vb_v"] == pytest.approx(nodes["b"], abs=1e-3)
+    out = VDD / 2
+    assert alone["vd1_v"] - out == pytest.approx(nodes["d1"] - nodes["out"], abs=1e-3)
+    assert alone["vg3_v"] == pytest.approx(nodes["g3"], abs=1e-3)
 
 
 def test_ota_offset_against_the_schematic(design):

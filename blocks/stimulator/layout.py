@@ -9,8 +9,9 @@ import klayout.db as db
 
 from blocks.stimulator.connections import CONNECTIONS, SOURCE_PORTS, SizesError, load_sizes
 from gaumira.build import DRAWERS
+from gaumira.geometry import Canvas, cut, cuts
 from gaumira.params import ParamError, check
-from gaumira.tech import DBU_UM, GRID, LAYERS, rule
+from gaumira.tech import GRID, LAYERS, rule
 
 # floorplan: columns from left to right, cells from the bottom up
 COLUMNS = (
@@ -91,20 +92,6 @@ class Placed:
 
 def _snap(value):
     return value - value % GRID
-
-
-def _box(cell, layout, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    for value in (x0, y0, x1, y1):
-        if value % GRID:
-            raise LayoutError(f"{layer} box ({x0}, {y0}; {x1}, {y1}) is off the {GRID} nm grid")
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x0, y0, x1, y1))
-
-
-def _cut(cell, layout, layer, x, y, size):
-    half = size // 2
-    _box(cell, layout, layer, _snap(x - half), _snap(y - half), _snap(x - half) + size, _snap(y - half) + size)
 
 
 def _labels(canvas, metal):
@@ -203,19 +190,17 @@ def _pack(runs, space):
 
 
 def build(sizes):
-    layout = db.Layout()
-    layout.dbu = DBU_UM
-    top = layout.create_cell("stimulator_source")
+    canvas = Canvas("stimulator_source")
+    layout, top = canvas.layout, canvas.cell
     drawn = draw_cells(layout, sizes)
     unplaced = set(drawn) - {name for column in COLUMNS for name in column} - set(OVER)
     if unplaced:
         raise LayoutError(f"cells without a place in the floorplan: {sorted(unplaced)}")
 
-    def box(layer, x0, y0, x1, y1):
-        _box(top, layout, layer, x0, y0, x1, y1)
+    box = canvas.box
 
-    def cut(layer, x, y, size):
-        _cut(top, layout, layer, x, y, size)
+    def via(layer, x, y, size):
+        cut(canvas, layer, x, y, size)
 
     # columns: heights first, x after the channels are packed
     stacks = []
@@ -237,7 +222,7 @@ def build(sizes):
                 channel.escapes.append((item, pin))
     over = {}
     for name, (host, dx, dy) in OVER.items():
-        cell, width, height, pins, canvas = drawn[name]
+        cell, width, height, pins, _ = drawn[name]
         index = next(number for number, column in enumerate(COLUMNS) if host in column)
         base = next(item for item in stacks[index] if item.name == host)
         item = Placed(name, cell, 0, base.y + dy, width, height, pins)
@@ -336,26 +321,26 @@ def build(sizes):
                 if pin.side == "shield":
                     box("met2", item.x - ESCAPE, y - ESCAPE // 2, run.x + VIA2_PAD // 2, y + ESCAPE // 2)
                     box("met2", run.x - VIA2_PAD // 2, y - VIA2_PAD // 2, run.x + VIA2_PAD // 2, y + VIA2_PAD // 2)
-                    cut("via2", run.x, y, VIA2)
+                    via("via2", run.x, y, VIA2)
                     continue
                 x = item.x + pin.x
                 if pin.layer == "met4":
                     box("met4", run.x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2)
-                    cut("via3", run.x, y, VIA3)
+                    via("via3", run.x, y, VIA3)
                     continue
                 if pin.layer == "met3":
                     # the bottom plate leaves on met3 and drops to met2 clear of the plate
                     drop = x - PLATE_STUB
                     box("met3", drop - VIA2_PAD // 2, y - TRACK // 2, x, y + TRACK // 2)
-                    cut("via2", drop, y, VIA2)
+                    via("via2", drop, y, VIA2)
                     box("met2", run.x - VIA2_PAD // 2, y - VIA2_PAD // 2, drop + VIA2_PAD // 2, y + VIA2_PAD // 2)
-                    cut("via2", run.x, y, VIA2)
+                    via("via2", run.x, y, VIA2)
                     continue
-                cut("via", x, y, VIA1)
+                via("via", x, y, VIA1)
                 box("met2", min(x, run.x) - VIA1_PAD // 2, y - ESCAPE // 2, max(x, run.x) + VIA1_PAD // 2,
                     y + ESCAPE // 2)
                 box("met2", run.x - VIA2_PAD // 2, y - VIA2_PAD // 2, run.x + VIA2_PAD // 2, y + VIA2_PAD // 2)
-                cut("via2", run.x, y, VIA2)
+                via("via2", run.x, y, VIA2)
 
     # channel tracks, and their drops into the band or onto a strap
     tracks = {}
@@ -369,17 +354,17 @@ def build(sizes):
                 # the output leaves at the bottom edge under M2's drain, so I_stim crosses no band
                 if run.net == OUTPUT and (index, side) == (drive_column, 1):
                     low = bottom_edge
-                    _pin(top, layout, "met3", OUTPUT, run.x - half, low, run.x + half, low + PIN)
+                    _pin(canvas, "met3", OUTPUT, run.x - half, low, run.x + half, low + PIN)
                 box("met3", run.x - half, low, run.x + half, run.high + VIA2_PAD // 2)
                 tracks.setdefault(run.net, []).append(run)
                 if run.net in band_y:
-                    cut("via2", run.x, run.low, VIA2)
+                    via("via2", run.x, run.low, VIA2)
                     box("met2", run.x - VIA2_PAD // 2, run.low - VIA2_PAD // 2, run.x + VIA2_PAD // 2,
                         run.low + VIA2_PAD // 2)
                 if run.net in strap_y:
-                    for via_x in _cuts(run.x - half, run.x + half, VIA3, VIA3_SPACE, 90):
-                        for via_y in _cuts(run.low - STRAP // 2, run.low + STRAP // 2, VIA3, VIA3_SPACE, 90):
-                            cut("via3", via_x, via_y, VIA3)
+                    for via_x in _via_rows(run.x - half, run.x + half, VIA3, VIA3_SPACE, 90):
+                        for via_y in _via_rows(run.low - STRAP // 2, run.low + STRAP // 2, VIA3, VIA3_SPACE, 90):
+                            via("via3", via_x, via_y, VIA3)
 
     # jumpers between channels
     for net, jumpers in links.items():
@@ -387,7 +372,7 @@ def build(sizes):
             ends = [next(run.x for run in channels[index][side].runs if run.net == net) for index, side in (first, second)]
             box("met2", min(ends) - VIA2_PAD // 2, y - LINK // 2, max(ends) + VIA2_PAD // 2, y + LINK // 2)
             for x in ends:
-                cut("via2", x, y, VIA2)
+                via("via2", x, y, VIA2)
 
     # band tracks, ports from the left edge
     for net, y in band_y.items():
@@ -396,15 +381,15 @@ def build(sizes):
         left = 0 if edge else min(xs) - VIA2_PAD // 2
         box("met2", left, y - BAND_TRACK // 2, max(xs) + VIA2_PAD // 2, y + BAND_TRACK // 2)
         if edge:
-            _pin(top, layout, "met2", net, 0, y - BAND_TRACK // 2, PIN, y + BAND_TRACK // 2)
+            _pin(canvas, "met2", net, 0, y - BAND_TRACK // 2, PIN, y + BAND_TRACK // 2)
     for net, y in strap_y.items():
         box("met4", 0, y - STRAP // 2, right_edge, y + STRAP // 2)
-        _pin(top, layout, "met4", net, 0, y - STRAP // 2, PIN, y + STRAP // 2)
+        _pin(canvas, "met4", net, 0, y - STRAP // 2, PIN, y + STRAP // 2)
 
     # enable: straight up from MEN's gate to the top edge
     run = next(run for run in channels[men_column][0].runs if run.net == DIGITAL)
     box("met3", run.x - TRACK // 2, run.low - VIA2_PAD // 2, run.x + TRACK // 2, top_edge)
-    _pin(top, layout, "met3", DIGITAL, run.x - TRACK // 2, top_edge - PIN, run.x + TRACK // 2, top_edge)
+    _pin(canvas, "met3", DIGITAL, run.x - TRACK // 2, top_edge - PIN, run.x + TRACK // 2, top_edge)
 
     # inner nets named on their first track
     for net, runs in sorted(tracks.items()):
@@ -477,19 +462,16 @@ def _free(spans, target, ceiling):
     return None
 
 
-def _cuts(low, high, size, space, margin):
-    room = high - low - 2 * margin
-    count = max(1, (room - size) // (size + space) + 1)
-    span = count * size + (count - 1) * space
-    start = _snap(low + margin + (room - span) // 2)
-    return [start + size // 2 + index * (size + space) for index in range(count)]
+def _via_rows(low, high, size, space, margin):
+    centres = cuts(low, high, size, space, margin)
+    if not centres:
+        raise LayoutError(f"no via fits between {low} and {high}")
+    return centres
 
 
-def _pin(cell, layout, metal, net, x0, y0, x1, y1):
-    _box(cell, layout, metal, x0, y0, x1, y1)
-    _box(cell, layout, f"{metal}.pin", x0, y0, x1, y1)
-    x, y = _snap((x0 + x1) // 2), _snap((y0 + y1) // 2)
-    cell.shapes(layout.layer(*LAYERS[f"{metal}.label"])).insert(db.Text(net, db.Trans(x, y)))
+def _pin(canvas, metal, net, x0, y0, x1, y1):
+    canvas.box(metal, x0, y0, x1, y1)
+    canvas.label(metal, net, x0, y0, x1, y1)
 
 
 def _men_neck(canvas):
