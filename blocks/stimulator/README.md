@@ -48,7 +48,7 @@ Both phases start from the all-open state: the idle discharge ends with RET1 and
 
 ## Code steps
 
-The controller may change the DAC code during idle, and a phase must then wait for node B to settle. Runs of the codestep deck at tt with the wait changed gave 1.05, 0.78, 0.49, 0.31 and 0.19 uA in a phase that starts 10, 20, 50, 100 and 200 us after a step from full scale to code 0, and after a step to one LSB a phase current within 0.1 % of its settled value from 50 us on. The interface therefore asks for 100 us between a code step and the next phase, and the codestep bench waits exactly that at every corner.
+The controller may change the DAC code during idle, and a phase must then wait for node B to settle. Runs of the codestep deck at tt with the wait changed gave 1.05, 0.78, 0.49, 0.31 and 0.19 uA in a phase that starts 10, 20, 50, 100 and 200 us after a step from full scale to code 0. After a step from full scale to one LSB, a phase that starts 50 or 100 us later is not yet within 0.1 % of its settled current. The interface asks for 100 us between a code step and the next phase, and the codestep bench waits exactly that at every corner.
 
 ## Design rules
 
