@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from gaumira.geometry import cut_line
 from gaumira.plan import INNER, OUTER, SOURCE
-from gaumira.row_heights import HEAD_CONTACT, HEAD_NPC, HEAD_POLY, STRAP_PITCH
+from gaumira.row_heights import HEAD_CONTACT, HEAD_NPC, HEAD_POLY, NPC_PAST_GATE, STRAP_PITCH
 from gaumira.tech import GRID, rule
 
 
@@ -82,13 +82,15 @@ def draw_row(canvas, row, x0, y0, width_nm, length_nm, levels=None, source=SOURC
             canvas.box("poly", gate_x0, y0 - HEAD_POLY, gate_x1, y1 + rule("poly_gate_overhang"))
             cut_line(canvas, "licon", bottom_contact, gate_x0, gate_x1, rule("poly_licon_enclosure"))
 
-    # one npc over every strap, because npc shapes closer than their spacing rule must merge
+    # one npc over every strap, because npc shapes closer than their spacing rule must merge;
+    # it passes the gate ends, where the end contacts sit at the poly enclosure only
+    past = NPC_PAST_GATE
     if real:
-        canvas.box("npc", shape.gates[real[0]][0], y1 + reach + HEAD_CONTACT - rule("npc_licon_enclosure"),
-                   shape.gates[real[-1]][1], y1 + reach + HEAD_NPC + max(level.values()) * STRAP_PITCH)
+        canvas.box("npc", shape.gates[real[0]][0] - past, y1 + reach + HEAD_CONTACT - rule("npc_licon_enclosure"),
+                   shape.gates[real[-1]][1] + past, y1 + reach + HEAD_NPC + max(level.values()) * STRAP_PITCH)
     for run in _runs(dummy):
-        canvas.box("npc", shape.gates[run[0]][0], y0 - HEAD_NPC,
-                   shape.gates[run[-1]][1], y0 - HEAD_CONTACT + rule("npc_licon_enclosure"))
+        canvas.box("npc", shape.gates[run[0]][0] - past, y0 - HEAD_NPC,
+                   shape.gates[run[-1]][1] + past, y0 - HEAD_CONTACT + rule("npc_licon_enclosure"))
 
     # source and drain contacts; a dummy gate ties only to a source strip beside or inside its run
     tied = set()

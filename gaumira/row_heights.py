@@ -5,6 +5,8 @@ HEAD_CONTACT = max(rule("polycont_pdiff_space"), rule("polycont_diff_space")) + 
 HEAD_POLY = HEAD_CONTACT + rule("licon_size") + rule("poly_licon_enclosure_one_way")
 HEAD_NPC = HEAD_CONTACT + rule("licon_size") + rule("npc_licon_enclosure")
 HEAD_REACH = HEAD_NPC
+# npc past a gate's end, whose last contact sits at the poly enclosure
+NPC_PAST_GATE = rule("npc_licon_enclosure") - rule("poly_licon_enclosure")
 # a second gate strap sits this far above the first, one met1 bar and its space
 STRAP_PITCH = rule("licon_size") + 2 * rule("met1_mcon_enclosure_adjacent") + rule("met1_space")
 

@@ -48,7 +48,9 @@ class Rule:
 
 MAGIC = "sky130A.tech"
 DECK = "sky130A_mr.drc"
-SOURCES = {MAGIC: "libs.tech/magic/sky130A.tech", DECK: "libs.tech/klayout/drc/sky130A_mr.drc"}
+FULL = "sky130A.lydrc"
+SOURCES = {MAGIC: "libs.tech/magic/sky130A.tech", DECK: "libs.tech/klayout/drc/sky130A_mr.drc",
+           FULL: "libs.tech/klayout/drc/sky130A.lydrc"}
 
 RULES = {
     # grid and gate
@@ -75,8 +77,8 @@ RULES = {
     "polycont_diff_space": Rule(190, MAGIC, ("licon.14",)),
     "polycont_pdiff_space": Rule(235, MAGIC, ("licon.9", "psdm.5a")),
     "npc_width": Rule(270, DECK, ("npc.1",)),
-    # magic grows poly contacts by this much when it writes npc
-    "npc_licon_enclosure": Rule(100, MAGIC, ("NPC",)),
+    # npc around a poly contact on every side
+    "npc_licon_enclosure": Rule(100, FULL, ("licon.15",)),
     "npc_diffcont_space": Rule(90, DECK, ("licon.4",)),
 
     # local interconnect

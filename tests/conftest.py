@@ -25,3 +25,17 @@ def loaded_packages(*modules):
     code = f"import sys, {', '.join(modules)}; print(' '.join(sorted({{name.split('.')[0] for name in sys.modules}})))"
     result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, check=True)
     return set(result.stdout.split())
+
+
+def npc_short(layout, cell):
+    """Poly contacts under the cell that npc does not enclose by licon.15's distance, and how many there are."""
+    import klayout.db as db
+    from gaumira.tech import LAYERS, rule
+
+    def shapes(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    contacts = shapes("licon") & shapes("poly")
+    npc = shapes("npc")
+    short = npc.enclosing_check(contacts, rule("npc_licon_enclosure"), metrics=db.Metrics.Euclidian).count()
+    return short + (contacts - npc).count(), contacts.count()

@@ -7,7 +7,7 @@ from gaumira.mos import HEAD_POLY, STRAP_PITCH
 from gaumira.params import check, load_cell
 from gaumira.plan import PAIR_GATES, junctions
 from gaumira.tech import GRID, LAYERS, rule
-from tests.conftest import CELL_FILES, DEVICE_FILES, loaded_packages
+from tests.conftest import CELL_FILES, DEVICE_FILES, loaded_packages, npc_short
 
 PAIR_FILES = [path for path in DEVICE_FILES if load_cell(path).primitive == "diffpair"]
 UNIT_FILES = [path for path in DEVICE_FILES if load_cell(path).primitive == "unit_array"]
@@ -88,6 +88,31 @@ def test_wells_and_markers_enclose_the_devices(drawn):
         assert (region(canvas, "diff") - region(canvas, "nsdm")).is_empty()
         assert (region(canvas, "diff") - region(canvas, "hvntm")).is_empty()
     assert (region(canvas, "nsdm") & region(canvas, "psdm")).is_empty()
+
+
+def test_npc_encloses_every_poly_contact(drawn):
+    _, _, canvas = drawn
+    short, contacts = npc_short(canvas.layout, canvas.cell)
+    assert contacts > 0 and short == 0
+
+
+@pytest.mark.parametrize("gap, short", [(100, 0), (95, 1)])
+def test_npc_short_of_a_contact(gap, short):
+    from gaumira.geometry import Canvas
+    canvas = Canvas("npc_case")
+    canvas.box("poly", 0, 0, 1000, 370)
+    canvas.box("licon", 100, 100, 270, 270)
+    canvas.box("licon", 600, 100, 770, 270)
+    canvas.box("npc", 0, 0, 770 + gap, 370)
+    assert npc_short(canvas.layout, canvas.cell) == (short, 2)
+
+
+def test_npc_missing_over_a_contact():
+    from gaumira.geometry import Canvas
+    canvas = Canvas("npc_case")
+    canvas.box("poly", 0, 0, 1000, 370)
+    canvas.box("licon", 100, 100, 270, 270)
+    assert npc_short(canvas.layout, canvas.cell)[0] > 0
 
 
 def test_ring_is_one_tap_around_every_row(drawn):

@@ -4,7 +4,7 @@ import pytest
 from blocks.stimulator import layout as source
 from blocks.stimulator.connections import CONNECTIONS, SOURCE_PORTS, load_sizes
 from gaumira.tech import LAYERS
-from tests.conftest import ROOT
+from tests.conftest import ROOT, npc_short
 
 SIZES = ROOT / "blocks" / "stimulator" / "sizes.toml"
 
@@ -53,6 +53,12 @@ def test_every_block_net_is_labelled_and_only_the_ports_are_pins(built):
     pinned = {name for name in labels if name in SOURCE_PORTS}
     assert pinned == set(SOURCE_PORTS)
     assert pins.merged().count() == len(SOURCE_PORTS)
+
+
+def test_npc_encloses_every_poly_contact(built):
+    layout, top, _, _ = built
+    short, contacts = npc_short(layout, top)
+    assert contacts > 0 and short == 0
 
 
 def test_a_table_without_a_place_in_the_floorplan_fails(monkeypatch):
