@@ -48,7 +48,7 @@ A placement that has no common-centroid order is refused, and the message names 
 Layout
 ------
 
-Each row is a horizontal strip of diffusion crossed by vertical gates. Real gates are contacted on a poly head above the diffusion and strapped in li, and a met1 bar carries the strap to the gate trunk on the left of the array. Dummy gates are contacted on a head below the diffusion and tied in li to the source strips beside them, never to a drain strip. One npc shape covers each run of heads and reaches 0.1 um past every poly contact on all sides (licon.15 of the kit's full KLayout deck), so it runs 0.05 um past the outer gates' ends. Signoff's KLayout run does not hold that rule, so ``tests/test_layout.py`` and ``tests/test_stimulator_layout.py`` measure the enclosure on every drawn cell and on the stimulator's source cell. Every source and drain strip has a column of contacts and a met1 stripe that runs down to the met2 track of its net under the row, and each track runs right to a met1 trunk, one trunk a net. The pins are the trunks and the top side of the ring, labelled on met1. A mirror may set ``gate_reach`` (um, on the 5 nm grid), which lifts the real gates' contacts, straps and bar that far above their usual head, with the poly run on to them and the tap above moved up by as much. The stimulator draws MEN this way, so that its gate, on a digital net, is taken out more than 3 um from the metal of its drain. The reach counts against the latch-up limit on ``w``.
+Each row is a horizontal strip of diffusion crossed by vertical gates. Real gates are contacted on a poly head above the diffusion and strapped in li, and a met1 bar carries the strap to the gate trunk on the left of the array. Dummy gates are contacted on a head below the diffusion and tied in li to the source strips beside them, never to a drain strip. One npc shape covers each run of heads and reaches 0.1 um past every poly contact on all sides (licon.15 of the kit's full KLayout deck), so it runs 0.05 um past the outer gates' ends. Signoff's KLayout run does not hold that rule, so ``tests/test_layout.py`` and ``tests/test_stimulator_layout.py`` measure the enclosure on every cell with transistors and on the stimulator's source cell. Every source and drain strip has a column of contacts and a met1 stripe that runs down to the met2 track of its net under the row, and each track runs right to a met1 trunk, one trunk a net. The pins are the trunks and the top side of the ring, labelled on met1. A mirror may set ``gate_reach`` (um, on the 5 nm grid), which lifts the real gates' contacts, straps and bar that far above their usual head, with the poly run on to them and the tap above moved up by as much. The stimulator draws MEN this way, so that its gate, on a digital net, is taken out more than 3 um from the metal of its drain. The reach counts against the latch-up limit on ``w``.
 
 A ``double`` ring adds a ring of the other tap outside the body ring, 0.76 um away from it, which is the kit's least spacing of a 5 V diffusion in nwell to a ptap. For a pfet mirror the body ring lies in the nwell of the devices and a ptap ring surrounds the well, as the plan defines the double ring. For an nfet mirror the order is the other way round, the ptap body ring inside an ntap ring in an nwell of its own, so that the body tie stays next to the devices and the tap bars can join it. The outer ring carries the pin ``GR``, and the schematic has the port with nothing on it, because the kit's extraction draws no well diode.
 

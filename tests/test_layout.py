@@ -3,6 +3,7 @@ import pytest
 
 from gaumira.build import DRAWERS
 from gaumira.checks.extract import extract
+from gaumira.geometry import Canvas
 from gaumira.mos import HEAD_POLY, STRAP_PITCH
 from gaumira.params import check, load_cell
 from gaumira.plan import PAIR_GATES, junctions
@@ -96,19 +97,22 @@ def test_npc_encloses_every_poly_contact(drawn):
     assert contacts > 0 and short == 0
 
 
-@pytest.mark.parametrize("gap, short", [(100, 0), (95, 1)])
-def test_npc_short_of_a_contact(gap, short):
-    from gaumira.geometry import Canvas
+# npc 100 or 95 nm past the right contact's right side (one short), or below both contacts (two)
+@pytest.mark.parametrize("side, gap, short", [("right", 100, 0), ("right", 95, 1), ("bottom", 100, 0),
+                                              ("bottom", 95, 2)])
+def test_npc_short_of_a_contact(side, gap, short):
     canvas = Canvas("npc_case")
-    canvas.box("poly", 0, 0, 1000, 370)
+    canvas.box("poly", -100, -100, 1000, 370)
     canvas.box("licon", 100, 100, 270, 270)
     canvas.box("licon", 600, 100, 770, 270)
-    canvas.box("npc", 0, 0, 770 + gap, 370)
+    if side == "right":
+        canvas.box("npc", 0, 0, 770 + gap, 370)
+    else:
+        canvas.box("npc", 0, 100 - gap, 870, 370)
     assert npc_short(canvas.layout, canvas.cell) == (short, 2)
 
 
 def test_npc_missing_over_a_contact():
-    from gaumira.geometry import Canvas
     canvas = Canvas("npc_case")
     canvas.box("poly", 0, 0, 1000, 370)
     canvas.box("licon", 100, 100, 270, 270)
